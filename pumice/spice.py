@@ -1,0 +1,168 @@
+"""Decks of the whole macro for the command benches, and the settled operating point.
+
+The operating point of the whole regulator does not converge from ngspice's own start (gmin and
+source stepping fail, and the transient fallback stops with 'timestep too small'; docs/failures.md).
+So an operating point here is always reached in two runs:
+  1. a transient that powers the macro up with EN tied high, as the start bench does, until it has
+     settled; its last time point gives every node's voltage;
+  2. the deck with DC sources and those voltages as .nodeset, whose operating point then converges
+     from the running state. Each such point is checked: the log must show no fallback, and the
+     reference must be running (VREF above 0.3 V, RDY high).
+The deck's own figures are then taken from that operating point, never from the transient's end.
+"""
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from . import MeasureError
+from .waveform import NUMBER
+
+SETTLE_S = 1.5e-3        # transient from the supply ramp to the settled active state
+RAMP_S = 20e-6           # supply ramp of the settling run
+
+
+class Env:
+    """What signoff gives a command bench: its folder, the header (models, seed) and the cells."""
+
+    def __init__(self):
+        self.folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+        header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+        if not header or not netlist:
+            raise MeasureError("a command bench needs SIGNOFF_HEADER and SIGNOFF_NETLIST")
+        self.header_text = Path(header).read_text()
+        self.netlist = netlist
+        self.root = Path.cwd()
+        self.vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+        self.temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
+        self.top = top_cells(self.root)
+
+    def header(self, temp=None):
+        """The header, at the corner's temperature or at the one asked for."""
+        if temp is None:
+            return self.header_text
+        text, count = re.subn(r"(?m)^\.temp\s+\S+", f".temp {temp:g}", self.header_text)
+        if count != 1:
+            raise MeasureError("the header holds no single .temp line to set")
+        return text
+
+
+def top_cells(root):
+    """ldo_open and ldo from ip/ldo.spice, without its includes of the leaf files (the netlist has those)."""
+    text = (Path(root) / "ip" / "ldo.spice").read_text()
+    return "\n".join(line for line in text.splitlines() if not line.lower().startswith(".include"))
+
+
+def trim_lines():
+    """TRIM3..TRIM0 held at the code (parameter code) through 1 kOhm to VDD or VSS."""
+    lines = []
+    for bit in range(4):
+        b = f"(floor(code/{2 ** bit})-2*floor(code/{2 ** (bit + 1)}))"
+        lines.append(f"rh{bit} VDD TRIM{bit} {{1k+1e15*(1-{b})}}")
+        lines.append(f"rl{bit} TRIM{bit} 0 {{1k+1e15*{b}}}")
+    return lines
+
+
+def macro(ramp, loop="joined", boost=None, supply_ac=False):
+    """Sources and the macro (ldo_open) with EN tied high and PD low.
+
+    Parameters of the deck: vsup (V), iload (A, as a resistor at 1.2 V), code, and b (BOOST level,
+    with boost='held'). loop: 'joined' (FBD and FBO through a 0 V source) or 'broken' (1 GH between
+    them, the test signal through 1 kF). boost: None (ldo_ctrl's own BOOST drives the amplifier and
+    divider) or 'held' (BOOSTA held at b x VDD, ldo_ctrl's output open).
+    """
+    supply = "pwl(0 0 20u {vsup})" if ramp else ("dc {vsup} ac 1" if supply_ac else "dc {vsup}")
+    lines = [f"vdd VDD 0 {supply}", "ren VDD EN 1k", "rpd 0 PD 1k", *trim_lines(),
+             "rload VOUT 0 {1.2/max(iload,1e-9)}",
+             "xdut VDD 0 VOUT EN PD TRIM3 TRIM2 TRIM1 TRIM0 PG FBD FBO BOOSTC BOOSTA ldo_open"]
+    if loop == "joined":
+        lines.append("vfj FBD FBO 0")
+    else:
+        lines += ["lbrk FBD FBO 1G", "cbrk FBO ac_s 1k", "vac ac_s 0 dc 0 ac 1"]
+    if boost is None:
+        lines.append("vbj BOOSTC BOOSTA 0")
+    else:
+        lines += ["vbst bst_s 0 {vsup*b}", "rbst bst_s BOOSTA 1k"]
+    return lines
+
+
+def params(**values):
+    return ".param " + " ".join(f"{name}={value:g}" for name, value in values.items())
+
+
+def run(folder, name, text, minutes=30):
+    """Run one deck in the folder; returns its log. Any error, fallback or unconverged point fails."""
+    path = Path(folder) / f"{name}.sp"
+    path.write_text(text)
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                              timeout=60 * minutes)
+    except subprocess.TimeoutExpired:
+        raise MeasureError(f"ngspice ran past {minutes} minutes on {name}") from None
+    log = done.stdout + done.stderr
+    (Path(folder) / f"{name}.log").write_text(log)
+    bad = re.search(r"(?im)^.*(\berror\b|fatal|timestep too small|transient op|"
+                    r"no such vector|aborted).*$", log)
+    if done.returncode != 0 or bad:
+        raise MeasureError(f"ngspice failed on {name}: {bad[0].strip() if bad else 'exit ' + str(done.returncode)}; see {name}.log")
+    return log
+
+
+def settled(env, name, temp=None, **values):
+    """The .nodeset lines of the macro settled in the active state at the given parameters.
+
+    values: vsup, iload, code, b; boost='held' holds BOOSTA at b x VDD as macro() does.
+    """
+    boost = values.pop("boost", None)
+    lines = ["* settling run: supply ramp with EN high, to the settled active state",
+             env.header(temp), f'.include "{env.netlist}"', env.top, params(**values),
+             *macro(True, "joined", boost),
+             ".control", "set num_threads=1", f"tran 200n {SETTLE_S:g} {SETTLE_S - 2e-6:g}",
+             "set filetype=ascii", f"write {name}.raw", ".endc", ".end"]
+    run(env.folder, name, "\n".join(lines) + "\n")
+    voltages = last_point(env.folder / f"{name}.raw")
+    # FBD and FBO both exist in the settling run, joined by vfj: a broken loop starts from them too.
+    return [f".nodeset v({node})={value:.9g}" for node, value in voltages.items()]
+
+
+def last_point(path):
+    """{node: voltage} at the last time point of an ASCII raw file, circuit nodes only."""
+    if not Path(path).is_file():
+        raise MeasureError(f"{path}: no raw file")
+    text = Path(path).read_text()
+    head, _, body = text.partition("Values:")
+    names = re.findall(r"(?m)^\t\d+\t(\S+)\t", head)
+    count = re.search(r"(?m)^No\. Points:\s*(\d+)", head)
+    if not names or not count or not body.strip():
+        raise MeasureError(f"{path}: not a raw file with values")
+    words = body.split()
+    per = len(names) + 1
+    if len(words) != per * int(count[1]):
+        raise MeasureError(f"{path}: {len(words)} values for {count[1]} points of {len(names)} vectors")
+    last = words[-per:]
+    found = {}
+    for name, word in zip(names, last[1:]):
+        if not re.fullmatch(NUMBER, word):
+            raise MeasureError(f"{path}: {name} = {word} is not a number")
+        if name.startswith("v(") and "#" not in name:
+            found[name[2:-1]] = float(word)
+    if not found:
+        raise MeasureError(f"{path}: no node voltages")
+    return found
+
+
+def values(log, names):
+    """The last value of each name printed as 'name = number' in a log."""
+    found = {}
+    for name in names:
+        every = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*({NUMBER})\s*$", log)
+        if not every:
+            raise MeasureError(f"no value of {name} in the log")
+        found[name] = float(every[-1])
+    return found
+
+
+def running(point, where):
+    """Fail unless the reference runs at this operating point."""
+    if point["vref"] < 0.3 or point["rdy"] < 0.5:
+        raise MeasureError(f"the reference has not started at {where} (VREF {point['vref']:.3f} V, RDY {point['rdy']:.2f} of VDD)")

@@ -1,0 +1,80 @@
+"""pumice.wake on written waveforms with known answers, and on broken input."""
+import math
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from pumice import MeasureError
+from pumice.wake import measure
+
+CASES = Path(__file__).parent / "cases"
+HEADER = "time v(en) v(vout) v(pg) v(xdut.xm.vreff) v(xdut.xm.done)"
+
+
+def write(folder, t_en=20e-6, tau_ref=10e-6, tau_out=20e-6, t_pg=150e-6, end=1.4e-3):
+    t = np.linspace(0, end, 14001)
+    en = np.where(t >= t_en, 1.8, 0.0)
+    vreff = np.where(t >= t_en, 0.6002 * (1 - np.exp(-(t - t_en) / tau_ref)), 0.0)
+    vout = np.where(t >= t_en, 1.201 * (1 - np.exp(-(t - t_en) / tau_out)), 0.0)
+    pg = np.where(t >= t_pg, 1.8, 0.0)
+    done = np.where(t >= t_en + 50e-6, 1.8, 0.0)
+    rows = "\n".join(" ".join(f"{v:.9e}" for v in row) for row in zip(t, en, vout, pg, vreff, done))
+    (folder / "wake.dat").write_text(HEADER + "\n" + rows + "\n")
+    shutil.copy(CASES / "wake_dc.log", folder / "wake_dc.log")
+
+
+def test_known_wake(tmp_path):
+    write(tmp_path)
+    figures = measure(tmp_path)
+    assert figures["t_ref_us"] == pytest.approx(10 * math.log(100), rel=0.01)
+    vout_2pct = 20 * math.log(50)
+    assert figures["t_wake_us"] == pytest.approx(max(vout_2pct, 130), rel=0.01)
+    assert figures["t_out_us"] == pytest.approx(vout_2pct - 10 * math.log(100), rel=0.02)
+    assert figures["t_done_us"] == pytest.approx(50, abs=0.2)
+    assert figures["vout_err_1ms_pct"] < 1e-6
+
+
+def test_late_power_good_sets_the_wake(tmp_path):
+    write(tmp_path, t_pg=300e-6)
+    assert measure(tmp_path)["t_wake_us"] == pytest.approx(280, abs=0.2)
+
+
+def test_slow_output_doubles_the_time(tmp_path):
+    write(tmp_path, tau_out=80e-6, t_pg=21e-6)
+    assert measure(tmp_path)["t_wake_us"] == pytest.approx(80 * math.log(50), rel=0.01)
+
+
+def test_missing_waveform_fails(tmp_path):
+    shutil.copy(CASES / "wake_dc.log", tmp_path / "wake_dc.log")
+    with pytest.raises(MeasureError, match="no such waveform"):
+        measure(tmp_path)
+
+
+@pytest.mark.parametrize("case", ["garbled_wake.dat", "nonumber_wake.dat", "empty_wake.dat"])
+def test_broken_waveform_fails(tmp_path, case):
+    shutil.copy(CASES / case, tmp_path / "wake.dat")
+    shutil.copy(CASES / "wake_dc.log", tmp_path / "wake_dc.log")
+    with pytest.raises(MeasureError):
+        measure(tmp_path)
+
+
+def test_missing_dc_value_fails(tmp_path):
+    write(tmp_path)
+    (tmp_path / "wake_dc.log").write_text("vout_dc = 1.2\n")
+    with pytest.raises(MeasureError, match="vreff_dc"):
+        measure(tmp_path)
+
+
+def test_injected_charge_is_the_integral_after_enable(tmp_path):
+    write(tmp_path)
+    lines = (tmp_path / "wake.dat").read_text().splitlines()
+    out = [lines[0] + " @r.xdut.xm.xfilt.xc1.r1[i] @r.xdut.xm.xfilt.xc2.r1[i]"]
+    for line in lines[1:]:
+        t = float(line.split()[0])
+        # 1 uA into each plate for 5 us after EN (20 us), and a current before EN that must not count
+        each = 1e-6 if 20e-6 <= t < 25e-6 else (3e-6 if t < 10e-6 else 0.0)
+        out.append(f"{line} {each:.9e} {each:.9e}")
+    (tmp_path / "wake.dat").write_text("\n".join(out) + "\n")
+    assert measure(tmp_path)["injected_pc"] == pytest.approx(10.0, rel=0.05)  # 0.1 us samples at each edge

@@ -130,9 +130,11 @@ xmtt TA PB VDD VDD sg13_hv_pmos w=1u l=1u
 xmts TC HB TA VDD sg13_hv_pmos w=1u l=0.5u
 * MTR: discharges the timer cap while H = 0
 xmtr TC HB VSS VSS sg13_hv_nmos w=1u l=0.5u
-* C_T: 3 pF (45u x 45u); 50 nA to the 0.8 V trip of the starved inverter = 48 us: five time
-* constants of the hold path (1 MOhm x 10 pF), so a 3 % start ends below 0.15 %
-xct  TC VSS cap_cmim w=45u l=45u
+* C_T: 12 pF (4 plates of 45u x 45u); 50 nA to the 0.8 V trip of the starved inverter = 190 us.
+* The hold must outlast VREF's own settling after RDY, not only the hold path's 1 MOhm x 10 pF:
+* in the whole macro at tt VREF still moved 1.3 % for some 100 us after RDY, and a 48 us hold left
+* that error on VREFF (second review, case 2; docs/failures.md). The output does not wait for DONE.
+xct  TC VSS cap_cmim w=45u l=45u m=4
 * starved first inverter (l = 4u) so its crossbar current on the slow ramp stays below 100 nA
 xtp1 TD1 TC VDD VDD sg13_hv_pmos w=0.5u l=4u
 xtn1 TD1 TC VSS VSS sg13_hv_nmos w=0.5u l=4u

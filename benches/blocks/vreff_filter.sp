@@ -5,7 +5,7 @@ vreff_filter: ldo_filter's response VREF -> VREFF, with the idle speed-up and th
 .lib cornerMOShv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .param vdd=1.8
-.temp 27
+
 
 .include ../../ip/ldo_speedup.spice
 .include ../../ip/ldo_filter.spice

@@ -4,7 +4,7 @@ vreff_leak: currents into VREFF with the speed-up idle (ARM = 0, reference start
 .lib cornerMOShv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .param vdd=1.8
-.temp 27
+
 * The currents are fA, far below the 1 pA abstol that bounds KCL at a free node, so VREFF is held
 * at VREF (the state R3 asks about: VREFF within 0.1 % of VREF) and the currents are read from the
 * 0 V sources, whose terminal voltages are all forced: each is then the devices' own current.

@@ -24,3 +24,61 @@ Each failure met while designing, with its cause and fix. Newest last.
 - Fix: the benches that need an operating point (loop, psr, wake's DC values, trim) set
   `.option rshunt=1e14`: 10 fA per volt a node, far below the nA currents that they measure. The leak
   bench does not use it.
+
+## ldo_vref: the bias cell's control voltage latched at VDD
+- Seen: block transient: VC at VDD and IB at 0.45 uA.
+- Cause: with a 10-device pmos chain and a short MOS resistor, the loop VC -> resistor -> IB -> VC
+  had a high-current state.
+- Fix: a 4-device chain and two l = 20 um triode devices as the resistor.
+
+## ldo_vref: line sensitivity 1.6 %/V, TC +229 ppm/C
+- Cause: pmos copies and the 8x device's drain followed VDD; a size ratio of 80 over-compensated the
+  threshold's slope.
+- Fix: cascodes on the copies and the 8x device, M1 at l = 4 um (0.15 %/V); ratio 13 (98 ppm/C).
+
+## ldo_vref: no start from the zero-current state
+- Seen: uic transients at ss_cold and ff_hot stayed at zero current.
+- Cause: the start-up injectors' gates, on node S, were lifted by the supply step and held off.
+- Fix: always-on long limiters with their gates at VSS, switched by small devices on S. No device
+  relies on the supply edge (second review, case 5).
+
+## ldo_vref: RDY early
+- Seen: RDY before VREF was within 3 % at tt and ff_hot with a 0.22 pF timer.
+- Fix: 1.35 pF. RDY is now late enough at every corner but 61-73 us after ENR, against the 30 us
+  budget at ss_cold (open, signoff/pending); on a slow supply ramp it still rises at VDD = 0.75 V.
+
+## ldo_speedup: slow bias start, overshoot, a dip on VREF, a floating mirror drain
+- l = 4 um pmos mirrors took 4 us to start: now l = 1 um (internal currents, no ratio to match).
+- The comparator let VREFF overshoot 3.3 % at 50 mV/us: the pair is skewed 1.5:1 so it trips
+  14 mV early and its delay uses that up.
+- Switching the comparator off at ARM's fall kicked VREF by 1 %: it now stops at the start of the
+  hold, while VREFF's 10 pF is tied to VREF.
+- The injection mirror's drain floated in the hold and was kicked above VDD at ff_hot (+0.18 % on
+  VREFF): a pull-up holds it at VDD.
+
+## ldo_pgood: bias never started; comparators oscillated and glitched; hysteresis twice too wide
+- The local bias pull-up was gated by the inverted enable: now by ENA.
+- The VDD comparator's kickback into its 10 MOhm tap acted as negative feedback: 0.34 pF on the tap.
+- The hysteresis switch on the drain side kicked the first stage at each edge: moved to the source.
+- The pair sat in moderate inversion (36 mV of hysteresis, not 19): W/L 8/1 and a 1.5:1 step.
+- The slow-fall timer was 94 us (its detector trips near 0.3 V): 1.26 pF.
+- PG rose at VDD = 0.9 V when VREF collapsed with RDY still high: a VREF-present guard forces the
+  VDD check to 'bad' below about 0.4 V.
+
+## The whole macro: no operating point, and transients stopped at the wake's events
+- Seen: .op of the whole regulator failed in every state (gmin, source stepping and ngspice's
+  transient fallback), and the first transients stopped with 'timestep too small' at the speed-up's
+  comparator edge about 150 us into the run.
+- Cause: not one block: each of ldo_vref, ldo_speedup and ldo_pgood converged alone, and pairs with
+  ldo_pgood did not. The default abstol (1 pA) and charge tolerance are coarse against the fA-level
+  currents of the reference filter and the nA-biased latches.
+- Fix: abstol = 1e-13 and chgtol = 1e-16 for every run; transient benches power the macro up from
+  VDD = 0 (whose operating point is trivial) in power-down, then wake it; the benches that need an
+  operating point (loop, psr, wake's DC values, trim) reach it from a settling transient whose last
+  point is given as .nodeset (pumice.spice), and fail if ngspice falls back to a transient op.
+
+## Benches: a current-source load pulled a discharged VOUT below VSS
+- Seen: VOUT at -0.38 V in power-down with the 10 uA load, and the run stopped when the pass device
+  turned on.
+- Fix: static loads are resistors (1.2 V / I); the load step adds a current source only once the
+  macro regulates.

@@ -117,7 +117,7 @@ def settled(env, name, temp=None, **values):
     lines = ["* settling run: supply ramp with EN high, to the settled active state",
              env.header(temp), f'.include "{env.netlist}"', env.top, params(**values),
              *macro(True, "joined", boost),
-             ".control", "set num_threads=1", f"tran 200n {SETTLE_S:g} {SETTLE_S - 2e-6:g}",
+             ".control", "set num_threads=1", f"tran 200n {SETTLE_S:g} {SETTLE_S - 2e-6:g} 0.5u",
              "set filetype=ascii", f"write {name}.raw", ".endc", ".end"]
     run(env.folder, name, "\n".join(lines) + "\n")
     voltages = last_point(env.folder / f"{name}.raw")

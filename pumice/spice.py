@@ -90,8 +90,9 @@ def params(**values):
     return ".param " + " ".join(f"{name}={value:g}" for name, value in values.items())
 
 
-def run(folder, name, text, minutes=30):
-    """Run one deck in the folder; returns its log. Any error, fallback or unconverged point fails."""
+def run(folder, name, text, minutes=30, strict=True):
+    """Run one deck in the folder; returns its log. Any error, fallback or unconverged point fails,
+    unless strict is False: then the caller reads each point and treats a missing one itself."""
     path = Path(folder) / f"{name}.sp"
     path.write_text(text)
     try:
@@ -103,7 +104,7 @@ def run(folder, name, text, minutes=30):
     (Path(folder) / f"{name}.log").write_text(log)
     bad = re.search(r"(?im)^.*(\berror\b|fatal|timestep too small|transient op|"
                     r"no such vector|aborted).*$", log)
-    if done.returncode != 0 or bad:
+    if done.returncode != 0 or bad and strict:
         raise MeasureError(f"ngspice failed on {name}: {bad[0].strip() if bad else 'exit ' + str(done.returncode)}; see {name}.log")
     return log
 

@@ -1,13 +1,16 @@
 """Command bench 'trim': the trim search and the trimmed output error of one corner and seed.
 
 Run by signoff once for each corner and mismatch seed, in $SIGNOFF_DIR, with $SIGNOFF_HEADER (models,
-seed) and $SIGNOFF_NETLIST (the leaf cells). At the corner's process and seed:
-  1. every code 0..15 at 27 C, 1.8 V, 10 uA: the code whose VOUT lies nearest 1.2 V is chosen;
-  2. the chosen code at 0 and 100 uA x 1.5 and 2.2 V x 0 and 70 C.
-Prints code, vout_err_pct (worst |VOUT - 1.2 V| / 1.2 V of step 2) and untrimmed_err_pct (code 8,
-step 1). Each point is an operating point of the settled active state (pumice.spice): one settling
-run at 27 C and one at each of 0 and 70 C give the starting voltages; a point where the reference
-has not started (VREF below 0.3 V or RDY low) fails the bench rather than give a figure.
+seed) and $SIGNOFF_NETLIST (the leaf cells). At the corner's process and seed, at 27 C, 1.8 V and
+10 uA:
+  1. VOUT at the nominal code 8 gives untrimmed_err_pct;
+  2. the divider's law (VOUT moves 1.43 % a code, docs/design.md) predicts the code nearest 1.2 V;
+     that code and its two neighbours are simulated and the one nearest 1.2 V is chosen;
+  3. the chosen code at 0 and 100 uA x 1.5 and 2.2 V x 0 and 70 C gives vout_err_pct, the worst
+     |VOUT - 1.2 V| / 1.2 V.
+Every point is an operating point of the settled active state (pumice.spice). Several points share
+one settling run; a point whose operating point does not converge from it is settled on its own. A
+point where the reference has not started (VREF below 0.3 V or RDY low) fails the bench.
 """
 import sys
 
@@ -16,7 +19,7 @@ from .settle import worst
 from .spice import Env, macro, params, run, running, settled, values
 
 TARGET = 1.2
-SEARCH = dict(temp=27.0, vsup=1.8, iload=10e-6)
+STEP = 0.0143
 CHECKS = [dict(temp=temp, vsup=vsup, iload=iload) for temp in (0.0, 70.0) for vsup in (1.5, 2.2) for iload in (0.0, 100e-6)]
 
 
@@ -35,35 +38,53 @@ def deck(env, temp, nodesets, points):
 
 
 def results(log, count):
+    """Each point's values, or None where its operating point did not converge."""
     found = []
     for index in range(count):
-        point = values(log, [f"vout_{index}", f"vref_{index}", f"rdy_{index}"])
+        try:
+            point = values(log, [f"vout_{index}", f"vref_{index}", f"rdy_{index}"])
+        except MeasureError:
+            found.append(None)
+            continue
         point = {key.split("_")[0]: value for key, value in point.items()}
         running(point, f"point {index}")
         found.append(point)
     return found
 
 
+def simulate(env, name, temp, base, points):
+    """VOUT at each point (dicts of code, vsup, iload), from one settling run at `base`."""
+    nodesets = settled(env, f"{name}_settle", temp=temp, b=0, **base)
+    found = results(run(env.folder, name, deck(env, temp, nodesets, points), strict=False), len(points))
+    for index, point in enumerate(points):
+        if found[index] is None:  # settle this point on its own
+            alone = settled(env, f"{name}_{index}_settle", temp=temp, b=0, **point)
+            found[index] = results(run(env.folder, f"{name}_{index}", deck(env, temp, alone, [point])), 1)[0]
+            if found[index] is None:
+                raise MeasureError(f"no operating point at {temp:g} C, {point}")
+    return [point["vout"] for point in found]
+
+
 def main():
     try:
         env = Env()
-        start = settled(env, "trim_settle27", temp=27.0, vsup=1.8, iload=10e-6, code=8, b=0)
-        search = [dict(SEARCH, code=code) for code in range(16)]
-        found = results(run(env.folder, "trim_search", deck(env, 27.0, start, search)), len(search))
-        errors = {code: (point["vout"] - TARGET) / TARGET * 100 for code, point in enumerate(found)}
-        code = min(errors, key=lambda key: abs(errors[key]))
+        search = dict(vsup=1.8, iload=10e-6)
+        (untrimmed,) = simulate(env, "trim_nominal", 27.0, dict(search, code=8), [dict(search, code=8)])
+        guess = min(15, max(0, round(8 + (TARGET / untrimmed - 1) / STEP)))
+        codes = [code for code in (guess - 1, guess, guess + 1) if 0 <= code <= 15]
+        near = simulate(env, "trim_search", 27.0, dict(search, code=guess), [dict(search, code=code) for code in codes])
+        code = min(zip(codes, near), key=lambda pair: abs(pair[1] - TARGET))[0]
         measured = {}
         for temp in (0.0, 70.0):
-            nodesets = settled(env, f"trim_settle{temp:g}", temp=temp, vsup=1.8, iload=10e-6, code=code, b=0)
-            points = [dict(p, code=code) for p in CHECKS if p["temp"] == temp]
-            for p, m in zip(points, results(run(env.folder, f"trim_check{temp:g}", deck(env, temp, nodesets, points)), len(points))):
-                measured[f"{temp:g}C_{p['vsup']:g}V_{p['iload'] * 1e6:g}uA"] = (m["vout"] - TARGET) / TARGET * 100
+            points = [dict(vsup=p["vsup"], iload=p["iload"], code=code) for p in CHECKS if p["temp"] == temp]
+            for point, vout in zip(points, simulate(env, f"trim_check{temp:g}", temp, dict(search, code=code), points)):
+                measured[f"{temp:g}C_{point['vsup']:g}V_{point['iload'] * 1e6:g}uA"] = (vout - TARGET) / TARGET * 100
         name, err = worst(measured)
     except MeasureError as error:
         print(f"Error: trim: {error}")
         return 1
     print(f"code = {code}")
-    print(f"untrimmed_err_pct = {abs(errors[8]):.4f}")
+    print(f"untrimmed_err_pct = {abs(untrimmed - TARGET) / TARGET * 100:.4f}")
     print(f"vout_err_pct = {abs(err):.4f}")
     print(f"* worst point: {name}")
     return 0

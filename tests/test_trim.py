@@ -35,9 +35,9 @@ def test_a_reference_that_has_not_started_fails():
         results("vout_0 = 0.01\nvref_0 = 0.0\nrdy_0 = 0.0\n", 1)
 
 
-def test_a_missing_point_fails():
-    with pytest.raises(MeasureError, match="vout_1"):
-        results("vout_0 = 1.2\nvref_0 = 0.6\nrdy_0 = 1\n", 2)
+def test_a_point_without_operating_point_reads_as_none():
+    found = results("vout_0 = 1.2\nvref_0 = 0.6\nrdy_0 = 1\n", 2)
+    assert found[0]["vout"] == 1.2 and found[1] is None
 
 
 RAW = """Title: test

@@ -20,6 +20,10 @@ from .waveform import NUMBER
 
 SETTLE_S = 1.5e-3        # transient from the supply ramp to the settled active state
 RAMP_S = 20e-6           # supply ramp of the settling run
+# Maximum time steps of the settling run, tried in turn: ngspice at times stops with 'timestep too
+# small' at the wake's logic edges (RDY, the speed-up's comparator), and another step history passes
+# them (docs/failures.md). Only the run's last point is used, so the step does not change the result.
+STEPS = (0.5e-6, 0.37e-6, 0.23e-6)
 
 
 class Env:
@@ -115,12 +119,19 @@ def settled(env, name, temp=None, **values):
     values: vsup, iload, code, b; boost='held' holds BOOSTA at b x VDD as macro() does.
     """
     boost = values.pop("boost", None)
-    lines = ["* settling run: supply ramp with EN high, to the settled active state",
-             env.header(temp), f'.include "{env.netlist}"', env.top, params(**values),
-             *macro(True, "joined", boost),
-             ".control", "set num_threads=1", f"tran 200n {SETTLE_S:g} {SETTLE_S - 2e-6:g} 0.5u",
-             "set filetype=ascii", f"write {name}.raw", ".endc", ".end"]
-    run(env.folder, name, "\n".join(lines) + "\n")
+    for attempt, step in enumerate(STEPS):
+        lines = ["* settling run: supply ramp with EN high, to the settled active state",
+                 env.header(temp), f'.include "{env.netlist}"', env.top, params(**values),
+                 *macro(True, "joined", boost),
+                 ".control", "set num_threads=1", f"tran 200n {SETTLE_S:g} {SETTLE_S - 2e-6:g} {step:g}",
+                 "set filetype=ascii", f"write {name}.raw", ".endc", ".end"]
+        try:
+            run(env.folder, name, "\n".join(lines) + "\n")
+            break
+        except MeasureError as error:
+            if "timestep too small" not in str(error).lower() or attempt == len(STEPS) - 1:
+                raise
+            print(f"* {name}: ngspice stopped ({error}); again with a maximum step of {STEPS[attempt + 1]:g} s")
     voltages = last_point(env.folder / f"{name}.raw")
     # FBD and FBO both exist in the settling run, joined by vfj: a broken loop starts from them too.
     return [f".nodeset v({node})={value:.9g}" for node, value in voltages.items()]

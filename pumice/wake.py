@@ -90,7 +90,15 @@ def simulate(env, iload, sb):
              f"tran 100n {t_en + RECORD_S:g}", "set wr_singlescale", "set wr_vecnames",
              "wrdata wake.dat v(en) v(vout) v(pg) v(xdut.xm.vreff) v(xdut.xm.done) " + " ".join(FILTER_CAPS),
              ".endc", ".end"]
-    run(env.folder, "wake_tran", "\n".join(lines) + "\n")
+    text = "\n".join(lines) + "\n"
+    for attempt, step in enumerate((None, 73e-9, 47e-9)):
+        try:
+            run(env.folder, "wake_tran", text if step is None else text.replace(f"tran 100n {t_en + RECORD_S:g}", f"tran 100n {t_en + RECORD_S:g} 0 {step:g}"))
+            return
+        except MeasureError as error:
+            if "timestep too small" not in str(error).lower() or attempt == 2:
+                raise
+            print(f"* wake_tran: ngspice stopped ({error}); again with a smaller maximum step")
 
 
 def main(argv):

@@ -131,7 +131,7 @@ def settled(env, name, temp=None, **values):
         except MeasureError as error:
             if "timestep too small" not in str(error).lower() or attempt == len(STEPS) - 1:
                 raise
-            print(f"* {name}: ngspice stopped ({error}); again with a maximum step of {STEPS[attempt + 1]:g} s")
+            print(f"* {name}: ngspice stopped at an edge; again with a maximum step of {STEPS[attempt + 1]:g} s")
     voltages = last_point(env.folder / f"{name}.raw")
     # FBD and FBO both exist in the settling run, joined by vfj: a broken loop starts from them too.
     return [f".nodeset v({node})={value:.9g}" for node, value in voltages.items()]

@@ -98,7 +98,7 @@ def simulate(env, iload, sb):
         except MeasureError as error:
             if "timestep too small" not in str(error).lower() or attempt == 2:
                 raise
-            print(f"* wake_tran: ngspice stopped ({error}); again with a smaller maximum step")
+            print("* wake_tran: ngspice stopped at an edge; again with a smaller maximum step")
 
 
 def main(argv):

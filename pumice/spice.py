@@ -18,7 +18,7 @@ from pathlib import Path
 from . import MeasureError
 from .waveform import NUMBER
 
-SETTLE_S = 1.5e-3        # transient from the supply ramp to the settled active state
+SETTLE_S = 0.8e-3        # transient from the supply ramp to the settled active state (DONE by about 0.35 ms at ss_cold)
 RAMP_S = 20e-6           # supply ramp of the settling run
 # Maximum time steps of the settling run, tried in turn: ngspice at times stops with 'timestep too
 # small' at the wake's logic edges (RDY, the speed-up's comparator), and another step history passes

@@ -82,3 +82,19 @@ Each failure met while designing, with its cause and fix. Newest last.
   turned on.
 - Fix: static loads are resistors (1.2 V / I); the load step adds a current source only once the
   macro regulates.
+
+## ldo_speedup: the hold ended while VREF still moved
+- Seen: wake bench at tt (schematic): VREFF left at 0.544 V against VREF's final 0.537 V (+1.3 %),
+  VOUT 1 ms after the wake 0.5-1.3 % high.
+- Cause: in the whole macro VREF kept moving for about 100 us after RDY; the 48 us hold tied VREFF
+  to a VREF that had not settled, then let go (second review, case 2).
+- Fix: the hold's timer capacitor is four times larger (190 us). The output does not wait for it.
+
+## ngspice stops at the wake's logic edges
+- Seen: settling transients of the trim search stopped with 'timestep too small' at 9-140 us, at
+  different edges (RDY's rise, the speed-up's comparator) for different seeds; the same deck passed
+  with another maximum step.
+- Cause: not found yet: Newton fails at the step floor at a logic edge of the nA-biased gates. Not a
+  circuit failure: the waveform up to the stop is smooth.
+- Fix for now: the settling and wake runs of pumice retry with a smaller maximum step; the plain
+  decks keep theirs, and a stop there leaves the row unmeasured (signoff/pending).

@@ -12,7 +12,7 @@ import os
 import sys
 
 from . import MeasureError
-from .spice import Env, macro, params, run, running, settled, values
+from .spice import OP_SETUP, Env, macro, params, run, running, settled, values
 
 
 def main():
@@ -25,7 +25,7 @@ def main():
         nodesets = settled(env, "loop_settle", boost=held, **setting)
         lines = ["* loop gain at the settled active state", env.header(), f'.include "{env.netlist}"', env.top,
                  params(**setting), *macro(False, "broken", held), *nodesets,
-                 ".control", "set num_threads=1", "op",
+                 ".control", "set num_threads=1", OP_SETUP, "op",
                  "let ref_v = v(xdut.vref)", "let rdy_v = v(xdut.rdy)/v(vdd)", "let vout_op_v = v(vout)",
                  "print ref_v rdy_v vout_op_v",
                  "ac dec 40 0.01 100meg",

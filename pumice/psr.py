@@ -6,7 +6,7 @@ normal state (ldo_ctrl's BOOST, released once PG has risen). Prints ref_v, vout_
 import sys
 
 from . import MeasureError
-from .spice import Env, macro, params, run, running, settled, values
+from .spice import OP_SETUP, Env, macro, params, run, running, settled, values
 
 
 def main():
@@ -16,7 +16,7 @@ def main():
         nodesets = settled(env, "psr_settle", **setting)
         lines = ["* supply rejection at the settled active state", env.header(), f'.include "{env.netlist}"',
                  env.top, params(**setting), *macro(False, "joined", None, supply_ac=True), *nodesets,
-                 ".control", "set num_threads=1", "op",
+                 ".control", "set num_threads=1", OP_SETUP, "op",
                  "let ref_v = v(xdut.vref)", "let rdy_v = v(xdut.rdy)/v(vdd)", "let vout_op_v = v(vout)",
                  "print ref_v rdy_v vout_op_v",
                  "ac dec 20 10 1meg", "meas ac psr_at find vdb(vout) at=1k", "let psr_db = -psr_at",

@@ -90,6 +90,12 @@ def macro(ramp, loop="joined", boost=None, supply_ac=False):
     return lines
 
 
+# Before each operating point: ngspice's own fallback, a transient operating point, is cut to 2 ns.
+# A point that needs it is refused anyway (run() fails on 'transient op'), and the default 10 us of
+# it ran for many minutes at ss_cold before failing.
+OP_SETUP = "optran 1 1 1 1n 2n 0"
+
+
 def params(**values):
     return ".param " + " ".join(f"{name}={value:g}" for name, value in values.items())
 

@@ -16,7 +16,7 @@ import sys
 
 from . import MeasureError
 from .settle import worst
-from .spice import Env, macro, params, run, running, settled, values
+from .spice import OP_SETUP, Env, macro, params, run, running, settled, values
 
 TARGET = 1.2
 STEP = 0.0143
@@ -28,7 +28,7 @@ def deck(env, temp, nodesets, points):
     first = points[0]
     lines = [f"* trim points at {temp:g} C", env.header(temp), f'.include "{env.netlist}"', env.top,
              params(vsup=first["vsup"], iload=first["iload"], code=first["code"], b=0), *macro(False), *nodesets,
-             ".control", "set num_threads=1"]
+             ".control", "set num_threads=1", OP_SETUP]
     for index, point in enumerate(points):
         lines += [f"alterparam code={point['code']}", f"alterparam iload={point['iload']:g}",
                   f"alterparam vsup={point['vsup']:g}", "reset", "op",

@@ -21,7 +21,7 @@ import numpy as np
 
 from . import MeasureError
 from .settle import crossing, settling_time, stays_from
-from .spice import Env, macro, params, run, running, settled, trim_lines, values
+from .spice import OP_SETUP, Env, macro, params, run, running, settled, trim_lines, values
 from .waveform import read_table, read_values
 
 COLUMNS = ["v(en)", "v(vout)", "v(pg)", "v(xdut.xm.vreff)", "v(xdut.xm.done)"]
@@ -72,7 +72,7 @@ def simulate(env, iload, sb):
     setting = dict(vsup=env.vdd, iload=iload, code=8, b=0)
     nodesets = settled(env, "wake_settle", **setting)
     lines = ["* DC values of the settled active state", env.header(), f'.include "{env.netlist}"', env.top,
-             params(**setting), *macro(False), *nodesets, ".control", "set num_threads=1", "op",
+             params(**setting), *macro(False), *nodesets, ".control", "set num_threads=1", OP_SETUP, "op",
              "let vout_dc = v(vout)", "let vreff_dc = v(xdut.vreff)", "let vref_dc = v(xdut.vref)",
              "let rdy_dc = v(xdut.rdy)/v(vdd)", "print vout_dc vreff_dc vref_dc rdy_dc", ".endc", ".end"]
     log = run(env.folder, "wake_dc", "\n".join(lines) + "\n")

@@ -98,3 +98,10 @@ Each failure met while designing, with its cause and fix. Newest last.
   circuit failure: the waveform up to the stop is smooth.
 - Fix for now: the settling and wake runs of pumice retry with a smaller maximum step; the plain
   decks keep theirs, and a stop there leaves the row unmeasured (signoff/pending).
+
+## No operating point of the settled macro at ss_cold
+- Seen: the loop, psr and wake benches at ss_cold (schematic): with the settling run's voltages as
+  .nodeset, ngspice's operating point still needs gmin and source stepping, fails, and falls back to
+  a transient operating point, which pumice refuses; at tt and ff_hot the same decks converge.
+- Cause: not found yet (open, signoff/pending). The ngspice fallback is cut to 2 ns (optran) so that
+  such a point fails at once; the stepping before it still takes some minutes.

@@ -8,7 +8,7 @@ README's results table, on the schematic (no layout yet), unless a block bench i
 | finding | shown by | figure | status |
 |---|---|---|---|
 | R1 amplifier inputs wired for positive feedback | `loop` bench: sign of the low-frequency return ratio checked before any margin (row `loop_sign`); FB on INP in `ip/ldo.spice`; planted fault `ota_inputs_swapped` | sign_ok = 1 at tt and ff_hot, all loads | fixed; not measured at ss_cold (pending) |
-| R2 speed-up races the reference; ARM as a pulse | ARM a level set while RDY = 0 (`ip/ldo_ctrl.spice`); `wake` prints `injected_pc` beside `t_ref_us`; `pdpulse` bench: PD pulses of 1, 10, 100 us (row `pd_pulse_return`) | injected_pc 4.9 pC (tt), 4.3 pC (ff_hot) | fixed (level ARM); PD-pulse return open (pending) |
+| R2 speed-up races the reference; ARM as a pulse | ARM a level set while RDY = 0 (`ip/ldo_ctrl.spice`); `wake` prints `injected_pc` beside `t_ref_us`; `pdpulse` bench: PD pulses of 1, 10, 100 us (row `pd_pulse_return`) | injected_pc 4.9 pC (tt), 4.3 pC (ff_hot); PG back 116-119 us (tt), 108 us (ff_hot) after PD pulses | fixed; ss_cold in CI |
 | R3 leakage into VREFF | `leak` bench (block: filter, speed-up, amplifier input), row `vreff_leakage` at ss_cold and ff_hot; the 20 ms no-drift transient is not built | 0.0025 / 0.032 / 0.0002 % (tt / ss_cold / ff_hot, block bench) | met on the block; 20 ms drift run open |
 | R4 zero-load margin at ss_cold; slew | minimum-current sink mirrored from VBN (`ip/ldo_divider.spice`); `loop` at 0, 100 nA, 1, 10, 100 uA at every corner, normal and BOOST (rows `phase_margin`, `phase_margin_light`, `phase_margin_boost`); prints `ugf_hz`, `p2_hz` | PM 70.4-89.1 deg tt, 72.0-89.3 deg ff_hot; BOOST 69.3-84.6 deg tt, 70.6-85.6 deg ff_hot, 83.9 deg ss_cold at 100 uA; UGF 4.1 kHz, p2 24-39 kHz at 0 uA | met where measured; ss_cold normal state without an operating point (pending) |
 | R5 feedback-free core can't give a 3:1 bias spread | beta-multiplier bias cell in `ip/ldo_vref.spice`; `vref` bench at the three corners (row `bias_spread`); crossings run once on the block (helper run, schematic): 44.1-54.3 nA, 1.23:1 | 48.6 / 45.6 / 51.4 nA (tt / ss_cold / ff_hot) | fixed |
@@ -16,7 +16,7 @@ README's results table, on the schematic (no layout yet), unless a block bench i
 | R7 start-up figure from an .op | `start` and `function` read VOUT from the transient at fixed times (rows `startup`, `function`) | start 1.2012 / 1.2520 / 1.1739 V; function 1.2010 / 1.2504 / 1.1738 V | fixed, met |
 | R8 PG drops on every load step | slow falling edge in `ip/ldo_pgood.spice`; `step` prints `pg_low_us` (row `pg_on_step`); the 150 uA overload at ss_cold is not built | pg_low_us 0 at all three corners; undershoot 215 / 203 / 236 mV | fixed, met; overload case open |
 | R9 wake settling with UGF below p2 | BOOST (x8 amplifier bias, 5 uA bleeder) until PG; `wake` prints `t_out_us`; `loop` with boost = 1 prints `ugf_hz` | t_out_us 44 us (tt, 0 uA), 48 us (ff_hot); BOOST UGF 29 kHz | fixed at tt, ff_hot |
-| R10 PG high in brown-out | fail-safe pull-down while VDD < 1.35 V or RDY = 0; `brownout` bench (row `pg_brownout`) | see the sign-off run (brownout bench) | built; figure in CI |
+| R10 PG high in brown-out | fail-safe pull-down while VDD < 1.35 V or RDY = 0; `brownout` bench (row `pg_brownout`) | pg_false_us 0 at tt; 119 us ff_hot and 81 us ss_cold at 0 uA | missed (pending) |
 | R11 pass device on before the loop has bias | OFF held until RDY; `start` prints `peak_v` (row `startup_peak`); `supply_step` (row `supply_step_peak`) | start peak 1.219 / 1.273 / 1.198 V; supply step peak 1.87 V tt, 1.84 V ff_hot | start met; supply step missed (pending) |
 | case 1 VDD-good threshold vs untrimmed VREF | trim code into `ldo_pgood`; block bench `benches/blocks/pgood_thresholds.sp` | 1.40-1.41 V falling, 1.46 V rising at codes 0/8/15, three corners (block bench, schematic) | fixed; the per-seed check at 1.5 V is open |
 | case 2 speed-up ends while VREF settles | hold outlasting VREF's settling (`ip/ldo_speedup.spice`); row `wake_residual` | vout_err_1ms_pct 0.070 % tt, 0.008 % ff_hot (0 uA) | fixed (190 us hold); ss_cold open |

@@ -76,3 +76,12 @@ The loop, psr and trim benches need the operating point of the whole macro. At s
 gmin and source stepping fail on it and fall back to a transient operating point with floating
 nodes; those benches set `.option rshunt=1e14` (10 fA per volt at each node, below every current
 that they measure). The leak bench, which measures femtoampere currents at VREFF, does not.
+
+## Known weakness of the DC values (read at review)
+
+In the settled operating point, VREFF is set by femtoampere currents (the pseudo-resistor's
+conductance is 0.2-400 pS), far below ngspice's current tolerance. So the operating point keeps
+VREFF close to the settling run's last value instead of solving it: at tt, vreff_dc was 0.5377 V
+against VREF's 0.5371 V. The wake bench's DC values of VREFF and VOUT, and the trim's VOUT, therefore
+carry what the speed-up left on VREFF in the settling run. The leak bench bounds the true DC error
+(R3); a DC value of VREFF solved independently of the settling run is open (signoff/pending).

@@ -15,7 +15,7 @@
 *              divider and INN (VREF) has 1 MOhm source impedance: neither can be divided here.
 *   VDD-good   rhigh divider VDD -> VSS (40 MOhm, 45 nA at 1.8 V) with 16 taps b(code); a 4-level
 *              tree of transmission gates driven by T3..T0 picks b(code) = b8/(1 + 0.0143 (code - 8)),
-*              b8 = 0.6/1.44, the same law as the output divider, so that VREF/b(code) = 1.44 V on
+*              b8 = VREF_NOM/1.44, the same law as the output divider, so that VREF/b(code) = 1.44 V on
 *              every trimmed part; a second comparator with a little hysteresis compares it with VREF
 *              (measured 1.46 V rising, 1.41 V falling, codes 0/8/15, tt, ss_cold and ff_hot).
 *              Four bits, not three: with the same law the only error left is the trim half step
@@ -66,26 +66,27 @@ xmp_c2  CMP  CMPB VDD VDD sg13_hv_pmos w=1.5u l=0.5u ; CMP (hysteresis switch an
 xmn_c2  CMP  CMPB VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 
 * ---- VDD-good: rhigh divider, 16 taps ----------------------------------------------------------
-* b(k) = b8/(1 + 0.0143 (k - 8)), b8 = 0.6/1.44; rhigh about 2.96 kOhm per um at w = 0.5u.
+* b(k) = b8/(1 + 0.0143 (k - 8)), b8 = VREF_NOM/1.44 = 0.537/1.44 (VREF_NOM of ldo_divider.spice);
+* rhigh about 2.96 kOhm per um at w = 0.5u, 13529 um in all (40 MOhm).
 xmp_dt  ntop ENAB VDD VDD sg13_hv_pmos w=2u l=0.5u   ; divider switch, about 30 kOhm << 40 MOhm;
 *                                                      at the top so a weak switch reads VDD low
-xr_t    ntop d0  VSS rhigh w=0.5u l=7164u   ; 1 - b(0)          21.18 MOhm
-xr_0    d0   d1  VSS rhigh w=0.5u l=101.2u  ; b(0)  - b(1)       299 kOhm
-xr_1    d1   d2  VSS rhigh w=0.5u l=98.0u   ; b(1)  - b(2)
-xr_2    d2   d3  VSS rhigh w=0.5u l=95.0u
-xr_3    d3   d4  VSS rhigh w=0.5u l=92.1u
-xr_4    d4   d5  VSS rhigh w=0.5u l=89.3u
-xr_5    d5   d6  VSS rhigh w=0.5u l=86.7u
-xr_6    d6   d7  VSS rhigh w=0.5u l=84.2u
-xr_7    d7   d8  VSS rhigh w=0.5u l=81.8u
-xr_8    d8   d9  VSS rhigh w=0.5u l=79.5u
-xr_9    d9   d10 VSS rhigh w=0.5u l=77.3u
-xr_10   d10  d11 VSS rhigh w=0.5u l=75.1u
-xr_11   d11  d12 VSS rhigh w=0.5u l=73.1u
-xr_12   d12  d13 VSS rhigh w=0.5u l=71.2u
-xr_13   d13  d14 VSS rhigh w=0.5u l=69.3u
-xr_14   d14  d15 VSS rhigh w=0.5u l=67.5u   ; b(14) - b(15)      200 kOhm
-xr_b    d15  VSS VSS rhigh w=0.5u l=5124u   ; b(15)              15.15 MOhm
+xr_t    ntop d0  VSS rhigh w=0.5u l=7832.3u   ; 1 - b(0)          23.18 MOhm
+xr_0    d0   d1  VSS rhigh w=0.5u l=90.5u  ; b(0)  - b(1)       268 kOhm
+xr_1    d1   d2  VSS rhigh w=0.5u l=87.7u   ; b(1)  - b(2)
+xr_2    d2   d3  VSS rhigh w=0.5u l=85.0u
+xr_3    d3   d4  VSS rhigh w=0.5u l=82.4u
+xr_4    d4   d5  VSS rhigh w=0.5u l=80.0u
+xr_5    d5   d6  VSS rhigh w=0.5u l=77.6u
+xr_6    d6   d7  VSS rhigh w=0.5u l=75.3u
+xr_7    d7   d8  VSS rhigh w=0.5u l=73.2u
+xr_8    d8   d9  VSS rhigh w=0.5u l=71.1u
+xr_9    d9   d10 VSS rhigh w=0.5u l=69.2u
+xr_10   d10  d11 VSS rhigh w=0.5u l=67.3u
+xr_11   d11  d12 VSS rhigh w=0.5u l=65.4u
+xr_12   d12  d13 VSS rhigh w=0.5u l=63.7u
+xr_13   d13  d14 VSS rhigh w=0.5u l=62.0u
+xr_14   d14  d15 VSS rhigh w=0.5u l=60.4u   ; b(14) - b(15)      179 kOhm
+xr_b    d15  VSS VSS rhigh w=0.5u l=4586.2u   ; b(15)              13.58 MOhm
 
 * tap tree: 2:1 transmission-gate muxes, level 1 by T0, then T1, T2, T3 (code = 8 T3 + 4 T2 + 2 T1 + T0).
 * Each gate is an NMOS (gate S, passes when S = 1) and a PMOS (gate SB, keeps the pass on at low VDD),

@@ -1,7 +1,8 @@
-"""Settling of a waveform towards a DC value known from an operating point.
+"""Settling of a waveform towards a DC value, and the DC values of a settled record.
 
-The DC value is given, never taken from the end of the window: a waveform that has not settled by
-the end of its window must fail, not define its own target.
+The DC value is given to the settling functions, never taken from the end of their window: a
+waveform that has not settled by the end of its window must fail, not define its own target.
+dc_point gives those DC values from a separate, settled part of a record (docs/design.md, 'DC values').
 """
 import numpy as np
 
@@ -91,6 +92,37 @@ def time_constant(t, y, final, start, low=0.5, high=0.05):
     if slope >= 0:
         raise MeasureError("the error does not decay")
     return -1.0 / slope
+
+
+def dc_point(t, vout, vref, vreff, at, window=100e-6, flat=5e-4):
+    """DC values of VREF, VREFF and VOUT from a record of the settled active state, read at `at`.
+
+    The reference filter passes DC, so VREFF's DC value is VREF's; what VREFF still lacks at `at` is
+    the speed-up's residual, which the filter removes only over tens of milliseconds. The loop holds
+    the divider's tap at VREFF, so VOUT is proportional to VREFF and its DC value is
+    VOUT x VREF / VREFF (an amplifier offset Vos adds an error of Vos x (VOUT/VREFF) x the residual,
+    below 0.1 mV here). Both VREF and VOUT must be flat over the `window` before `at`, within `flat`
+    of their value: a record that still moves there has no DC value to give.
+    Returns vref, vreff_dc (= vref), vout_dc, and vreff and vout as read, with residual = VREFF/VREF - 1.
+    """
+    t, vout = _check(t, vout)
+    _, vref = _check(t, vref)
+    _, vreff = _check(t, vreff)
+    if at > t[-1] or at - window < t[0]:
+        raise MeasureError(f"the record ({t[0]:g} to {t[-1]:g} s) does not hold the window before {at:g} s")
+    values = {}
+    for name, y in (("vref", vref), ("vreff", vreff), ("vout", vout)):
+        inside = (t >= at - window) & (t <= at)
+        now = float(np.interp(at, t, y))
+        if now <= 0:
+            raise MeasureError(f"{name} is {now:g} V at {at:g} s: nothing to read a DC value from")
+        spread = float(np.max(np.abs(y[inside] - now))) if np.any(inside) else 0.0
+        if name != "vreff" and spread > flat * now:
+            raise MeasureError(f"{name} moves {spread / now:.3%} in the {window * 1e6:g} us before {at:g} s: not settled")
+        values[name] = now
+    return {"vref": values["vref"], "vreff_dc": values["vref"],
+            "vout_dc": values["vout"] * values["vref"] / values["vreff"],
+            "vreff": values["vreff"], "vout": values["vout"], "residual": values["vreff"] / values["vref"] - 1}
 
 
 def worst(figures):

@@ -90,10 +90,19 @@ def macro(ramp, loop="joined", boost=None, supply_ac=False):
     return lines
 
 
-# Before each operating point: ngspice's own fallback, a transient operating point, is cut to 2 ns.
-# A point that needs it is refused anyway (run() fails on 'transient op'), and the default 10 us of
-# it ran for many minutes at ss_cold before failing.
-OP_SETUP = "optran 1 1 1 1n 2n 0"
+# Before each operating point of ldo_open (instance xdut):
+# - the series resistor inside each of the filter's two cap_cmim (the kit's 55 mOhm) is set to 1 kOhm.
+#   At 55 mOhm the two capacitors put 36 S on VREFF's row of the matrix beside the pseudo-resistor's
+#   0.2 pS, which double precision keeps only to a few per cent: Newton's steps on VREFF are then
+#   tens of mV, the pseudo-resistor's conductance falls further, and the iteration ends in NaN below
+#   27 C (docs/failures.md). No DC current flows in a capacitor's branch, so the operating point is
+#   unchanged (VOUT within 34 uV for 1 kOhm, 10 kOhm or none), and the series zero moves from about
+#   600 GHz to 35 MHz, far above the loop's crossover (a few kHz; phase margin the same to 0.002 deg
+#   at ss, 27 C).
+# - ngspice's own fallback, a transient operating point, is cut to 2 ns: a point that needs it is
+#   refused anyway (run() fails on 'transient op').
+OP_SETUP = "\n".join(["alter @r.xdut.xfilt.xc1.r1[resistance]=1k", "alter @r.xdut.xfilt.xc2.r1[resistance]=1k",
+                      "optran 1 1 1 1n 2n 0"])
 
 
 def params(**values):
@@ -117,6 +126,23 @@ def run(folder, name, text, minutes=30, strict=True):
     if done.returncode != 0 or bad and strict:
         raise MeasureError(f"ngspice failed on {name}: {bad[0].strip() if bad else 'exit ' + str(done.returncode)}; see {name}.log")
     return log
+
+
+def transient(env, name, lines, stop, save, table, start=0.0):
+    """Run a transient deck (its element lines given) to `stop` and write the saved vectors to
+    `table` (a wrdata file with names). ngspice at times stops with 'timestep too small' at the
+    wake's logic edges; the run is then repeated with the next maximum step of STEPS, which changes
+    the step history and not the circuit (docs/failures.md)."""
+    for attempt, step in enumerate(STEPS):
+        deck = [*lines, ".control", "set num_threads=1", "save " + " ".join(save),
+                f"tran 100n {stop:g} {start:g} {step:g}", "set wr_singlescale", "set wr_vecnames",
+                f"wrdata {table} " + " ".join(save), ".endc", ".end"]
+        try:
+            return run(env.folder, name, "\n".join(deck) + "\n")
+        except MeasureError as error:
+            if "timestep too small" not in str(error).lower() or attempt == len(STEPS) - 1:
+                raise
+            print(f"* {name}: ngspice stopped at an edge; again with a maximum step of {STEPS[attempt + 1]:g} s")
 
 
 def settled(env, name, temp=None, **values):

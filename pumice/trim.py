@@ -1,84 +1,123 @@
 """Command bench 'trim': the trim search and the trimmed output error of one corner and seed.
 
 Run by signoff once for each corner and mismatch seed, in $SIGNOFF_DIR, with $SIGNOFF_HEADER (models,
-seed) and $SIGNOFF_NETLIST (the leaf cells). At the corner's process and seed, at 27 C, 1.8 V and
-10 uA:
-  1. VOUT at the nominal code 8 gives untrimmed_err_pct;
+seed) and $SIGNOFF_NETLIST (the leaf cells). At the corner's process and seed:
+  1. VOUT at the nominal code 8, 27 C, 1.8 V and 10 uA gives untrimmed_err_pct;
   2. the divider's law (VOUT moves 1.43 % a code, docs/design.md) predicts the code nearest 1.2 V;
      that code and its two neighbours are simulated and the one nearest 1.2 V is chosen;
   3. the chosen code at 0 and 100 uA x 1.5 and 2.2 V x 0 and 70 C gives vout_err_pct, the worst
      |VOUT - 1.2 V| / 1.2 V.
-Every point is an operating point of the settled active state (pumice.spice). Several points share
-one settling run; a point whose operating point does not converge from it is settled on its own. A
-point where the reference has not started (VREF below 0.3 V or RDY low) fails the bench.
+Every point is a DC value read from a transient of the whole macro (pumice.settle.dc_point): the macro
+powers up with EN high and settles, and each later point follows a change of the trim code, the load
+or the supply and a settling time; VOUT x VREF / VREFF is read there, after VREF and VOUT are checked
+flat. Four transients a seed: the nominal code at 27 C; the predicted code and its neighbours at
+27 C; the chosen code at 0 C and at 70 C, each through 1.5 V / 0 uA, 1.5 V / 100 uA, 2.2 V / 100 uA,
+2.2 V / 0 uA. A point where the reference has not started (VREF below 0.3 V or RDY low) fails.
 """
 import sys
 
+import numpy as np
+
 from . import MeasureError
-from .settle import worst
-from .spice import OP_SETUP, Env, macro, params, run, running, settled, values
+from .settle import dc_point, worst
+from .spice import Env, transient
+from .waveform import read_table
 
 TARGET = 1.2
 STEP = 0.0143
+SETTLE_S = 0.8e-3    # power-up to the first point (the settled active state by 0.35 ms at ss_cold)
+HOLD_S = 0.4e-3      # after each change of code, load or supply, to the next point (the load step
+                     # leaves a tail of about 60 us time constant)
+WINDOW_S = 50e-6     # VREF and VOUT must be flat within 0.05 % over this window before each point
+# The changes are slow enough that the macro follows them without large excursions (the DC values
+# are the point here, not the transients): 20 us edges for the code bits and the load (a 2 us load
+# edge dips VOUT by 200 mV and leaves a tail past 300 us at 0 C), and 200 us for the supply's
+# 1.5 -> 2.2 V (in 50 us VOUT overshot to 1.48 V at tt, 0 C and had not settled 300 us later).
+RAMP_S = 20e-6
+SUPPLY_RAMP_S = 200e-6
 CHECKS = [dict(temp=temp, vsup=vsup, iload=iload) for temp in (0.0, 70.0) for vsup in (1.5, 2.2) for iload in (0.0, 100e-6)]
+SAVE = ["v(vout)", "v(xdut.vref)", "v(xdut.vreff)", "v(xdut.rdy)", "v(vdd)"]
 
 
-def deck(env, temp, nodesets, points):
-    """One deck at one temperature with an operating point for each (code, vsup, iload)."""
-    first = points[0]
-    lines = [f"* trim points at {temp:g} C", env.header(temp), f'.include "{env.netlist}"', env.top,
-             params(vsup=first["vsup"], iload=first["iload"], code=first["code"], b=0), *macro(False), *nodesets,
-             ".control", "set num_threads=1", OP_SETUP]
-    for index, point in enumerate(points):
-        lines += [f"alterparam code={point['code']}", f"alterparam iload={point['iload']:g}",
-                  f"alterparam vsup={point['vsup']:g}", "reset", "op",
-                  f"let vout_{index} = v(vout)", f"let vref_{index} = v(xdut.vref)",
-                  f"let rdy_{index} = v(xdut.rdy)/v(vdd)", f"print vout_{index} vref_{index} rdy_{index}"]
-    return "\n".join(lines + [".endc", ".end"]) + "\n"
+def pwl(points):
+    """A pwl() source text from (time, value) steps, each step taking RAMP_S."""
+    out = [(0.0, points[0][1])]
+    for time, value in points[1:]:
+        out += [(time, out[-1][1]), (time + RAMP_S, value)]
+    return "pwl(" + " ".join(f"{t:.9g} {v:.9g}" for t, v in out) + ")"
 
 
-def results(log, count):
-    """Each point's values, or None where its operating point did not converge."""
+def schedule(steps):
+    """The points of one transient. steps: [(code, vsup, iload), ...]; the first is the power-up
+    state, each later one a change at the previous point's time. Returns [(time, step), ...]."""
+    times, now = [], SETTLE_S
+    for index, step in enumerate(steps):
+        if index:
+            now += HOLD_S + (SUPPLY_RAMP_S if step[1] != steps[index - 1][1] else 0.0)
+        times.append((now, step))
+    return times
+
+
+def deck(env, temp, steps):
+    """The element lines of one transient: the supply, code bits and load follow `steps`."""
+    points = schedule(steps)
+    vdd = [(0.0, 0.0), (20e-6, steps[0][1])]
+    for (time, step), (_, before) in zip(points[1:], points[:-1]):
+        if step[1] != before[1]:
+            vdd += [(time - HOLD_S - SUPPLY_RAMP_S, before[1]), (time - HOLD_S, step[1])]
+    lines = ["* trim points", env.header(temp), f'.include "{env.netlist}"', env.top,
+             "vdd VDD 0 pwl(" + " ".join(f"{t:.9g} {v:.9g}" for t, v in vdd) + ")",
+             "ren VDD EN 1k", "rpd 0 PD 1k"]
+    for bit in range(4):
+        levels = [(0.0, (steps[0][0] >> bit) & 1)] + [(time - HOLD_S, (step[0] >> bit) & 1) for time, step in points[1:]]
+        lines += [f"vb{bit} bit{bit} 0 {pwl(levels)}",
+                  f"bt{bit} tb{bit} 0 v=v(VDD)*v(bit{bit})", f"rt{bit} tb{bit} TRIM{bit} 1k"]
+    # the 10 uA search load is a resistor (it holds at power-up); the check loads are a current that
+    # changes only after the macro has settled, starting from none
+    if len({step[2] for step in steps}) == 1 and steps[0][2] > 0:
+        lines.append(f"rload VOUT 0 {TARGET / steps[0][2]:g}")
+    elif steps[0][2] == 0:
+        lines.append("iload VOUT 0 " + pwl([(0.0, 0.0)] + [(time - HOLD_S, step[2]) for time, step in points[1:]]))
+    else:
+        raise MeasureError("a changing load must start from none")
+    lines.append("xdut VDD 0 VOUT EN PD TRIM3 TRIM2 TRIM1 TRIM0 PG FBD FBD BOOSTC BOOSTC ldo_open")
+    return lines, points
+
+
+def read_points(table, points):
+    """The DC values of VOUT at each point of a transient's table."""
+    wave = read_table(table, SAVE)
+    t = wave["time"]
     found = []
-    for index in range(count):
-        try:
-            point = values(log, [f"vout_{index}", f"vref_{index}", f"rdy_{index}"])
-        except MeasureError:
-            found.append(None)
-            continue
-        point = {key.split("_")[0]: value for key, value in point.items()}
-        running(point, f"point {index}")
-        found.append(point)
+    for time, step in points:
+        dc = dc_point(t, wave["v(vout)"], wave["v(xdut.vref)"], wave["v(xdut.vreff)"], time, WINDOW_S)
+        rdy = float(np.interp(time, t, wave["v(xdut.rdy)"]) / np.interp(time, t, wave["v(vdd)"]))
+        if dc["vref"] < 0.3 or rdy < 0.5:
+            raise MeasureError(f"the reference has not started at {time:g} s (VREF {dc['vref']:.3f} V, RDY {rdy:.2f} of VDD)")
+        found.append(dc["vout_dc"])
     return found
 
 
-def simulate(env, name, temp, base, points):
-    """VOUT at each point (dicts of code, vsup, iload), from one settling run at `base`."""
-    nodesets = settled(env, f"{name}_settle", temp=temp, b=0, **base)
-    found = results(run(env.folder, name, deck(env, temp, nodesets, points), strict=False), len(points))
-    for index, point in enumerate(points):
-        if found[index] is None:  # settle this point on its own
-            alone = settled(env, f"{name}_{index}_settle", temp=temp, b=0, **point)
-            found[index] = results(run(env.folder, f"{name}_{index}", deck(env, temp, alone, [point])), 1)[0]
-            if found[index] is None:
-                raise MeasureError(f"no operating point at {temp:g} C, {point}")
-    return [point["vout"] for point in found]
+def simulate(env, name, temp, steps):
+    """VOUT's DC value at each step (code, vsup, iload) of one transient."""
+    lines, points = deck(env, temp, steps)
+    transient(env, name, lines, points[-1][0] + 1e-6, SAVE, f"{name}.dat")
+    return read_points(env.folder / f"{name}.dat", points)
 
 
 def main():
     try:
         env = Env()
-        search = dict(vsup=1.8, iload=10e-6)
-        (untrimmed,) = simulate(env, "trim_nominal", 27.0, dict(search, code=8), [dict(search, code=8)])
+        (untrimmed,) = simulate(env, "trim_nominal", 27.0, [(8, 1.8, 10e-6)])
         guess = min(15, max(0, round(8 + (TARGET / untrimmed - 1) / STEP)))
-        codes = [code for code in (guess - 1, guess, guess + 1) if 0 <= code <= 15]
-        near = simulate(env, "trim_search", 27.0, dict(search, code=guess), [dict(search, code=code) for code in codes])
+        codes = [code for code in (guess, guess - 1, guess + 1) if 0 <= code <= 15]
+        near = simulate(env, "trim_search", 27.0, [(code, 1.8, 10e-6) for code in codes])
         code = min(zip(codes, near), key=lambda pair: abs(pair[1] - TARGET))[0]
         measured = {}
         for temp in (0.0, 70.0):
-            points = [dict(vsup=p["vsup"], iload=p["iload"], code=code) for p in CHECKS if p["temp"] == temp]
-            for point, vout in zip(points, simulate(env, f"trim_check{temp:g}", temp, dict(search, code=code), points)):
-                measured[f"{temp:g}C_{point['vsup']:g}V_{point['iload'] * 1e6:g}uA"] = (vout - TARGET) / TARGET * 100
+            steps = [(code, 1.5, 0.0), (code, 1.5, 100e-6), (code, 2.2, 100e-6), (code, 2.2, 0.0)]
+            for step, vout in zip(steps, simulate(env, f"trim_check{temp:g}", temp, steps)):
+                measured[f"{temp:g}C_{step[1]:g}V_{step[2] * 1e6:g}uA"] = (vout - TARGET) / TARGET * 100
         name, err = worst(measured)
     except MeasureError as error:
         print(f"Error: trim: {error}")
@@ -87,6 +126,8 @@ def main():
     print(f"untrimmed_err_pct = {abs(untrimmed - TARGET) / TARGET * 100:.4f}")
     print(f"vout_err_pct = {abs(err):.4f}")
     print(f"* worst point: {name}")
+    for point, value in measured.items():
+        print(f"* {point}: {value:+.4f} %")
     return 0
 
 

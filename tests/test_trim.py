@@ -1,9 +1,10 @@
 """pumice.trim and pumice.spice: decks, raw files and the reading of results, without a simulator."""
+import numpy as np
 import pytest
 
 from pumice import MeasureError
 from pumice.spice import last_point
-from pumice.trim import CHECKS, deck, results
+from pumice.trim import CHECKS, HOLD_S, SAVE, SETTLE_S, SUPPLY_RAMP_S, deck, read_points
 
 
 class FakeEnv:
@@ -14,30 +15,64 @@ class FakeEnv:
         return f".temp {temp}"
 
 
-def test_deck_sets_every_point_at_its_temperature():
-    points = [dict(code=code, vsup=1.8, iload=10e-6) for code in (0, 15)]
-    text = deck(FakeEnv(), 70.0, [".nodeset v(vout)=1.2"], points)
-    assert text.count("\nop\n") == 2
-    assert "alterparam code=15" in text and ".temp 70.0" in text and ".nodeset v(vout)=1.2" in text
+CHECK_STEPS = [(9, 1.5, 0.0), (9, 1.5, 100e-6), (9, 2.2, 100e-6), (9, 2.2, 0.0)]
+
+
+def test_check_deck_follows_the_steps():
+    lines, points = deck(FakeEnv(), 70.0, CHECK_STEPS)
+    text = "\n".join(lines)
+    assert ".temp 70.0" in text
+    times = [time for time, _ in points]
+    assert times[0] == SETTLE_S
+    assert np.allclose(np.diff(times), [HOLD_S, HOLD_S + SUPPLY_RAMP_S, HOLD_S])
+    # the supply ramps to 2.2 V and is there HOLD_S before the third point
+    assert f"{times[2] - HOLD_S:.9g} 2.2" in text
+    # code 9 = bits 0 and 3 high throughout; the load is a current that starts from none
+    assert "vb0 bit0 0 pwl(0 1 " in text and "vb1 bit1 0 pwl(0 0 " in text and "vb3 bit3 0 pwl(0 1 " in text
+    assert "iload VOUT 0 pwl(0 0 " in text and "rload" not in text
+
+
+def test_search_deck_steps_the_code_under_a_resistive_load():
+    lines, points = deck(FakeEnv(), 27.0, [(7, 1.8, 10e-6), (6, 1.8, 10e-6), (8, 1.8, 10e-6)])
+    text = "\n".join(lines)
+    assert "rload VOUT 0 120000" in text and "iload" not in text
+    # bit 3 rises for code 8 only, HOLD_S before the last point
+    assert f"vb3 bit3 0 pwl(0 0 {points[1][0] - HOLD_S:.9g} 0" in text
 
 
 def test_checks_span_the_corners_of_use():
     assert {(p["temp"], p["vsup"], p["iload"]) for p in CHECKS} == {(t, v, i) for t in (0.0, 70.0) for v in (1.5, 2.2) for i in (0.0, 100e-6)}
 
 
-def test_results_read_each_point():
-    log = "vout_0 = 1.19\nvref_0 = 0.6\nrdy_0 = 1.0\nvout_1 = 1.25\nvref_1 = 0.61\nrdy_1 = 0.99\n"
-    assert [p["vout"] for p in results(log, 2)] == [1.19, 1.25]
+def write_table(path, t, columns):
+    rows = "\n".join(" ".join(f"{v:.9e}" for v in row) for row in zip(t, *columns))
+    path.write_text(" ".join(["time", *SAVE]) + "\n" + rows + "\n")
 
 
-def test_a_reference_that_has_not_started_fails():
+def test_points_read_the_dc_value_through_the_residual(tmp_path):
+    t = np.linspace(0, 1.2e-3, 2401)
+    vref = np.full_like(t, 0.6)
+    vreff = np.full_like(t, 0.603)          # 0.5 % left by the speed-up
+    vout = np.where(t < 1.0e-3, 1.206, 1.2261)
+    rdy = vdd = np.full_like(t, 1.8)
+    write_table(tmp_path / "p.dat", t, [vout, vref, vreff, rdy, vdd])
+    found = read_points(tmp_path / "p.dat", [(0.8e-3, None), (1.15e-3, None)])
+    assert found == pytest.approx([1.2, 1.22])
+
+
+def test_a_point_still_moving_fails(tmp_path):
+    t = np.linspace(0, 1.2e-3, 2401)
+    vout = 1.2 + 0.1 * np.exp(-t / 0.3e-3)    # 7 mV off at 0.8 ms, 1.3 mV move in the last 50 us
+    write_table(tmp_path / "p.dat", t, [vout, np.full_like(t, 0.6), np.full_like(t, 0.6), np.full_like(t, 1.8), np.full_like(t, 1.8)])
+    with pytest.raises(MeasureError, match="not settled"):
+        read_points(tmp_path / "p.dat", [(0.8e-3, None)])
+
+
+def test_a_reference_that_has_not_started_fails(tmp_path):
+    t = np.linspace(0, 1.2e-3, 2401)
+    write_table(tmp_path / "p.dat", t, [np.full_like(t, 0.01), np.full_like(t, 0.05), np.full_like(t, 0.05), np.zeros_like(t), np.full_like(t, 1.8)])
     with pytest.raises(MeasureError, match="not started"):
-        results("vout_0 = 0.01\nvref_0 = 0.0\nrdy_0 = 0.0\n", 1)
-
-
-def test_a_point_without_operating_point_reads_as_none():
-    found = results("vout_0 = 1.2\nvref_0 = 0.6\nrdy_0 = 1\n", 2)
-    assert found[0]["vout"] == 1.2 and found[1] is None
+        read_points(tmp_path / "p.dat", [(0.8e-3, None)])
 
 
 RAW = """Title: test

@@ -10,19 +10,21 @@ from pumice import MeasureError
 from pumice.wake import measure
 
 CASES = Path(__file__).parent / "cases"
-HEADER = "time v(en) v(vout) v(pg) v(xdut.xm.vreff) v(xdut.xm.done)"
+HEADER = "time v(en) v(vout) v(pg) v(xdut.xm.vref) v(xdut.xm.vreff) v(xdut.xm.done)"
 
 
-def write(folder, t_en=20e-6, tau_ref=10e-6, tau_out=20e-6, t_pg=150e-6, end=1.4e-3):
+def write(folder, t_en=20e-6, tau_ref=10e-6, tau_out=20e-6, t_pg=150e-6, end=1.4e-3, residual=0.0, vref_drift=0.0):
+    """A wake record: VREFF settles to VREF x (1 + residual), VOUT to 1.201 V x (1 + residual);
+    VREF is 0.6002 V after EN, rising by vref_drift (V/s) if asked."""
     t = np.linspace(0, end, 14001)
     en = np.where(t >= t_en, 1.8, 0.0)
-    vreff = np.where(t >= t_en, 0.6002 * (1 - np.exp(-(t - t_en) / tau_ref)), 0.0)
-    vout = np.where(t >= t_en, 1.201 * (1 - np.exp(-(t - t_en) / tau_out)), 0.0)
+    vref = np.where(t >= t_en, 0.6002 + vref_drift * (t - t_en), 0.0)
+    vreff = np.where(t >= t_en, 0.6002 * (1 + residual) * (1 - np.exp(-(t - t_en) / tau_ref)), 0.0)
+    vout = np.where(t >= t_en, 1.201 * (1 + residual) * (1 - np.exp(-(t - t_en) / tau_out)), 0.0)
     pg = np.where(t >= t_pg, 1.8, 0.0)
     done = np.where(t >= t_en + 50e-6, 1.8, 0.0)
-    rows = "\n".join(" ".join(f"{v:.9e}" for v in row) for row in zip(t, en, vout, pg, vreff, done))
+    rows = "\n".join(" ".join(f"{v:.9e}" for v in row) for row in zip(t, en, vout, pg, vref, vreff, done))
     (folder / "wake.dat").write_text(HEADER + "\n" + rows + "\n")
-    shutil.copy(CASES / "wake_dc.log", folder / "wake_dc.log")
 
 
 def test_known_wake(tmp_path):
@@ -47,7 +49,6 @@ def test_slow_output_doubles_the_time(tmp_path):
 
 
 def test_missing_waveform_fails(tmp_path):
-    shutil.copy(CASES / "wake_dc.log", tmp_path / "wake_dc.log")
     with pytest.raises(MeasureError, match="no such waveform"):
         measure(tmp_path)
 
@@ -55,16 +56,25 @@ def test_missing_waveform_fails(tmp_path):
 @pytest.mark.parametrize("case", ["garbled_wake.dat", "nonumber_wake.dat", "empty_wake.dat"])
 def test_broken_waveform_fails(tmp_path, case):
     shutil.copy(CASES / case, tmp_path / "wake.dat")
-    shutil.copy(CASES / "wake_dc.log", tmp_path / "wake_dc.log")
     with pytest.raises(MeasureError):
         measure(tmp_path)
 
 
-def test_missing_dc_value_fails(tmp_path):
-    write(tmp_path)
-    (tmp_path / "wake_dc.log").write_text("vout_dc = 1.2\n")
-    with pytest.raises(MeasureError, match="vreff_dc"):
+def test_a_reference_still_moving_at_the_end_fails(tmp_path):
+    write(tmp_path, vref_drift=5.0)  # 1 mV in the last 200 us: 0.17 %
+    with pytest.raises(MeasureError, match="vref moves"):
         measure(tmp_path)
+
+
+def test_residual_is_measured_against_the_reference(tmp_path):
+    # VREFF left 0.8 % high by the speed-up: VOUT's DC value is still 1.201 V, so VOUT is 0.8 % off
+    # 1 ms after the wake, and the times are taken against the DC values, not the record's end
+    write(tmp_path, residual=0.008)
+    figures = measure(tmp_path)
+    assert figures["residual_pct"] == pytest.approx(0.8, rel=1e-3)
+    assert figures["vout_err_1ms_pct"] == pytest.approx(0.8, rel=1e-3)
+    assert figures["t_ref_us"] == pytest.approx(10 * math.log(1.008 / 0.018), rel=0.01)
+    assert figures["t_wake_us"] == pytest.approx(130, abs=0.2)  # PG at 150 us; VOUT in 2 % at 72 us
 
 
 def test_injected_charge_is_the_integral_after_enable(tmp_path):

@@ -1,5 +1,5 @@
 ldo_pgood thresholds, delays, dip filter and VDD-good trip over trim codes
-* Stand-ins: VREF 0.6 V behind 1 MOhm; VBN from a diode-connected sg13_hv_nmos w=1u l=4u fed by 50 nA;
+* Stand-ins: VREF 0.537 V (VREF_NOM) behind 1 MOhm; VBN from a diode-connected sg13_hv_nmos w=1u l=4u fed by 50 nA;
 * logic inputs through 1 kOhm with 10 ns edges; PG loaded with 50 fF. VBN carries 1 pF for the gate
 * loads of the other blocks on that rail (without it the solver stalls on the lone high-impedance node).
 *  xa  code 8, {vdd}: INP ramps 0.94 -> 1.02 VREF in 1 ms and back in 1 ms: rise_pct, fall_pct
@@ -16,7 +16,7 @@ ldo_pgood thresholds, delays, dip filter and VDD-good trip over trim codes
 .lib cornerCAP.lib cap_typ
 .temp 27
 .param vdd=1.8
-.param vref=0.6
+.param vref=0.537
 .options method=gear reltol=1e-4
 
 * ---- shared stand-ins at {vdd} --------------------------------------------------------------------
@@ -70,21 +70,21 @@ xb vddb 0 enab rdyb inpb vref pgb vbnb t3 lo lo lo t3b hi hi t0b ldo_pgood
 cpgb pgb 0 50f
 
 * ---- xc: VDD trip over codes (each with its own supply, code and scaled VREF) ------------------------
-.param a0=0.6/(1-8*0.0143) a15=0.6/(1+7*0.0143)
+.param a0=0.537/(1-8*0.0143) a15=0.537/(1+7*0.0143)
 vddc vddc 0 pwl(0 2.2 0.2m 2.2 1.7m 1.0 3.2m 2.2)
 rhic vddc hic 1k
 rloc loc 0 1k
-* code 0: VREF 0.6775
+* code 0: VREF 0.6063
 vr0  r0_s 0 {a0}
 rr0  r0_s r0 1meg
 vi0  i0_s 0 {1.02*a0}
 ri0  i0_s i0 1k
 xc0 vddc 0 hic hic i0 r0 pgc0 vbnc0 loc loc loc loc hic hic hic hic ldo_pgood
-* code 8: VREF 0.6
+* code 8: VREF 0.537
 vi8  i8_s 0 {1.02*vref}
 ri8  i8_s i8 1k
 xc8 vddc 0 hic hic i8 vref pgc8 vbnc8 hic loc loc loc loc hic hic hic ldo_pgood
-* code 15: VREF 0.5454
+* code 15: VREF 0.4881
 vr15 r15_s 0 {a15}
 rr15 r15_s r15 1meg
 vi15 i15_s 0 {1.02*a15}

@@ -70,18 +70,27 @@ VFB / VOUT = 0.5; the output pole p2 = gm_pass / C_out with the pass current at 
 0.2 uA plus the sink's 0.4 uA. Both gm1 and the sink follow IB, so UGF / p2 stays put over the
 corners (R4). BOOST multiplies the OTA's bias by 8 and adds a 5 uA bleeder, raising UGF and p2 together.
 
-## Operating points
+## DC values
 
-The loop, psr and trim benches need the operating point of the whole macro. At ss_cold ngspice's
-gmin and source stepping fail on it and fall back to a transient operating point with floating
-nodes; those benches set `.option rshunt=1e14` (10 fA per volt at each node, below every current
-that they measure). The leak bench, which measures femtoampere currents at VREFF, does not.
+The wake and trim benches judge VOUT and VREFF against their DC values; the loop and psr benches
+need an operating point for their AC analysis.
 
-## Known weakness of the DC values (read at review)
-
-In the settled operating point, VREFF is set by femtoampere currents (the pseudo-resistor's
-conductance is 0.2-400 pS), far below ngspice's current tolerance. So the operating point keeps
-VREFF close to the settling run's last value instead of solving it: at tt, vreff_dc was 0.5377 V
-against VREF's 0.5371 V. The wake bench's DC values of VREFF and VOUT, and the trim's VOUT, therefore
-carry what the speed-up left on VREFF in the settling run. The leak bench bounds the true DC error
-(R3); a DC value of VREFF solved independently of the settling run is open (signoff/pending).
+- DC values are read from the end of a transient of the whole macro once it has settled
+  (pumice.settle.dc_point), not from an operating point. The reference filter passes DC, so VREFF's
+  DC value is VREF's; what VREFF lacks at the end of the record is the speed-up's residual, which
+  the filter removes only over tens of milliseconds. The loop holds the divider's tap at VREFF, so
+  VOUT is proportional to VREFF and its DC value is VOUT x VREF / VREFF (an amplifier offset Vos
+  adds Vos x VOUT / VREFF x the residual, below 0.1 mV). VREF and VOUT must be flat within 0.05 %
+  over the window before the reading (200 us in the wake record, 50 us at each trim point), or the
+  bench fails. The wake bench so measures the residual against the true DC value instead of
+  inheriting it (the first cut's operating point kept VREFF at the settling run's value, since the
+  pseudo-resistor's femtoampere currents lie below ngspice's tolerance).
+- The trim bench runs four transients a seed: the nominal code, the predicted code and its two
+  neighbours (the code stepped in one run), and at 0 C and at 70 C the chosen code through 1.5 V /
+  0 uA, 1.5 V / 100 uA, 2.2 V / 100 uA and 2.2 V / 0 uA, each point 400 us after its change.
+- Operating points (loop, psr): a settling transient gives every node's voltage as .nodeset, and
+  the operating point is solved from there (pumice.spice.settled). Before it, the series resistor of
+  the filter's two cap_cmim (55 mOhm in the kit) is set to 1 kOhm: beside the pseudo-resistor's
+  0.2 pS it made VREFF's row of the matrix lose the small term to rounding, and the Newton iteration
+  diverged below 27 C (docs/failures.md). No DC current flows there; the zero moves from 600 GHz to
+  35 MHz, far above the loop's few-kHz crossover.

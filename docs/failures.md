@@ -99,9 +99,37 @@ Each failure met while designing, with its cause and fix. Newest last.
 - Fix for now: the settling and wake runs of pumice retry with a smaller maximum step; the plain
   decks keep theirs, and a stop there leaves the row unmeasured (signoff/pending).
 
-## No operating point of the settled macro at ss_cold
-- Seen: the loop, psr and wake benches at ss_cold (schematic): with the settling run's voltages as
-  .nodeset, ngspice's operating point still needs gmin and source stepping, fails, and falls back to
-  a transient operating point, which pumice refuses; at tt and ff_hot the same decks converge.
-- Cause: not found yet (open, signoff/pending). The ngspice fallback is cut to 2 ns (optran) so that
-  such a point fails at once; the stepping before it still takes some minutes.
+## No operating point of the settled macro below 27 C
+- Seen: the loop, psr, wake and trim benches at ss_cold and at 0 C at every corner (schematic):
+  from the settling run's voltages as .nodeset, ngspice's first Newton iteration returns NaN on
+  every node; gmin stepping, source stepping and the transient fallback then fail. The same deck
+  at 27 C converges in 3 s; at 20 C it fails. Not cured by rshunt, gmin or pivot options.
+- Cause: rounding at VREFF. The kit's cap_cmim is a subcircuit with 55 mOhm in series with the
+  capacitor, so the filter's two capacitors put 36 S on VREFF's row of the matrix, beside the
+  pseudo-resistor's 0.2 pS (0 C, ss): double precision keeps the small term only to a few per cent,
+  Newton's steps on VREFF grow to tens of mV, the pseudo-resistor's conductance falls further and the
+  iteration diverges. ldo_filter alone fails the same way at 0 C; with the caps' series resistor
+  removed, the whole macro's operating point converges in 2 s. At 27 C the same rounding pushed
+  VREFF 0.7 mV off: the 'known weakness' of the first cut's DC values.
+- Fix: before an operating point the benches set those two series resistors to 1 kOhm (pumice.spice,
+  OP_SETUP): no DC current flows there, the point is unchanged, and the zero moves from 600 GHz to
+  35 MHz. The wake and trim benches read their DC values from settled transients instead
+  (docs/design.md, DC values), which the series resistor does not disturb within 1 ms.
+
+## The wake bench inherited the speed-up's residual
+- Seen: at tt the wake's DC value of VREFF was 0.5377 V against VREF's 0.5371 V: the operating point
+  kept VREFF at the settling run's last value (femtoampere currents below the solver's tolerance), so
+  the wake was judged against a DC value that already carried the residual.
+- Fix: VREFF's DC value is VREF's and VOUT's is VOUT x VREF / VREFF (docs/design.md); the bench now
+  prints the residual itself. First figures with it: residual 1.04 % at ss_cold (the VREF kick at
+  RDY, open), 0.24 % at tt, 0 C.
+
+## Slow supply ramp: RDY at VDD = 0.44 V, then ngspice stops
+- Seen: slowstart (2 s ramp, tt, schematic) stops with 'timestep too small' at 0.493 s, VDD = 0.44 V,
+  at every maximum step tried (1 ms, 0.1 ms) and with more Newton iterations a point.
+- Cause: the RDY timer's inverter switches there: the timer runs as soon as the bias cell runs, at a
+  supply far below the reference's working range, so the whole wake (OFF, the speed-up, DONE) runs
+  with sub-threshold gates at 0.44 V. Beyond the simulator's stop, it is a circuit fault: DONE then
+  clears ARM while VREF is far from its final value, and VREFF must follow VREF's later rise through
+  the filter, whose time constant reaches seconds at ss_cold.
+- Fix: open (plan:vref:slow_ramp_rdy): RDY must also wait for the reference's headroom.

@@ -2,7 +2,9 @@
 *
 * States (ARM, RDY from ldo_ctrl and ldo_vref; H = end-of-injection latch):
 *   ARM=1 RDY=0          clamp : VREFF -> SN -> Z -> MC -> VSS
-*   ARM=1 RDY=1 H=0      inject: I_inj (10 x VBN current) -> X -> SP -> VREFF; comparator Z vs VREF
+*   ARM=1 RDY=1 H=0      inject: I_inj -> X -> SP -> VREFF; comparator Z vs VREF. I_inj is a copy
+*                                of the comparator's Z-side current: 0.5 uA far from VREF, tapering
+*                                to 25 nA at the trip, which is at Z = VREF
 *   ARM=1 RDY=1 H=1      hold  : VREFF -> SN -> Z -> MH -> VREF, both directions, for the timer's
 *                                time; then DONE = 1
 *   ARM=0                idle  : SN, SP off; Z and X parked at VREF; all bias branches cut
@@ -16,6 +18,11 @@
 * The injection current, comparator and timer are all mirrored from VBN, so the injection slew,
 * the comparator's speed and the hold time track the one bias current. All branches are cut
 * by EN = ARM.RDY: no current but leakage while ARM = 0.
+* VREF is a source follower loaded by a few nA (several MOhm at ss_cold): whatever the speed-up
+* couples onto it while injecting is compared against, and the hold then has to drain it from
+* VREFF's 10 pF through that impedance (a time constant of more than 100 us at ss_cold). So the
+* only device working on VREF while injecting is M1's gate, on a fixed well and with a cascoded
+* drain, and the slew is low when the comparator decides.
 
 .subckt ldo_speedup VDD VSS ARM RDY VREF VREFF DONE VBN
 
@@ -73,7 +80,7 @@ xmh  Z HG VREF VSS sg13_hv_nmos w=1u l=0.5u
 xsp  VREFF INJB X X sg13_hv_pmos w=2u l=0.5u
 * MX: parks X at VREF while not injecting; 0.5u is ample (no current flows)
 xmx  X INJB VREF VSS sg13_hv_nmos w=0.5u l=0.5u
-* MI: connects the injection mirror to X while INJ; 2u keeps its drop < 50 mV at 0.5 uA
+* MI: connects the injection source to X while INJ; 2u keeps its drop < 50 mV at 0.5 uA
 xmi  X INJB IJ VDD sg13_hv_pmos w=2u l=0.5u
 
 * ---------------- bias from VBN, cut while EN = 0 ----------------
@@ -87,41 +94,69 @@ xmne PB EN NB VSS sg13_hv_nmos w=1u l=0.5u
 xmpd PB PB VDD VDD sg13_hv_pmos w=1u l=1u
 * MPU: pulls PB to VDD while EN = 0 so every PMOS mirror is off; 1u/0.5u
 xmpu PB EN VDD VDD sg13_hv_pmos w=1u l=0.5u
-* MPI: injection source, 10 x unit = 500 nA: the filter's 5.5 pC in 11 us (ss_cold 12 us for
-* 6 pC), a slew of 50 mV/us that the 200 nA comparator stops within 0.1 % of VREF (below)
-xmpi IJ PB VDD VDD sg13_hv_pmos w=10u l=1u
-* MIU: holds IJ at VDD while not injecting, so MI sees VSG = 0 exactly: a floating IJ is kicked
-* above VDD by PB's rise at ARM's fall (through MPI's gate) and MI then leaks charge into X,
-* VREF and VREFF. 1u/0.5u
-xmiu IJ INJ VDD VDD sg13_hv_pmos w=1u l=0.5u
 
-* ---------------- comparator: TRIP = 1 when Z (= VREFF) > VREF ----------------
-* MPT: tail, 4 x unit = 200 nA; the pair's gm sets the overshoot at the injection slew
+* ---------------- comparator with a tapering injection: TRIP = 1 when Z (= VREFF) > VREF ----------------
+* The injection current is a copy of the Z-side current of the comparator's pair, so it tapers as
+* VREFF nears VREF: 50 mV/us far from VREF, 2.5 mV/us when the comparator trips. Two errors scale
+* with the slew at the trip: the comparator's overshoot, and the shift of VREF itself while VREFF
+* ramps (the filter's pseudo-resistor couples about 20 fF from VREFF to VREF, and VREF's source
+* impedance is several MOhm at ss_cold: 50 mV/us held VREF 9 mV high). A constant 50 mV/us up to
+* the trip left VREFF 15 mV high at ss_cold, more than the hold removes (docs/failures.md).
+* MPT: tail, 4 x unit = 200 nA
 xmpt CT PB VDD VDD sg13_hv_pmos w=4u l=1u
 * MCE: the comparator runs only while injecting. It stops at the start of the hold, when VREF is
-* tied to the 10 pF of VREFF, so its switching-off kick (D1 and CS through M1's gate, 2 mV) is
-* divided by 10 pF and removed by the hold; at ARM's fall nothing on VREF moves.
-* 2u/0.5u: < 20 mV drop at 200 nA
+* tied to the 10 pF of VREFF. 2u/0.5u: < 20 mV drop at 200 nA
 xmce CS INJB CT VDD sg13_hv_pmos w=2u l=0.5u
-* pair, well on CS (no body effect): w = 8-12u, l = 1u keeps VSG about 0.7 V at ss_cold, so the
-* tail has 0.2 V at VDD = 1.5 V, VREF = 0.6 V. M1 is 1.5 x M2: in weak inversion the pair
-* balances at Z = VREF - n UT ln 1.5 = VREF - 14 mV (tt), a deliberate early trip that the
-* comparator's delay (about 0.25 us at the 50 mV/us injection slew, both set by VBN) uses up,
-* so VREFF lands within a few mV of VREF and the hold has little charge to move
-xm1  D1 VREF CS CS sg13_hv_pmos w=12u l=1u
-xm2  D2 Z CS CS sg13_hv_pmos w=8u l=1u
-* NMOS mirror load, diode on the Z side: D1 rises when Z > VREF and starts low when Z = 0
+* pair, wells at VDD, not on CS: CS follows Z up by about 0.6 V while injecting and jumps at EN,
+* and with the wells on CS M1's gate-to-well capacitance put that swing on VREF (+57 mV at EN at
+* ss_cold). On a fixed well M1's gate charge barely moves while it is off or in weak inversion.
+* Both wells alike, so the body effect is common. Units of 1u/2u (ratios by layout): M2 = 1,
+* MN1 = 19 units of MN2, so the comparator trips when I(M1) = 19 I(M2), with I(M2) then 1/20 of
+* the tail (10 nA): the injection has tapered to 25 nA. With M1 = 19 units that is Z = VREF at
+* any corner, but the trip still came 6 mV late at ss_cold and tt (MN1's output conductance and
+* the delay at 2.5 mV/us). M1 = 25 units moves the trip n UT ln(25/19) = 9 mV early (the offset
+* scales with n UT as the lateness does): VREFF starts the hold 0.3-1.3 mV low at ff_hot, tt and
+* ss_cold. Low, not high: below its rest VREF's follower conducts exponentially more, so the hold
+* pulls VREFF up several times faster than down (with 23 units it started 2 mV high, and ended
+* +0.09 % at ss_cold against -0.03 % now). Far below VREF M2 takes all 200 nA. l = 2u keeps both in
+* weak inversion near the trip, so the taper runs over about 3 n UT (0.1 V).
+xm1  D1S VREF CS VDD sg13_hv_pmos w=1u l=2u m=25
+xm2  D2S Z CS VDD sg13_hv_pmos w=1u l=2u
+* M1C, M2C: gate-grounded cascodes (25 and 1 units, wells at VDD). They hold both pair drains near
+* 0.8 V, so D1's 0.5 V swing at the trip reaches neither M1's drain overlap on VREF (it lifted VREF
+* by 3 mV at ss_cold) nor M1's output conductance (it moved the trip 6-8 mV late). 1u/1u: at
+* most 0.9 V of VSG at ss_cold, leaving M1 0.4 V at VDD = 1.5 V
+xm1c D1 VSS D1S VDD sg13_hv_pmos w=1u l=1u m=25
+xm2c D2 VSS D2S VDD sg13_hv_pmos w=1u l=1u
+* NMOS mirror load, diode on the Z side, 19:1: D1 rises when I(M1) > 19 I(M2) and starts low
+* when Z = 0. 1u/1u units: D2 (about 0.1 pF) answers within 0.4 us at 10 nA
 xmn2 D2 D2 VSS VSS sg13_hv_nmos w=1u l=1u
-xmn1 D1 D2 VSS VSS sg13_hv_nmos w=1u l=1u
+xmn1 D1 D2 VSS VSS sg13_hv_nmos w=1u l=1u m=19
 * MDP: holds D1 low while not injecting (so the latch is never set by a floating node)
 xmdp D1 INJB VSS VSS sg13_hv_nmos w=0.5u l=0.5u
-* second stage: MN3 = MN1 and MP3 = 2 x unit = 100 nA, the current of each pair side:
-* no systematic offset
+* second stage: MN3 = one MN2 unit against MP3's 10 nA (1u/5u on PB, W/L = 0.2 unit), about
+* I(M2) at the trip, so MN3 switches when D1 reaches D2's level, where MN1 and MN2 see the same
+* drain voltage. A 100 nA second stage switched at D1 = 0.55 V instead: D1 had to climb further
+* against MN1's output conductance, and the trip came 8 mV late at tt. MP3's +-30 % moves D1's
+* trip level by 10 mV, a fraction of a mV at Z
 xmn3 O2 D1 VSS VSS sg13_hv_nmos w=1u l=1u
-xmp3 O2 PB VDD VDD sg13_hv_pmos w=2u l=1u
+xmp3 O2 PB VDD VDD sg13_hv_pmos w=1u l=5u
 * MOU: holds O2 high while not injecting (TRIP = 0)
 xmou O2 INJ VDD VDD sg13_hv_pmos w=1u l=0.5u
 xitr O2 TRIP VDD VSS ldo_speedup_inv
+
+* ---------------- injection source: 2.5 x I(M2), 500 nA far from VREF, 25 nA at the trip ----------------
+* MNI: copy of I(M2), 1:1 with MN2
+xmni PI D2 VSS VSS sg13_hv_nmos w=1u l=1u
+* MPP: PMOS diode of that copy; MPO: 2.5 x it. 500 nA charges the filter's 5.5 pC in about 11 us
+* (12 us at ss_cold); the taper over the last 0.1 V adds about 10 us
+xmpp PI PI VDD VDD sg13_hv_pmos w=2u l=1u
+xmpo IJ PI VDD VDD sg13_hv_pmos w=5u l=1u
+* MPPU: holds PI at VDD while not injecting, so MPO is off whatever D2 did last
+xmppu PI INJ VDD VDD sg13_hv_pmos w=0.5u l=0.5u
+* MIU: holds IJ at VDD while not injecting, so MI sees VSG = 0 exactly: a floating IJ is kicked
+* above VDD at ARM's fall and MI then leaks charge into X, VREF and VREFF. 1u/0.5u
+xmiu IJ INJ VDD VDD sg13_hv_pmos w=1u l=0.5u
 
 * ---------------- hold timer: starts at H, DONE after C_T x V_trip / I_T ----------------
 * MTT: unit mirror = 50 nA

@@ -44,13 +44,13 @@ xfl vref vreff 0 ldo_filter
 
 .control
 set num_threads=1
-save v(vref) v(vreff) v(done) v(arm) v(rdy) i(vsu) @n.xsu.xmpi.nsg13_hv_pmos[ids]
+save v(vref) v(vreff) v(done) v(arm) v(rdy) i(vsu) @n.xsu.xmpo.nsg13_hv_pmos[ids]
 tran 20n 200u
 let tr = 5e-6
 let err = abs(v(vreff) - v(vref)) / (v(vref) + 1e-3)
 meas tran t1 when err=0.01 fall=last
 meas tran tdn when v(done)=0.9 rise=1
-let iinj = @n.xsu.xmpi.nsg13_hv_pmos[ids]
+let iinj = @n.xsu.xmpo.nsg13_hv_pmos[ids]
 meas tran qinj integ iinj from=5e-6 to=$&tdn
 meas tran resid find err at=$&tdn
 meas tran vrf_dn find v(vreff) at=$&tdn

@@ -62,6 +62,11 @@ each shorted by a pmos when its bit is 0. There the switches see VSG >= 1.1 V. A
 (docs/failures.md). With the segments at the top, VOUT / VFB = 1 + (R_PG + R_TOP0 + code R_U) / R_BOT
 is linear in the code, and FBPG = VFB / 0.95 at every code.
 
+The BOOST bleeder (100 IB) does not hang on VBN: its 400 um2 gate sits on a local diode fed by a
+2 IB copy of VBN through a PMOS mirror that runs from BOOST itself (the divider has no VDD port).
+It draws nothing while BOOST = 0, and its gate charge, which moves when VOUT rises and when BOOST
+falls, no longer reaches the reference's bias cell (docs/failures.md).
+
 ## Loop (ldo_ota, ldo_pass, ldo_divider, top)
 
 Two-stage Miller loop: the folded-cascode OTA (gm1 of the pmos pair at 25 nA a side) and the pass

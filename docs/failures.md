@@ -105,3 +105,24 @@ Each failure met while designing, with its cause and fix. Newest last.
   a transient operating point, which pumice refuses; at tt and ff_hot the same decks converge.
 - Cause: not found yet (open, signoff/pending). The ngspice fallback is cut to 2 ns (optran) so that
   such a point fails at once; the stepping before it still takes some minutes.
+
+## ldo_speedup, ldo_divider: VREF kicked at RDY, and the bias moved when the loop started
+- Seen: whole-macro power-up at ss_cold (settle deck, code 8, 10 uA): VREF rose from 0.554 to
+  0.61 V within 1 us of RDY and stayed about 20 mV high while the filter charged; VREFF was left
+  +1.1 % high at DONE (budget 0.15 %). At tt, VBN rose 10 mV, VBP fell 5 mV and VC of the
+  reference rose 18 mV while VOUT came up, and VBN jumped 50 mV when BOOST fell.
+- Cause: (1) the comparator pair's wells were on its tail node CS, which jumps at EN and follows
+  VREFF up by 0.6 V while injecting; M1's gate-to-well capacitance put that on VREF, a source
+  follower loaded by about 1 nA at ss_cold. (2) The filter's pseudo-resistor couples about 20 fF
+  from VREFF to VREF, so the 50 mV/us ramp alone held VREF 9 mV high while the comparator compared
+  against it; the hold then drains VREFF's 10 pF through VREF's several MOhm, more than 100 us at
+  ss_cold. (3) The BOOST bleeder's 400 um2 gate sat on VBN: its channel charge moved when VOUT rose
+  and when its source switch opened. The OTA's boost mirrors were not it: on ideal copies of VBN
+  and VBP they changed VBN by under 1 mV.
+- Fix: pair wells at VDD and gate-grounded cascodes on its drains; the injection is 2.5 x the
+  pair's Z-side current, so it tapers from 0.5 uA to 25 nA at the trip, which comes when
+  I(M1) = 19 I(M2) with M1 25 units against 19 (9 mV early for the comparator's remaining delay,
+  so VREFF starts the hold slightly low, the side the hold corrects fastest). The bleeder hangs on
+  a local diode fed from VBN through a PMOS mirror that runs from BOOST.
+  VREFF - VREF_final after DONE: +1.14 % -> -0.03 % at ss_cold, +0.004 % -> -0.008 % at tt,
+  -0.008 % -> -0.013 % at ff_hot. No added current once settled; 0.17 uA more while BOOST is on.

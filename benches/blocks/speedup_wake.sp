@@ -45,7 +45,7 @@ xfl vref vreff 0 ldo_filter
 .control
 set num_threads=1
 save v(vref) v(vreff) v(done) v(arm) v(rdy) i(vsu) @n.xsu.xmpo.nsg13_hv_pmos[ids]
-tran 20n 200u
+tran 20n 300u
 let tr = 5e-6
 let err = abs(v(vreff) - v(vref)) / (v(vref) + 1e-3)
 meas tran t1 when err=0.01 fall=last
@@ -54,9 +54,9 @@ let iinj = @n.xsu.xmpo.nsg13_hv_pmos[ids]
 meas tran qinj integ iinj from=5e-6 to=$&tdn
 meas tran resid find err at=$&tdn
 meas tran vrf_dn find v(vreff) at=$&tdn
-meas tran vrf_end find v(vreff) at=199e-6
-meas tran vr_end find v(vref) at=199e-6
-meas tran iidle avg i(vsu) from=180e-6 to=200e-6
+meas tran vrf_end find v(vreff) at=299e-6
+meas tran vr_end find v(vref) at=299e-6
+meas tran iidle avg i(vsu) from=280e-6 to=300e-6
 let t_1pct_us = (t1 - tr) * 1e6
 let t_done_us = (tdn - tr) * 1e6
 let residual_pct = resid * 100

@@ -7,7 +7,7 @@
 *   ENA    = EN and not PD
 *   OFF    = not (ENA and RDY)          pass device off and VOUT discharged until RDY
 *   ARM    = set-dominant latch: ARM = not RDY or (ARM and not DONE)
-*   BOOST  = ENA and not PGSEEN,  PGSEEN = ENA and (PG or PGSEEN)  (cleared while ENA = 0)
+*   BOOST  = ENA and not PGSEEN,  PGSEEN = not OFF and (PG or PGSEEN)  (cleared while OFF = 1)
 *   T3..T0 = TRIM3..TRIM0 buffered, T3B..T0B their inverses
 *
 * ARM is the output of the NAND whose other input is RDY: with RDY = 0 its PMOS holds ARM at VDD
@@ -66,14 +66,18 @@ xmn_a1  ARM RDY na  VSS sg13_hv_nmos w=2u   l=0.5u   ; series NMOS, output drive
 xmn_a2  na  X   VSS VSS sg13_hv_nmos w=2u   l=0.5u   ; series NMOS
 
 * ---- BOOST and the PGSEEN latch -----------------------------------------------------------------
-* PGSEENB = NOR(PG, PGSEEN); PGSEEN = NOR(ENAB, PGSEENB): reset-dominant, cleared while ENA = 0.
+* PGSEENB = NOR(PG, PGSEEN); PGSEEN = NOR(OFF, PGSEENB): reset-dominant, cleared while OFF = 1, i.e.
+* in power-down, standby and until RDY. A first cut cleared it only while ENA = 0: with EN tied high
+* through the supply ramp ENA never was 0, the latch came up in either state (by seed), and a part
+* that came up with PGSEEN = 1 woke with no BOOST (ss seed 2: VOUT at 1.2 V after 0.6 ms;
+* docs/failures.md). OFF = 1 from the first millivolts of a ramp (a NAND with RDY = 0).
 xmp_s1  ns1 PG     VDD VDD sg13_hv_pmos w=3u   l=0.5u  ; NOR2 series PMOS
 xmp_s2  SEENB PGSEEN ns1 VDD sg13_hv_pmos w=3u l=0.5u  ; NOR2 series PMOS
 xmn_s1  SEENB PG     VSS VSS sg13_hv_nmos w=0.5u l=0.5u ; NOR2 parallel NMOS
 xmn_s2  SEENB PGSEEN VSS VSS sg13_hv_nmos w=0.5u l=0.5u ; NOR2 parallel NMOS
-xmp_s3  ns2 ENAB   VDD VDD sg13_hv_pmos w=3u   l=0.5u  ; NOR2 series PMOS
+xmp_s3  ns2 OFF    VDD VDD sg13_hv_pmos w=3u   l=0.5u  ; NOR2 series PMOS
 xmp_s4  PGSEEN SEENB ns2 VDD sg13_hv_pmos w=3u l=0.5u  ; NOR2 series PMOS
-xmn_s3  PGSEEN ENAB  VSS VSS sg13_hv_nmos w=0.5u l=0.5u ; NOR2 parallel NMOS: ENA = 0 clears
+xmn_s3  PGSEEN OFF   VSS VSS sg13_hv_nmos w=0.5u l=0.5u ; NOR2 parallel NMOS: OFF = 1 clears
 xmn_s4  PGSEEN SEENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u ; NOR2 parallel NMOS
 * BOOST = NOR(ENAB, PGSEEN) (output: OTA and divider bleeder)
 xmp_b1  nb1 ENAB   VDD VDD sg13_hv_pmos w=4u   l=0.5u  ; NOR2 series PMOS, output drive

@@ -128,21 +128,21 @@ def run(folder, name, text, minutes=30, strict=True):
     return log
 
 
-def transient(env, name, lines, stop, save, table, start=0.0):
+def transient(env, name, lines, stop, save, table, start=0.0, steps=STEPS):
     """Run a transient deck (its element lines given) to `stop` and write the saved vectors to
     `table` (a wrdata file with names). ngspice at times stops with 'timestep too small' at the
     wake's logic edges; the run is then repeated with the next maximum step of STEPS, which changes
     the step history and not the circuit (docs/failures.md)."""
-    for attempt, step in enumerate(STEPS):
+    for attempt, step in enumerate(steps):
         deck = [*lines, ".control", "set num_threads=1", "save " + " ".join(save),
                 f"tran 100n {stop:g} {start:g} {step:g}", "set wr_singlescale", "set wr_vecnames",
                 f"wrdata {table} " + " ".join(save), ".endc", ".end"]
         try:
             return run(env.folder, name, "\n".join(deck) + "\n")
         except MeasureError as error:
-            if "timestep too small" not in str(error).lower() or attempt == len(STEPS) - 1:
+            if "timestep too small" not in str(error).lower() or attempt == len(steps) - 1:
                 raise
-            print(f"* {name}: ngspice stopped at an edge; again with a maximum step of {STEPS[attempt + 1]:g} s")
+            print(f"* {name}: ngspice stopped at an edge; again with a maximum step of {steps[attempt + 1]:g} s")
 
 
 def settled(env, name, temp=None, **values):

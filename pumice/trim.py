@@ -12,7 +12,7 @@ powers up with EN high and settles, and each later point follows a change of the
 or the supply and a settling time; VOUT x VREF / VREFF is read there, after VREF and VOUT are checked
 flat. Four transients a seed: the nominal code at 27 C; the predicted code and its neighbours at
 27 C; the chosen code at 0 C and at 70 C, each through 1.5 V / 0 uA, 1.5 V / 100 uA, 2.2 V / 100 uA,
-2.2 V / 0 uA. A point where the reference has not started (VREF below 0.3 V or RDY low) fails.
+2.2 V / 0 uA; each change is a 200 us ramp followed by 400 us before the point. A point where the reference has not started (VREF below 0.3 V or RDY low) fails.
 """
 import sys
 
@@ -25,22 +25,24 @@ from .waveform import read_table
 
 TARGET = 1.2
 STEP = 0.0143
-SETTLE_S = 0.8e-3    # power-up to the first point (the settled active state by 0.35 ms at ss_cold)
-HOLD_S = 0.4e-3      # after each change of code, load or supply, to the next point (the load step
-                     # leaves a tail of about 60 us time constant)
+SETTLE_S = 1.0e-3    # power-up to the first point: the settled active state by 0.35 ms at ss_cold,
+                     # but a slow start of some seeds reached 1.2 V only at 0.7 ms (docs/failures.md)
+# Each change of code, load or supply is a 200 us ramp, slow enough that the loop follows it with its
+# normal (not boosted) amplifier current: a 100 uA load in 2 us dipped VOUT by 200 mV and left a tail
+# of some 300 us at 0 C, and 1.5 -> 2.2 V in 50 us overshot VOUT to 1.48 V. The DC values are the
+# point here, not those transients (the step and supply_step benches judge them).
+RAMP_S = 200e-6
+HOLD_S = 0.4e-3      # from the end of a ramp to the next point
 WINDOW_S = 50e-6     # VREF and VOUT must be flat within 0.05 % over this window before each point
-# The changes are slow enough that the macro follows them without large excursions (the DC values
-# are the point here, not the transients): 20 us edges for the code bits and the load (a 2 us load
-# edge dips VOUT by 200 mV and leaves a tail past 300 us at 0 C), and 200 us for the supply's
-# 1.5 -> 2.2 V (in 50 us VOUT overshot to 1.48 V at tt, 0 C and had not settled 300 us later).
-RAMP_S = 20e-6
-SUPPLY_RAMP_S = 200e-6
+# Maximum time steps, tried in turn after a stop at an edge: the record is mostly flat, and the DC
+# values do not need the 0.5 us of the wake bench.
+STEPS = (1e-6, 0.5e-6, 0.23e-6)
 CHECKS = [dict(temp=temp, vsup=vsup, iload=iload) for temp in (0.0, 70.0) for vsup in (1.5, 2.2) for iload in (0.0, 100e-6)]
 SAVE = ["v(vout)", "v(xdut.vref)", "v(xdut.vreff)", "v(xdut.rdy)", "v(vdd)"]
 
 
 def pwl(points):
-    """A pwl() source text from (time, value) steps, each step taking RAMP_S."""
+    """A pwl() source text from (time, value) steps, each change a ramp of RAMP_S."""
     out = [(0.0, points[0][1])]
     for time, value in points[1:]:
         out += [(time, out[-1][1]), (time + RAMP_S, value)]
@@ -49,11 +51,11 @@ def pwl(points):
 
 def schedule(steps):
     """The points of one transient. steps: [(code, vsup, iload), ...]; the first is the power-up
-    state, each later one a change at the previous point's time. Returns [(time, step), ...]."""
+    state, each later one a change that starts at the previous point. Returns [(time, step), ...]."""
     times, now = [], SETTLE_S
     for index, step in enumerate(steps):
         if index:
-            now += HOLD_S + (SUPPLY_RAMP_S if step[1] != steps[index - 1][1] else 0.0)
+            now += RAMP_S + HOLD_S
         times.append((now, step))
     return times
 
@@ -61,15 +63,15 @@ def schedule(steps):
 def deck(env, temp, steps):
     """The element lines of one transient: the supply, code bits and load follow `steps`."""
     points = schedule(steps)
+    starts = [time for time, _ in points[:-1]]   # each change starts at the previous point
     vdd = [(0.0, 0.0), (20e-6, steps[0][1])]
-    for (time, step), (_, before) in zip(points[1:], points[:-1]):
-        if step[1] != before[1]:
-            vdd += [(time - HOLD_S - SUPPLY_RAMP_S, before[1]), (time - HOLD_S, step[1])]
+    for start, (_, step) in zip(starts, points[1:]):
+        vdd += [(start, vdd[-1][1]), (start + RAMP_S, step[1])]
     lines = ["* trim points", env.header(temp), f'.include "{env.netlist}"', env.top,
              "vdd VDD 0 pwl(" + " ".join(f"{t:.9g} {v:.9g}" for t, v in vdd) + ")",
              "ren VDD EN 1k", "rpd 0 PD 1k"]
     for bit in range(4):
-        levels = [(0.0, (steps[0][0] >> bit) & 1)] + [(time - HOLD_S, (step[0] >> bit) & 1) for time, step in points[1:]]
+        levels = [(0.0, (steps[0][0] >> bit) & 1)] + [(start, (step[0] >> bit) & 1) for start, (_, step) in zip(starts, points[1:])]
         lines += [f"vb{bit} bit{bit} 0 {pwl(levels)}",
                   f"bt{bit} tb{bit} 0 v=v(VDD)*v(bit{bit})", f"rt{bit} tb{bit} TRIM{bit} 1k"]
     # the 10 uA search load is a resistor (it holds at power-up); the check loads are a current that
@@ -77,7 +79,7 @@ def deck(env, temp, steps):
     if len({step[2] for step in steps}) == 1 and steps[0][2] > 0:
         lines.append(f"rload VOUT 0 {TARGET / steps[0][2]:g}")
     elif steps[0][2] == 0:
-        lines.append("iload VOUT 0 " + pwl([(0.0, 0.0)] + [(time - HOLD_S, step[2]) for time, step in points[1:]]))
+        lines.append("iload VOUT 0 " + pwl([(0.0, 0.0)] + [(start, step[2]) for start, (_, step) in zip(starts, points[1:])]))
     else:
         raise MeasureError("a changing load must start from none")
     lines.append("xdut VDD 0 VOUT EN PD TRIM3 TRIM2 TRIM1 TRIM0 PG FBD FBD BOOSTC BOOSTC ldo_open")
@@ -101,7 +103,7 @@ def read_points(table, points):
 def simulate(env, name, temp, steps):
     """VOUT's DC value at each step (code, vsup, iload) of one transient."""
     lines, points = deck(env, temp, steps)
-    transient(env, name, lines, points[-1][0] + 1e-6, SAVE, f"{name}.dat")
+    transient(env, name, lines, points[-1][0] + 1e-6, SAVE, f"{name}.dat", steps=STEPS)
     return read_points(env.folder / f"{name}.dat", points)
 
 

@@ -4,7 +4,7 @@ import pytest
 
 from pumice import MeasureError
 from pumice.spice import last_point
-from pumice.trim import CHECKS, HOLD_S, SAVE, SETTLE_S, SUPPLY_RAMP_S, deck, read_points
+from pumice.trim import CHECKS, HOLD_S, RAMP_S, SAVE, SETTLE_S, deck, read_points
 
 
 class FakeEnv:
@@ -24,9 +24,9 @@ def test_check_deck_follows_the_steps():
     assert ".temp 70.0" in text
     times = [time for time, _ in points]
     assert times[0] == SETTLE_S
-    assert np.allclose(np.diff(times), [HOLD_S, HOLD_S + SUPPLY_RAMP_S, HOLD_S])
-    # the supply ramps to 2.2 V and is there HOLD_S before the third point
-    assert f"{times[2] - HOLD_S:.9g} 2.2" in text
+    assert np.allclose(np.diff(times), RAMP_S + HOLD_S)
+    # the supply ramps to 2.2 V from the second point and is there HOLD_S before the third
+    assert f"{times[1]:.9g} 1.5 {times[2] - HOLD_S:.9g} 2.2" in text
     # code 9 = bits 0 and 3 high throughout; the load is a current that starts from none
     assert "vb0 bit0 0 pwl(0 1 " in text and "vb1 bit1 0 pwl(0 0 " in text and "vb3 bit3 0 pwl(0 1 " in text
     assert "iload VOUT 0 pwl(0 0 " in text and "rload" not in text
@@ -36,8 +36,8 @@ def test_search_deck_steps_the_code_under_a_resistive_load():
     lines, points = deck(FakeEnv(), 27.0, [(7, 1.8, 10e-6), (6, 1.8, 10e-6), (8, 1.8, 10e-6)])
     text = "\n".join(lines)
     assert "rload VOUT 0 120000" in text and "iload" not in text
-    # bit 3 rises for code 8 only, HOLD_S before the last point
-    assert f"vb3 bit3 0 pwl(0 0 {points[1][0] - HOLD_S:.9g} 0" in text
+    # bit 3 rises for code 8 only, in a ramp that starts at the second point
+    assert f"vb3 bit3 0 pwl(0 0 {points[0][0]:.9g} 0 {points[0][0] + RAMP_S:.9g} 0 {points[1][0]:.9g} 0 {points[1][0] + RAMP_S:.9g} 1)" in text
 
 
 def test_checks_span_the_corners_of_use():

@@ -154,3 +154,12 @@ Each failure met while designing, with its cause and fix. Newest last.
   a local diode fed from VBN through a PMOS mirror that runs from BOOST.
   VREFF - VREF_final after DONE: +1.14 % -> -0.03 % at ss_cold, +0.004 % -> -0.008 % at tt,
   -0.008 % -> -0.013 % at ff_hot. No added current once settled; 0.17 uA more while BOOST is on.
+
+## ldo_ctrl: a wake with EN tied high could come up without BOOST
+- Seen: trim bench, ss process at 27 C, seed 2 (schematic): after power-up with EN high, VOUT rose at
+  3.6 mV/us and reached 1.2 V only after 0.6 ms; BOOST stayed low from the first microseconds.
+- Cause: the PGSEEN latch was cleared only while ENA = 0. With EN tied high through the supply
+  ramp, ENA never was 0, and the latch came up in either state, by mismatch seed; with PGSEEN = 1
+  BOOST never ran and the amplifier's normal 50 nA slewed the Miller capacitor.
+- Fix: PGSEEN is cleared while OFF = 1 (power-down, standby and until RDY), which holds from the first
+  millivolts of any ramp. Same seed: VOUT at 1.22 V and PG high by 200 us.

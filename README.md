@@ -12,7 +12,8 @@ feedback-free reference, MOS pseudo-resistor filter, charge-injection speed-up, 
 error amplifier, divider holding a minimum current).
 
 This is the first cut: every block on transistors (schematic), nothing drawn yet, no model yet.
-Open items stand in `signoff/pending`.
+Open items stand in `signoff/pending`; work built but not yet merged into the macro lies on the
+branch `next-vref` (the reference's headroom gate and faster start).
 
 ```
  VDD 1.5-2.2 V --+----------------+------------------+-----------------------------+
@@ -36,37 +37,45 @@ plan are in `docs/design.md`; one block a file in `ip/`.
 
 ## Results
 
-All figures: schematic (nothing is drawn yet), from `signoff sim signoff/ldo.toml BENCH --samples 0`
-runs of this session at the three corners (tt: 1.8 V, 27 C; ss_cold: 1.5 V, 0 C; ff_hot: 2.2 V,
-70 C), trim code 8, no mismatch. The complete `signoff run` (all rows, mismatch seeds, faults) is
-what CI prints; rows not yet met stand in `signoff/pending`.
+All figures: schematic (nothing is drawn yet), from the session-2 runs of commit "ldo_ctrl: PGSEEN
+cleared while OFF": `signoff sim signoff/ldo.toml function start slowstart supply_step iq pd loop
+wake step psr brownout pdpulse leak filter vref -j 8 --samples 0` at the three corners (tt: 1.8 V,
+27 C; ss_cold: 1.5 V, 0 C; ff_hot: 2.2 V, 70 C), trim code 8, no mismatch; trim figures from the
+trim bench with its mismatch seeds in a `signoff run` of the same commit that was stopped after 17
+of its 30 seeds (10 at tt, 7 at ss_cold) to leave time for CI. The complete `signoff run`
+is what CI prints; rows not yet met stand in `signoff/pending`.
 
 | figure (row) | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
-| VOUT 400 us after enable, 10 uA (function_tt, function) | 1.2010 V | 1.2504 V | 1.1738 V | 1.164-1.236 V at tt; 1.08-1.32 V |
-| VOUT 300 us after a 100 us supply ramp (startup) | 1.2012 V | 1.2520 V | 1.1739 V | 1.08-1.32 V |
-| VOUT peak during that ramp (startup_peak, R11) | 1.219 V | 1.273 V | 1.198 V | <= 1.32 V |
+| VOUT 400 us after enable, 10 uA (function_tt, function) | 1.2008 V | 1.2368 V | 1.1737 V | 1.164-1.236 V at tt; 1.08-1.32 V |
+| VOUT 300 us after a 100 us supply ramp (startup) | 1.2008 V | 1.2368 V | 1.1738 V | 1.08-1.32 V |
+| VOUT peak during that ramp (startup_peak, R11) | 1.204 V | 1.237 V | 1.181 V | <= 1.32 V |
 | quiescent current, no load (iq) | 1.04 uA | - | - | <= 3 uA at tt |
 | power-down current (pd_current) | - | - | 1.06 nA | <= 100 nA at ff_hot |
-| phase margin at 0 / 0.1 / 1 / 10 / 100 uA (phase_margin) | 70.4 / 72.7 / no op / 88.0 / 89.1 deg | no op | 72.0 / 73.9 / 81.7 / 88.1 / 89.3 deg | >= 45 deg |
-| loop UGF at 0 uA (R4) | 4.08 kHz | no op | 4.15 kHz | |
-| output pole p2 at 0 uA (R4) | 38.8 kHz | no op | 24.2 kHz | |
-| wake-up from power-down, 0 / 100 uA (wakeup) | 187 / 119 us | no op | 174 / 108 us | <= 200 us |
-| filtered reference within 1 %, 0 / 100 uA (ref_settle) | 143 / 145 us | no op | 126 / 129 us | <= 200 us |
-| VOUT 1 ms after the wake against DC, 0 uA (wake_residual, R6) | 0.070 % | no op | 0.008 % | <= 0.15 % |
-| charge into the filter on wake (R2) | 4.88 pC | no op | 4.30 pC | |
-| undershoot, 1 -> 100 uA in 1 us (undershoot) | 215 mV | see CI | 236 mV | <= 300 mV |
-| PG low during that step (pg_on_step, R8) | 0 us | see CI | 0 us | 0 |
-| supply rejection at 1 kHz, 50 uA (psr_1k, stretch) | 12.9 dB | see CI | 13.1 dB | >= 30 dB |
+| phase margin at 0 / 0.1 / 1 / 10 / 100 uA (phase_margin) | 70.4 / 72.8 / 81.6 / 88.0 / 89.1 deg | 69.6 / 72.3 / 81.8 / 87.9 / 89.0 deg | 72.1 / 74.0 / 81.8 / 88.1 / 89.3 deg | >= 45 deg |
+| phase margin in BOOST at 0 / 100 uA (phase_margin_boost) | 69.6 / 84.6 deg | 68.3 / 83.8 deg | 71.0 / 85.6 deg | >= 45 deg |
+| loop UGF / output pole p2 at 0 uA (R4) | 4.09 / 39.1 kHz | 3.82 / 36.9 kHz | 4.15 / 24.4 kHz | |
+| wake-up from power-down, 0 / 100 uA (wakeup) | 182.7 / 127.3 us | 202.3 / 146.1 us | 173.0 / 117.3 us | <= 200 us |
+| wake-up from standby, 0 / 100 uA (wakeup_standby) | 121.9 / 59.1 us | 150.5 / 79.8 us | 111.7 / 48.9 us | <= 200 us |
+| filtered reference within 1 % (ref_settle) | 96.1 us | 107.8 us | 91.3 us | <= 200 us |
+| speed-up residual VREFF / VREF - 1, from power-down (R6) | -0.008 % | -0.033 % | -0.012 % | |
+| VOUT 1 ms after the wake against DC, 0 uA (wake_residual, R6) | 0.008 % | 0.033 % | 0.012 % | <= 0.15 % |
+| charge into the filter on wake (R2) | 4.88 pC | 5.53 pC | 4.29 pC | |
+| undershoot / overshoot, 1 <-> 100 uA in 1 us (undershoot) | 215 / 190 mV | 204 / 180 mV | 236 / 207 mV | <= 300 mV |
+| PG low during that step (pg_on_step, R8) | 0 us | 0 us | 0 us | 0 |
+| VOUT peak after a 1 us supply step 1.5 -> 2.2 V (supply_step_peak, R11) | 1.869 V | 1.908 V | 1.837 V | <= 1.32 V |
+| supply rejection at 1 kHz, 50 uA (psr_1k, stretch) | 12.9 dB | 12.4 dB | 13.1 dB | >= 30 dB |
+| trimmed VOUT error over 0-70 C, 1.5-2.2 V, 0-100 uA (vout_trimmed), per seed | 0.60-1.64 % (9 of 10 seeds; seed 5 no value) | 0.82-1.29 % (3 seeds; seed 5 no value) | not run yet | <= 3 % |
 
-"no op": the benches that need the settled operating point (pumice.spice) did not reach it at
-ss_cold in this session: ngspice fell back to a transient operating point, which the bench refuses
-(signoff/pending). Block figures (block benches, schematic, runs by the helpers of this session):
-VREF 0.537 V at tt (-2.3 % / +3.0 % at ff_hot / ss_cold), TC 98 ppm/C, line 0.15 %/V, bias current
-48.6 nA (1.23:1 over corners and crossings), reference current 0.127 uA, start to RDY 63 / 73 / 61 us;
-filter corner 0.12 Hz / 2.9 mHz / 8.0 Hz and 53.8 / 54.4 / 41.6 dB at 1 kHz; leakage into VREFF
-0.0025 / 0.032 / 0.0002 % of VREF x g; power-good trips 95.1 % rising, 92.1-92.8 % falling, VDD-good
-1.41 V falling at codes 0, 8 and 15.
+DC values: the wake and trim benches read them from the end of settled transients (VREFF's DC
+value is VREF's; docs/design.md), the loop and psr benches from operating points solved after the
+filter capacitors' series resistor is set to 1 kOhm (docs/failures.md). Block figures (block
+benches, schematic, helper runs of session 1 unless stated): VREF 0.537 V at tt (-2.3 % / +3.0 % at
+ff_hot / ss_cold), TC 98 ppm/C, line 0.15 %/V, bias current 48.6 nA (1.23:1 over corners and
+crossings), reference current 0.127 uA, start to RDY 63 / 73 / 61 us; filter corner 0.12 Hz /
+2.9 mHz / 8.0 Hz and 53.8 / 54.4 / 41.6 dB at 1 kHz; leakage into VREFF 0.0025 / 0.032 / 0.0002 %
+of VREF x g; power-good trips 95.1 % rising, 91.8-92.6 % falling, VDD-good 1.404-1.409 V falling and
+1.456-1.461 V rising at codes 0, 8 and 15 (session 2, with the taps corrected for VREF_NOM 0.537 V).
 
 ## Commands
 

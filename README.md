@@ -13,7 +13,8 @@ error amplifier, divider holding a minimum current).
 
 This is the first cut: every block on transistors (schematic), nothing drawn yet, no model yet.
 Open items stand in `signoff/pending`; work built but not yet merged into the macro lies on the
-branch `next-vref` (the reference's headroom gate and faster start).
+branches `next-vref` (the reference's headroom gate and faster start) and `next-supply-step` (the
+pass gate's supply-edge feed-forward).
 
 ```
  VDD 1.5-2.2 V --+----------------+------------------+-----------------------------+
@@ -41,8 +42,7 @@ All figures: schematic (nothing is drawn yet), from the session-2 runs of commit
 cleared while OFF": `signoff sim signoff/ldo.toml function start slowstart supply_step iq pd loop
 wake step psr brownout pdpulse leak filter vref -j 8 --samples 0` at the three corners (tt: 1.8 V,
 27 C; ss_cold: 1.5 V, 0 C; ff_hot: 2.2 V, 70 C), trim code 8, no mismatch; trim figures from the
-trim bench with its mismatch seeds in a `signoff run` of the same commit that was stopped after 17
-of its 30 seeds (10 at tt, 7 at ss_cold) to leave time for CI. The complete `signoff run`
+trim bench with its mismatch seeds in the CI run (`.ci/run` on a clean clone) of commit 83f7a1f. The complete `signoff run`
 is what CI prints; rows not yet met stand in `signoff/pending`.
 
 | figure (row) | tt | ss_cold | ff_hot | limit |
@@ -65,7 +65,7 @@ is what CI prints; rows not yet met stand in `signoff/pending`.
 | PG low during that step (pg_on_step, R8) | 0 us | 0 us | 0 us | 0 |
 | VOUT peak after a 1 us supply step 1.5 -> 2.2 V (supply_step_peak, R11) | 1.869 V | 1.908 V | 1.837 V | <= 1.32 V |
 | supply rejection at 1 kHz, 50 uA (psr_1k, stretch) | 12.9 dB | 12.4 dB | 13.1 dB | >= 30 dB |
-| trimmed VOUT error over 0-70 C, 1.5-2.2 V, 0-100 uA (vout_trimmed), per seed | 0.60-1.64 % (9 of 10 seeds; seed 5 no value) | 0.82-1.29 % (3 seeds; seed 5 no value) | not run yet | <= 3 % |
+| trimmed VOUT error over 0-70 C, 1.5-2.2 V, 0-100 uA (vout_trimmed), per seed | 0.60-1.64 % (9 of 10 seeds; seed 5 no value) | 0.74-1.82 % (8 of 10; seeds 5, 8 no value) | 0.26-1.56 % (9 of 10; seed 5 no value) | <= 3 % |
 
 DC values: the wake and trim benches read them from the end of settled transients (VREFF's DC
 value is VREF's; docs/design.md), the loop and psr benches from operating points solved after the

@@ -17,7 +17,9 @@
 *              tree of transmission gates driven by T3..T0 picks b(code) = b8/(1 + 0.0143 (code - 8)),
 *              b8 = VREF_NOM/1.44, the same law as the output divider, so that VREF/b(code) = 1.44 V on
 *              every trimmed part; a second comparator with a little hysteresis compares it with VREF
-*              (measured 1.46 V rising, 1.41 V falling, codes 0/8/15, tt, ss_cold and ff_hot).
+*              (pgood_thresholds block bench, VREF_NOM taps: 1.456-1.461 V rising, 1.404-1.409 V falling,
+*              codes 0/8/15, ss_cold and ff_hot; the tt run stopped with 'timestep too small' in its
+*              dip test before the VDD sweep, so tt is not measured with these taps).
 *              Four bits, not three: with the same law the only error left is the trim half step
 *              (0.72 %); three bits would add +-1.4 % and leave little room for comparator offset in
 *              the 1.35-1.5 V window.
@@ -162,8 +164,8 @@ xmp_v1  o1v  VTAP tv  tv  sg13_hv_pmos w=2u l=2u    ; input pair, 4 um2 each
 xmp_v2  av   INN  tv  tv  sg13_hv_pmos w=2u l=2u
 xmn_v3  av   av   VSS VSS sg13_hv_nmos w=1.5u l=4u  ; mirror diode
 xmn_v4  o1v  av   VSS VSS sg13_hv_nmos w=1.5u l=4u  ; mirror output 1:1: rising trip at VTAP = VREF
-xmn_v5b o1v  av   hv  VSS sg13_hv_nmos w=0.3u l=4u  ; +20 %: falling trip lower, no chatter (measured
-*                                                    1.46 V rising, 1.41 V falling at tt)
+xmn_v5b o1v  av   hv  VSS sg13_hv_nmos w=0.3u l=4u  ; +20 %: falling trip lower, no chatter (block bench:
+*                                                    1.46 V rising, 1.41 V falling, ss_cold and ff_hot)
 xmn_v4b hv   VOK  VSS VSS sg13_hv_nmos w=0.5u l=0.5u ; hysteresis switch at the source, on while VOK = 1
 xmn_v6  O2V  o1v  VSS VSS sg13_hv_nmos w=1u l=1u    ; second stage, O2V low = VDD low (bad)
 xmp_v7  O2V  VBPL VDD VDD sg13_hv_pmos w=1u l=4u    ; 5 nA pull-up: "good" needs bias

@@ -20,7 +20,7 @@ RDY says VREF is within 3 %; a quick speed-up that ends there leaves VREFF off b
 has to move, for the filter's tens of milliseconds.
 *Now:* ``ldo_speedup`` injects, then ties VREFF to VREF in both directions for a hold that outlasts
 VREF's own settling (190 us at tt), and only then raises DONE. The first cut's 48 us hold left
-VREFF 1.3 % high in the whole macro at tt (``docs/failures.md``). Shown by the row
+VREFF 1.3 % high in the whole macro at tt (``doc/failures.md``). Shown by the row
 ``wake_residual`` (VOUT 1 ms after the wake against its DC value).
 
 3. A wake from standby without BOOST

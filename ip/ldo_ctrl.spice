@@ -70,7 +70,7 @@ xmn_a2  na  X   VSS VSS sg13_hv_nmos w=2u   l=0.5u   ; series NMOS
 * in power-down, standby and until RDY. A first cut cleared it only while ENA = 0: with EN tied high
 * through the supply ramp ENA never was 0, the latch came up in either state (by seed), and a part
 * that came up with PGSEEN = 1 woke with no BOOST (ss seed 2: VOUT at 1.2 V after 0.6 ms;
-* docs/failures.md). OFF = 1 from the first millivolts of a ramp (a NAND with RDY = 0).
+* doc/failures.md). OFF = 1 from the first millivolts of a ramp (a NAND with RDY = 0).
 xmp_s1  ns1 PG     VDD VDD sg13_hv_pmos w=3u   l=0.5u  ; NOR2 series PMOS
 xmp_s2  SEENB PGSEEN ns1 VDD sg13_hv_pmos w=3u l=0.5u  ; NOR2 series PMOS
 xmn_s1  SEENB PG     VSS VSS sg13_hv_nmos w=0.5u l=0.5u ; NOR2 parallel NMOS

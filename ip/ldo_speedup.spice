@@ -101,7 +101,7 @@ xmpu PB EN VDD VDD sg13_hv_pmos w=1u l=0.5u
 * with the slew at the trip: the comparator's overshoot, and the shift of VREF itself while VREFF
 * ramps (the filter's pseudo-resistor couples about 20 fF from VREFF to VREF, and VREF's source
 * impedance is several MOhm at ss_cold: 50 mV/us held VREF 9 mV high). A constant 50 mV/us up to
-* the trip left VREFF 15 mV high at ss_cold, more than the hold removes (docs/failures.md).
+* the trip left VREFF 15 mV high at ss_cold, more than the hold removes (doc/failures.md).
 * MPT: tail, 4 x unit = 200 nA
 xmpt CT PB VDD VDD sg13_hv_pmos w=4u l=1u
 * MCE: the comparator runs only while injecting. It stops at the start of the hold, when VREF is
@@ -168,7 +168,7 @@ xmtr TC HB VSS VSS sg13_hv_nmos w=1u l=0.5u
 * C_T: 12 pF (4 plates of 45u x 45u); 50 nA to the 0.8 V trip of the starved inverter = 190 us.
 * The hold must outlast VREF's own settling after RDY, not only the hold path's 1 MOhm x 10 pF:
 * in the whole macro at tt VREF still moved 1.3 % for some 100 us after RDY, and a 48 us hold left
-* that error on VREFF (second review, case 2; docs/failures.md). The output does not wait for DONE.
+* that error on VREFF (second review, case 2; doc/failures.md). The output does not wait for DONE.
 xct  TC VSS cap_cmim w=45u l=45u m=4
 * starved first inverter (l = 4u) so its crossbar current on the slow ramp stays below 100 nA
 xtp1 TD1 TC VDD VDD sg13_hv_pmos w=0.5u l=4u

@@ -5,7 +5,7 @@
 *   with a triode MOS resistor MR whose gate sits at VC.  IB = UT*ln(8) / R(MR), and
 *   1/R = mu_n*Cox*(W/L)*(VC - VTN) with VC - VTN ~ (|VTP| - VTN) + Vov(P diode): the
 *   n/p threshold shifts of a process corner cancel in the overdrive, so IB moves ~1.2:1
-*   over corners, crossings and supply (review R5).  The VBP and VBN diodes of docs/design.md
+*   over corners, crossings and supply (review R5).  The VBP and VBN diodes of doc/design.md
 *   are the cell's own mirror diodes: no extra branch for them.
 * Core (feedback-free, two branches, after the reference paper's technique):
 *   left branch: a copy of IB (0.4 IB) into a stacked chain of diode-connected long PMOS
@@ -35,10 +35,10 @@ xie_p ENB ENR VDD VDD sg13_hv_pmos w=0.5u l=0.5u  $ min size: drives six switch 
 xie_n ENB ENR VSS VSS sg13_hv_nmos w=0.5u l=0.5u  $ min size
 *
 * ---- bias cell (beta multiplier, weak inversion, MOS resistor)
-xmpb VBP VBP VDD VDD sg13_hv_pmos w=2u l=4u       $ VBP diode, fixed by docs/design.md; carries IB
+xmpb VBP VBP VDD VDD sg13_hv_pmos w=2u l=4u       $ VBP diode, fixed by doc/design.md; carries IB
 xmpl PL VBP VDD VDD sg13_hv_pmos w=2u l=4u        $ 1:1 copy of IB into the VBN diode
 xmplc VBN VBP PL VDD sg13_hv_pmos w=8u l=1u       $ cascode, gate at VBP: wide so VSG < VSG(MPB), leaves MPL ~0.15 V; line 1.6 -> 0.3 %/V
-xmnb VBN VBN VSS VSS sg13_hv_nmos w=1u l=4u       $ VBN diode, fixed by docs/design.md; carries IB
+xmnb VBN VBN VSS VSS sg13_hv_nmos w=1u l=4u       $ VBN diode, fixed by doc/design.md; carries IB
 xmn2 XC VBN X VSS sg13_hv_nmos w=8u l=4u          $ K = 8 times the VBN diode: V(X) = UT*ln(8) ~ 75 mV at tt
 xmnc VBP VC XC VSS sg13_hv_nmos w=2u l=1u         $ cascode, gate at VC: holds MN2's drain near 0.55 V at any VDD
 xmr0 X VC R1 VSS sg13_hv_nmos w=0.5u l=20u        $ MOS resistor, triode (Vov ~0.55 V, VDS 75 mV); 2 x l=20u sets IB ~49 nA at tt
@@ -67,7 +67,7 @@ xsu_in VBN S SN1 VDD sg13_hv_pmos w=0.5u l=0.5u   $ VBN injector's switch: small
 xsu_l0 SC1 VSS SE VDD sg13_hv_pmos w=0.5u l=20u   $ VC injector's current limit, 4 x l=20u in series: ~0.1 uA, only enough to
 xsu_l1 SC2 VSS SC1 VDD sg13_hv_pmos w=0.5u l=20u  $   turn the MOS resistor on (the zero state has VC = 0); a stronger one
 xsu_l2 SC3 VSS SC2 VDD sg13_hv_pmos w=0.5u l=20u  $   overcharged VC to 1.5 V and VREF settled 40 us late
-xsu_l3 SC4 VSS SC3 VDD sg13_hv_pmos w=0.5u l=20u  $   (docs/failures.md)
+xsu_l3 SC4 VSS SC3 VDD sg13_hv_pmos w=0.5u l=20u  $   (doc/failures.md)
 xsu_ic VC S SC4 VDD sg13_hv_pmos w=0.5u l=0.5u    $ VC injector's switch, small for the same reason as xsu_in
 *
 * ---- ready timer

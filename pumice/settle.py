@@ -2,7 +2,7 @@
 
 The DC value is given to the settling functions, never taken from the end of their window: a
 waveform that has not settled by the end of its window must fail, not define its own target.
-dc_point gives those DC values from a separate, settled part of a record (docs/design.md, 'DC values').
+dc_point gives those DC values from a separate, settled part of a record (doc/design.md, 'DC values').
 """
 import numpy as np
 

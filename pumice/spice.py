@@ -1,7 +1,7 @@
 """Decks of the whole macro for the command benches, and the settled operating point.
 
 The operating point of the whole regulator does not converge from ngspice's own start (gmin and
-source stepping fail, and the transient fallback stops with 'timestep too small'; docs/failures.md).
+source stepping fail, and the transient fallback stops with 'timestep too small'; doc/failures.md).
 So an operating point here is always reached in two runs:
   1. a transient that powers the macro up with EN tied high, as the start bench does, until it has
      settled; its last time point gives every node's voltage;
@@ -22,7 +22,7 @@ SETTLE_S = 0.8e-3        # transient from the supply ramp to the settled active 
 RAMP_S = 20e-6           # supply ramp of the settling run
 # Maximum time steps of the settling run, tried in turn: ngspice at times stops with 'timestep too
 # small' at the wake's logic edges (RDY, the speed-up's comparator), and another step history passes
-# them (docs/failures.md). Only the run's last point is used, so the step does not change the result.
+# them (doc/failures.md). Only the run's last point is used, so the step does not change the result.
 STEPS = (0.5e-6, 0.37e-6, 0.23e-6)
 
 
@@ -95,7 +95,7 @@ def macro(ramp, loop="joined", boost=None, supply_ac=False):
 #   At 55 mOhm the two capacitors put 36 S on VREFF's row of the matrix beside the pseudo-resistor's
 #   0.2 pS, which double precision keeps only to a few per cent: Newton's steps on VREFF are then
 #   tens of mV, the pseudo-resistor's conductance falls further, and the iteration ends in NaN below
-#   27 C (docs/failures.md). No DC current flows in a capacitor's branch, so the operating point is
+#   27 C (doc/failures.md). No DC current flows in a capacitor's branch, so the operating point is
 #   unchanged (VOUT within 34 uV for 1 kOhm, 10 kOhm or none), and the series zero moves from about
 #   600 GHz to 35 MHz, far above the loop's crossover (a few kHz; phase margin the same to 0.002 deg
 #   at ss, 27 C).
@@ -132,7 +132,7 @@ def transient(env, name, lines, stop, save, table, start=0.0, steps=STEPS):
     """Run a transient deck (its element lines given) to `stop` and write the saved vectors to
     `table` (a wrdata file with names). ngspice at times stops with 'timestep too small' at the
     wake's logic edges; the run is then repeated with the next maximum step of STEPS, which changes
-    the step history and not the circuit (docs/failures.md)."""
+    the step history and not the circuit (doc/failures.md)."""
     for attempt, step in enumerate(steps):
         deck = [*lines, ".control", "set num_threads=1", "save " + " ".join(save),
                 f"tran 100n {stop:g} {start:g} {step:g}", "set wr_singlescale", "set wr_vecnames",

@@ -3,7 +3,7 @@
 Run by signoff once for each corner and mismatch seed, in $SIGNOFF_DIR, with $SIGNOFF_HEADER (models,
 seed) and $SIGNOFF_NETLIST (the leaf cells). At the corner's process and seed:
   1. VOUT at the nominal code 8, 27 C, 1.8 V and 10 uA gives untrimmed_err_pct;
-  2. the divider's law (VOUT moves 1.43 % a code, docs/design.md) predicts the code nearest 1.2 V;
+  2. the divider's law (VOUT moves 1.43 % a code, doc/design.md) predicts the code nearest 1.2 V;
      that code and its two neighbours are simulated and the one nearest 1.2 V is chosen;
   3. the chosen code at 0 and 100 uA x 1.5 and 2.2 V x 0 and 70 C gives vout_err_pct, the worst
      |VOUT - 1.2 V| / 1.2 V.
@@ -26,7 +26,7 @@ from .waveform import read_table
 TARGET = 1.2
 STEP = 0.0143
 SETTLE_S = 1.0e-3    # power-up to the first point: the settled active state by 0.35 ms at ss_cold,
-                     # but a slow start of some seeds reached 1.2 V only at 0.7 ms (docs/failures.md)
+                     # but a slow start of some seeds reached 1.2 V only at 0.7 ms (doc/failures.md)
 # Each change of code, load or supply is a 200 us ramp, slow enough that the loop follows it with its
 # normal (not boosted) amplifier current: a 100 uA load in 2 us dipped VOUT by 200 mV and left a tail
 # of some 300 us at 0 C, and 1.5 -> 2.2 V in 50 us overshot VOUT to 1.48 V. The DC values are the

@@ -34,7 +34,7 @@ xmo 0 vreff tl tl sg13_hv_pmos w=10u l=2u
 .control
 set num_threads=1
 * the kit's 55 mOhm in series with each filter capacitor puts 36 S beside the pseudo-resistor's pS on
-* VREFF's row and the operating point diverges from rounding (docs/failures.md); 1 kOhm carries no DC
+* VREFF's row and the operating point diverges from rounding (doc/failures.md); 1 kOhm carries no DC
 * current and moves the capacitors' zero to 35 MHz, far above this response
 alter @r.xfl.xc1.r1[resistance]=1k
 alter @r.xfl.xc2.r1[resistance]=1k

@@ -34,7 +34,7 @@ pass gate's supply-edge feed-forward).
 ```
 
 Pins (`ldo`): VDD VSS VOUT EN PD TRIM3 TRIM2 TRIM1 TRIM0 PG. Blocks, ports and the changes to the
-plan are in `docs/design.md`; one block a file in `ip/`.
+plan are in `doc/design.md`; one block a file in `ip/`.
 
 ## Results
 
@@ -68,8 +68,8 @@ is what CI prints; rows not yet met stand in `signoff/pending`.
 | trimmed VOUT error over 0-70 C, 1.5-2.2 V, 0-100 uA (vout_trimmed), per seed | 0.60-1.64 % (9 of 10 seeds; seed 5 no value) | 0.74-1.82 % (8 of 10; seeds 5, 8 no value) | 0.26-1.56 % (9 of 10; seed 5 no value) | <= 3 % |
 
 DC values: the wake and trim benches read them from the end of settled transients (VREFF's DC
-value is VREF's; docs/design.md), the loop and psr benches from operating points solved after the
-filter capacitors' series resistor is set to 1 kOhm (docs/failures.md). Block figures (block
+value is VREF's; doc/design.md), the loop and psr benches from operating points solved after the
+filter capacitors' series resistor is set to 1 kOhm (doc/failures.md). Block figures (block
 benches, schematic, helper runs of session 1 unless stated): VREF 0.537 V at tt (-2.3 % / +3.0 % at
 ff_hot / ss_cold), TC 98 ppm/C, line 0.15 %/V, bias current 48.6 nA (1.23:1 over corners and
 crossings), reference current 0.127 uA, start to RDY 63 / 73 / 61 us; filter corner 0.12 Hz /
@@ -99,5 +99,5 @@ stands in `signoff/pending`.
 - `pumice/`: the measurement package (settling times, the trim search, the operating point of the
   settled macro, the loop, supply rejection and wake benches), with tests in `tests/`.
 - `signoff/`: the configuration, the locked limits (an exact copy) and the open items.
-- `docs/`: design notes, the review table (`docs/review.md`), design failures (`docs/failures.md`);
+- `doc/`: design notes, the review table (`doc/design_review.rst`), design failures (`doc/failures.md`);
   `doc/design_review.rst`: the second review's cases.

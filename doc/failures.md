@@ -114,13 +114,13 @@ Each failure met while designing, with its cause and fix. Newest last.
 - Fix: before an operating point the benches set those two series resistors to 1 kOhm (pumice.spice,
   OP_SETUP): no DC current flows there, the point is unchanged, and the zero moves from 600 GHz to
   35 MHz. The wake and trim benches read their DC values from settled transients instead
-  (docs/design.md, DC values), which the series resistor does not disturb within 1 ms.
+  (doc/design.md, DC values), which the series resistor does not disturb within 1 ms.
 
 ## The wake bench inherited the speed-up's residual
 - Seen: at tt the wake's DC value of VREFF was 0.5377 V against VREF's 0.5371 V: the operating point
   kept VREFF at the settling run's last value (femtoampere currents below the solver's tolerance), so
   the wake was judged against a DC value that already carried the residual.
-- Fix: VREFF's DC value is VREF's and VOUT's is VOUT x VREF / VREFF (docs/design.md); the bench now
+- Fix: VREFF's DC value is VREF's and VOUT's is VOUT x VREF / VREFF (doc/design.md); the bench now
   prints the residual itself. First figures with it (before the speed-up fix below): residual
   1.04 % at ss_cold, 0.24 % at tt, 0 C.
 

@@ -59,13 +59,13 @@ the zero-load pole (R4), and the BOOST bleeder.
 The trim segments (1, 2, 4 and 8 units of R_U) sit at the top of the string, between FBPG and VOUT,
 each shorted by a pmos when its bit is 0. There the switches see VSG >= 1.1 V. A first cut put a
 16:1 nmos multiplexer on taps at 0.6 V: at ss_cold, 1.5 V, body effect left those switches off
-(docs/failures.md). With the segments at the top, VOUT / VFB = 1 + (R_PG + R_TOP0 + code R_U) / R_BOT
+(doc/failures.md). With the segments at the top, VOUT / VFB = 1 + (R_PG + R_TOP0 + code R_U) / R_BOT
 is linear in the code, and FBPG = VFB / 0.95 at every code.
 
 The BOOST bleeder (100 IB) does not hang on VBN: its 400 um2 gate sits on a local diode fed by a
 2 IB copy of VBN through a PMOS mirror that runs from BOOST itself (the divider has no VDD port).
 It draws nothing while BOOST = 0, and its gate charge, which moves when VOUT rises and when BOOST
-falls, no longer reaches the reference's bias cell (docs/failures.md).
+falls, no longer reaches the reference's bias cell (doc/failures.md).
 
 ## Loop (ldo_ota, ldo_pass, ldo_divider, top)
 
@@ -97,5 +97,5 @@ need an operating point for their AC analysis.
   the operating point is solved from there (pumice.spice.settled). Before it, the series resistor of
   the filter's two cap_cmim (55 mOhm in the kit) is set to 1 kOhm: beside the pseudo-resistor's
   0.2 pS it made VREFF's row of the matrix lose the small term to rounding, and the Newton iteration
-  diverged below 27 C (docs/failures.md). No DC current flows there; the zero moves from 600 GHz to
+  diverged below 27 C (doc/failures.md). No DC current flows there; the zero moves from 600 GHz to
   35 MHz, far above the loop's few-kHz crossover.

@@ -10,7 +10,7 @@ rpd VDD PD 1k
 xcode VDD TRIM3 TRIM2 TRIM1 TRIM0 trim_code code=8
 xdut VDD 0 VOUT EN PD TRIM3 TRIM2 TRIM1 TRIM0 PG ldo
 .save v(vout) i(vdd)
-.tran 100n 2m
+.tran 1u 2m
 .meas tran ipd_avg avg i(vdd) from=1.5m to=2m
 .meas tran ipd_na param='-ipd_avg*1e9'
 .meas tran vout_pd_v find v(vout) at=2m

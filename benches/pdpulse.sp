@@ -15,7 +15,7 @@ xcode VDD TRIM3 TRIM2 TRIM1 TRIM0 trim_code code=8
 rload VOUT 0 120k
 xdut VDD 0 VOUT EN PD TRIM3 TRIM2 TRIM1 TRIM0 PG ldo
 .save v(vout) v(pg)
-.tran 100n 1.2m
+.tran 0.5u 1.2m
 .meas tran pg_pre_v find v(pg) at=499u
 .meas tran t_pgup when v(pg)=0.9 rise=last
 .meas tran pg_return_us param='(t_pgup-500.01u-tpulse)*1e6'

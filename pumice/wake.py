@@ -10,7 +10,10 @@ VREF or VOUT still moves there fails. Prints:
   t_wake_us         EN rise to VOUT within 2 % of vout_dc and PG high, both for good
   t_ref_us          EN rise to VREFF within 1 % of vreff_dc for good
   t_out_us          VREFF within 1 % to VOUT within 2 % (review R9)
+  t_rdy_us          EN rise to RDY high (the reference's share of the wake; 0 from standby)
   t_done_us         EN rise to DONE rising (the speed-up's end)
+  peak_after_pg_pct VOUT's highest value from PG's rise for good to the end of the record, against
+                    vout_dc: the overshoot as BOOST ends (review A1)
   vout_err_1ms_pct  |VOUT - vout_dc| / vout_dc, 1 ms after t_wake (review R6): the speed-up's
                     residual as the output carries it
   residual_pct      (VREFF - VREF) / VREF at the end of the record
@@ -27,7 +30,7 @@ from .settle import crossing, dc_point, settling_time, stays_from
 from .spice import Env, params, transient, trim_lines
 from .waveform import read_table
 
-COLUMNS = ["v(en)", "v(vout)", "v(pg)", "v(xdut.xm.vref)", "v(xdut.xm.vreff)", "v(xdut.xm.done)"]
+COLUMNS = ["v(en)", "v(vout)", "v(pg)", "v(xdut.xm.vref)", "v(xdut.xm.vreff)", "v(xdut.xm.done)", "v(xdut.xm.rdy)"]
 FILTER_CAPS = ["@r.xdut.xm.xfilt.xc1.r1[i]", "@r.xdut.xm.xfilt.xc2.r1[i]"]
 RECORD_S = 1.4e-3      # record after EN rises
 DC_WINDOW_S = 200e-6   # the record's end from which the DC values are read
@@ -69,6 +72,13 @@ def measure(folder):
         except MeasureError as error:
             found[name] = None
             why[name] = f"{name}: {error}"
+    try:
+        figures["t_rdy_us"] = (crossing(t, wave["v(xdut.xm.rdy)"], high, True, t_en) - t_en) * 1e6
+    except MeasureError as error:
+        figures.missing["t_rdy_us"] = f"RDY: {error}"
+    if found["pg"] is not None:
+        after = t >= found["pg"]
+        figures["peak_after_pg_pct"] = (float(np.max(wave["v(vout)"][after])) / dc["vout_dc"] - 1) * 100
     if found["vout"] is not None and found["pg"] is not None:
         t_wake = max(found["vout"], found["pg"])
         figures["t_wake_us"] = (t_wake - t_en) * 1e6

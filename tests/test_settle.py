@@ -74,8 +74,11 @@ def test_stays_from_finds_the_last_entry():
 
 
 def test_worst_in_both_orders():
+    # the largest magnitude negative, then positive, each given in both orders
     assert worst({"a": 1.0, "b": -2.5, "c": 2.0}) == ("b", -2.5)
     assert worst({"c": 2.0, "b": -2.5, "a": 1.0}) == ("b", -2.5)
+    assert worst({"a": -1.0, "b": 2.5, "c": -2.0}) == ("b", 2.5)
+    assert worst({"c": -2.0, "b": 2.5, "a": -1.0}) == ("b", 2.5)
 
 
 def test_worst_of_nothing_or_nan_fails():

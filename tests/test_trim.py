@@ -4,7 +4,7 @@ import pytest
 
 from pumice import MeasureError
 from pumice.spice import last_point
-from pumice.trim import CHECKS, HOLD_S, RAMP_S, SAVE, SETTLE_S, deck, read_points
+from pumice.trim import HOLD_S, RAMP_S, SAVE, SETTLE_S, STEP, choose_code, deck, plan, read_points
 
 
 class FakeEnv:
@@ -27,21 +27,53 @@ def test_check_deck_follows_the_steps():
     assert np.allclose(np.diff(times), RAMP_S + HOLD_S)
     # the supply ramps to 2.2 V from the second point and is there HOLD_S before the third
     assert f"{times[1]:.9g} 1.5 {times[2] - HOLD_S:.9g} 2.2" in text
-    # code 9 = bits 0 and 3 high throughout; the load is a current that starts from none
-    assert "vb0 bit0 0 pwl(0 1 " in text and "vb1 bit1 0 pwl(0 0 " in text and "vb3 bit3 0 pwl(0 1 " in text
+    # code 9 = bits 0 and 3 high: those pins held to VDD, the others to VSS, through 1 kOhm
+    assert "rt0 VDD TRIM0 1k" in text and "rt1 0 TRIM1 1k" in text and "rt2 0 TRIM2 1k" in text
+    assert "rt3 VDD TRIM3 1k" in text
+    # the load is a current that starts from none
     assert "iload VOUT 0 pwl(0 0 " in text and "rload" not in text
 
 
-def test_search_deck_steps_the_code_under_a_resistive_load():
-    lines, points = deck(FakeEnv(), 27.0, [(7, 1.8, 10e-6), (6, 1.8, 10e-6), (8, 1.8, 10e-6)])
+def test_nominal_deck_holds_a_resistive_load():
+    lines, points = deck(FakeEnv(), 27.0, [(8, 1.8, 10e-6)])
     text = "\n".join(lines)
     assert "rload VOUT 0 120000" in text and "iload" not in text
-    # bit 3 rises for code 8 only, in a ramp that starts at the second point
-    assert f"vb3 bit3 0 pwl(0 0 {points[0][0]:.9g} 0 {points[0][0] + RAMP_S:.9g} 0 {points[1][0]:.9g} 0 {points[1][0] + RAMP_S:.9g} 1)" in text
+    assert "rt3 VDD TRIM3 1k" in text and "rt0 0 TRIM0 1k" in text
+    assert points == [(SETTLE_S, (8, 1.8, 10e-6))]
 
 
-def test_checks_span_the_corners_of_use():
-    assert {(p["temp"], p["vsup"], p["iload"]) for p in CHECKS} == {(t, v, i) for t in (0.0, 70.0) for v in (1.5, 2.2) for i in (0.0, 100e-6)}
+def test_one_code_a_transient():
+    with pytest.raises(MeasureError, match="one trim code"):
+        deck(FakeEnv(), 27.0, [(7, 1.8, 10e-6), (8, 1.8, 10e-6)])
+
+
+def test_checks_span_the_corners_of_use_at_the_chosen_code():
+    checks = plan(9)
+    points = {(temp, vsup, iload) for temp, steps in checks for _, vsup, iload in steps}
+    assert points == {(t, v, i) for t in (0.0, 70.0) for v in (1.5, 2.2) for i in (0.0, 100e-6)}
+    assert {code for _, steps in checks for code, _, _ in steps} == {9}
+
+
+def test_code_by_the_divider_law():
+    assert choose_code(1.2) == 8
+    # three steps low: code 11 brings it to 1.2 V exactly
+    assert choose_code(1.2 / (1 + 3 * STEP)) == 11
+    # 1.25 V is 2.8 steps high: code 5 (a swapped sign would give 11, a doubled step 7)
+    assert choose_code(1.25) == 5
+    # nearest, not truncated: 2.6 steps low gives 11, 2.4 steps low gives 10
+    assert choose_code(1.2 / (1 + 2.6 * STEP)) == 11
+    assert choose_code(1.2 / (1 + 2.4 * STEP)) == 10
+
+
+def test_code_clips_at_the_ends_of_the_range():
+    assert choose_code(1.0) == 15
+    assert choose_code(1.5) == 0
+
+
+@pytest.mark.parametrize("bad", [0.0, -1.2, float("nan"), float("inf")])
+def test_no_code_without_a_reading(bad):
+    with pytest.raises(MeasureError):
+        choose_code(bad)
 
 
 def write_table(path, t, columns):
@@ -49,7 +81,7 @@ def write_table(path, t, columns):
     path.write_text(" ".join(["time", *SAVE]) + "\n" + rows + "\n")
 
 
-def test_points_read_the_dc_value_through_the_residual(tmp_path):
+def test_points_read_vout_as_simulated_and_corrected(tmp_path):
     t = np.linspace(0, 1.2e-3, 2401)
     vref = np.full_like(t, 0.6)
     vreff = np.full_like(t, 0.603)          # 0.5 % left by the speed-up
@@ -57,7 +89,9 @@ def test_points_read_the_dc_value_through_the_residual(tmp_path):
     rdy = vdd = np.full_like(t, 1.8)
     write_table(tmp_path / "p.dat", t, [vout, vref, vreff, rdy, vdd])
     found = read_points(tmp_path / "p.dat", [(0.8e-3, None), (1.15e-3, None)])
-    assert found == pytest.approx([1.2, 1.22])
+    # VOUT as simulated, and with the 0.5 % residual of VREFF taken out
+    assert [vout for vout, _ in found] == pytest.approx([1.206, 1.2261])
+    assert [corr for _, corr in found] == pytest.approx([1.2, 1.22])
 
 
 def test_a_point_still_moving_fails(tmp_path):

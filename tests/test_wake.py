@@ -10,20 +10,24 @@ from pumice import MeasureError
 from pumice.wake import measure
 
 CASES = Path(__file__).parent / "cases"
-HEADER = "time v(en) v(vout) v(pg) v(xdut.xm.vref) v(xdut.xm.vreff) v(xdut.xm.done)"
+HEADER = "time v(en) v(vout) v(pg) v(xdut.xm.vref) v(xdut.xm.vreff) v(xdut.xm.done) v(xdut.xm.rdy)"
 
 
-def write(folder, t_en=20e-6, tau_ref=10e-6, tau_out=20e-6, t_pg=150e-6, end=1.4e-3, residual=0.0, vref_drift=0.0):
+def write(folder, t_en=20e-6, tau_ref=10e-6, tau_out=20e-6, t_pg=150e-6, end=1.4e-3, residual=0.0, vref_drift=0.0,
+          t_rdy=12e-6, bump=0.0):
     """A wake record: VREFF settles to VREF x (1 + residual), VOUT to 1.201 V x (1 + residual);
-    VREF is 0.6002 V after EN, rising by vref_drift (V/s) if asked."""
+    VREF is 0.6002 V after EN, rising by vref_drift (V/s) if asked; RDY rises t_rdy after EN; VOUT
+    carries a bump (relative) from 200 to 260 us."""
     t = np.linspace(0, end, 14001)
     en = np.where(t >= t_en, 1.8, 0.0)
     vref = np.where(t >= t_en, 0.6002 + vref_drift * (t - t_en), 0.0)
     vreff = np.where(t >= t_en, 0.6002 * (1 + residual) * (1 - np.exp(-(t - t_en) / tau_ref)), 0.0)
     vout = np.where(t >= t_en, 1.201 * (1 + residual) * (1 - np.exp(-(t - t_en) / tau_out)), 0.0)
+    vout = vout * np.where((t >= 200e-6) & (t < 260e-6), 1 + bump, 1.0)
+    rdy = np.where(t >= t_en + t_rdy, 1.8, 0.0)
     pg = np.where(t >= t_pg, 1.8, 0.0)
     done = np.where(t >= t_en + 50e-6, 1.8, 0.0)
-    rows = "\n".join(" ".join(f"{v:.9e}" for v in row) for row in zip(t, en, vout, pg, vref, vreff, done))
+    rows = "\n".join(" ".join(f"{v:.9e}" for v in row) for row in zip(t, en, vout, pg, vref, vreff, done, rdy))
     (folder / "wake.dat").write_text(HEADER + "\n" + rows + "\n")
 
 
@@ -36,6 +40,23 @@ def test_known_wake(tmp_path):
     assert figures["t_out_us"] == pytest.approx(vout_2pct - 10 * math.log(100), rel=0.02)
     assert figures["t_done_us"] == pytest.approx(50, abs=0.2)
     assert figures["vout_err_1ms_pct"] < 1e-6
+    assert figures["t_rdy_us"] == pytest.approx(12, abs=0.2)
+    assert abs(figures["peak_after_pg_pct"]) < 1e-3
+
+
+def test_reference_share_and_late_overshoot(tmp_path):
+    # RDY 30 us after EN; VOUT 3 % high from 200 to 260 us, after PG (150 us): the overshoot at
+    # BOOST's end is reported, and it delays the wake to 260 us
+    write(tmp_path, t_rdy=30e-6, bump=0.03)
+    figures = measure(tmp_path)
+    assert figures["t_rdy_us"] == pytest.approx(30, abs=0.2)
+    assert figures["peak_after_pg_pct"] == pytest.approx(3.0, rel=0.01)
+    assert figures["t_wake_us"] == pytest.approx(240, abs=0.2)
+
+
+def test_a_bump_before_power_good_is_not_the_overshoot(tmp_path):
+    write(tmp_path, t_pg=300e-6, bump=0.015)
+    assert abs(measure(tmp_path)["peak_after_pg_pct"]) < 1e-3
 
 
 def test_late_power_good_sets_the_wake(tmp_path):
@@ -53,10 +74,14 @@ def test_missing_waveform_fails(tmp_path):
         measure(tmp_path)
 
 
-@pytest.mark.parametrize("case", ["garbled_wake.dat", "nonumber_wake.dat", "empty_wake.dat"])
-def test_broken_waveform_fails(tmp_path, case):
+@pytest.mark.parametrize("case, why", [("garbled_wake.dat", "line 4 is garbled"),
+                                       ("nonumber_wake.dat", "line 3 is garbled"),
+                                       ("empty_wake.dat", "empty waveform"),
+                                       ("nocolumn_wake.dat", "no column v\\(xdut.xm.vref\\)")])
+def test_broken_waveform_fails(tmp_path, case, why):
+    # each case has every column but one fault, so that the check that names it is the one reached
     shutil.copy(CASES / case, tmp_path / "wake.dat")
-    with pytest.raises(MeasureError):
+    with pytest.raises(MeasureError, match=why):
         measure(tmp_path)
 
 

@@ -10,7 +10,7 @@ xmode EN PD mode_pins ten=40u tpd=40u
 xcode VDD TRIM3 TRIM2 TRIM1 TRIM0 trim_code code=8
 xdut VDD 0 VOUT EN PD TRIM3 TRIM2 TRIM1 TRIM0 PG ldo
 .save v(vout) i(vdd)
-.tran 1u 2m
+.tran 0.5u 2m
 .meas tran iq_avg avg i(vdd) from=1.5m to=2m
 .meas tran iq_ua param='-iq_avg*1e6'
 .meas tran vout_v find v(vout) at=2m

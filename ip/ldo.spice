@@ -21,7 +21,7 @@
 xctrl VDD VSS EN PD TRIM3 TRIM2 TRIM1 TRIM0 RDY DONE PG ENR ENA OFF ARM BOOSTC T3 T2 T1 T0 T3B T2B T1B T0B ldo_ctrl
 xvref VDD VSS ENR VREF VBN VBP RDY ldo_vref
 xfilt VREF VREFF VSS ldo_filter
-xspd VDD VSS ARM RDY VREF VREFF DONE VBN ldo_speedup
+xspd VDD VSS ARM RDY ENA VREF VREFF DONE VBN ldo_speedup
 * error amplifier: INP = FB, INN = VREFF (review R1)
 xota VDD VSS ENA BOOSTA FBO VREFF GATE VBN VBP ldo_ota
 xpass VDD VSS GATE VOUT OFF ldo_pass

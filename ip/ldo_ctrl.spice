@@ -6,7 +6,7 @@
 *   ENR    = not PD
 *   ENA    = EN and not PD
 *   OFF    = not (ENA and RDY)          pass device off and VOUT discharged until RDY
-*   ARM    = set-dominant latch: ARM = not RDY or (ARM and not DONE)
+*   ARM    = set-dominant latch: ARM = not RDY or not ENA or (ARM and not DONE)
 *   BOOST  = ENA and not PGSEEN,  PGSEEN = not OFF and (PG or PGSEEN)  (cleared while OFF = 1)
 *   T3..T0 = TRIM3..TRIM0 buffered, T3B..T0B their inverses
 *
@@ -53,7 +53,9 @@ xmn_f1  OFF ENA nf  VSS sg13_hv_nmos w=2u  l=0.5u    ; series NMOS, doubled widt
 xmn_f2  nf  RDY VSS VSS sg13_hv_nmos w=2u  l=0.5u    ; series NMOS, doubled width
 
 * ---- ARM: set-dominant level latch --------------------------------------------------------------
-* ARM = NAND(RDY, X), X = NAND(ARM, DONEB): RDY = 0 sets ARM, DONE = 1 (with RDY = 1) clears it.
+* ARM = NAND(RDY, ENA, X), X = NAND(ARM, DONEB): RDY = 0 or ENA = 0 sets ARM, DONE = 1 (with RDY = 1
+* and ENA = 1) clears it. With ARM set in standby too, ldo_speedup holds VREFF to VREF there, its hold
+* timer reset while ENA = 0, and the hold ends some 380 us after each entry to active (review A7).
 xmp_db  DONEB DONE VDD VDD sg13_hv_pmos w=1.5u l=0.5u ; DONE inverter
 xmn_db  DONEB DONE VSS VSS sg13_hv_nmos w=0.5u l=0.5u ; DONE inverter
 xmp_x1  X ARM   VDD VDD sg13_hv_pmos w=1.5u l=0.5u   ; latch NAND, internal node, minimal
@@ -61,9 +63,11 @@ xmp_x2  X DONEB VDD VDD sg13_hv_pmos w=1.5u l=0.5u   ; latch NAND
 xmn_x1  X ARM   nx  VSS sg13_hv_nmos w=1u   l=0.5u   ; latch NAND series NMOS
 xmn_x2  nx DONEB VSS VSS sg13_hv_nmos w=1u  l=0.5u   ; latch NAND series NMOS
 xmp_a1  ARM RDY VDD VDD sg13_hv_pmos w=3u   l=0.5u   ; set device: RDY = 0 pulls ARM to VDD
+xmp_a3  ARM ENA VDD VDD sg13_hv_pmos w=3u   l=0.5u   ; set device: ENA = 0 (standby, power-down)
 xmp_a2  ARM X   VDD VDD sg13_hv_pmos w=3u   l=0.5u   ; hold device
-xmn_a1  ARM RDY na  VSS sg13_hv_nmos w=2u   l=0.5u   ; series NMOS, output drive (speed-up gates)
-xmn_a2  na  X   VSS VSS sg13_hv_nmos w=2u   l=0.5u   ; series NMOS
+xmn_a1  ARM RDY na  VSS sg13_hv_nmos w=3u   l=0.5u   ; series NMOS, tripled width for three in series
+xmn_a3  na  ENA na2 VSS sg13_hv_nmos w=3u   l=0.5u   ; series NMOS
+xmn_a2  na2 X   VSS VSS sg13_hv_nmos w=3u   l=0.5u   ; series NMOS
 
 * ---- BOOST and the PGSEEN latch -----------------------------------------------------------------
 * PGSEENB = NOR(PG, PGSEEN); PGSEEN = NOR(OFF, PGSEENB): reset-dominant, cleared while OFF = 1, i.e.

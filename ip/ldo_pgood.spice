@@ -15,11 +15,13 @@
 *              divider and INN (VREF) has 1 MOhm source impedance: neither can be divided here.
 *   VDD-good   rhigh divider VDD -> VSS (40 MOhm, 45 nA at 1.8 V) with 16 taps b(code); a 4-level
 *              tree of transmission gates driven by T3..T0 picks b(code) = b8/(1 + 0.0143 (code - 8)),
-*              b8 = VREF_NOM/1.44, the same law as the output divider, so that VREF/b(code) = 1.44 V on
-*              every trimmed part; a second comparator with a little hysteresis compares it with VREF
-*              (pgood_thresholds block bench, VREF_NOM taps: 1.456-1.461 V rising, 1.404-1.409 V falling,
-*              codes 0/8/15, ss_cold and ff_hot; the tt run stopped with 'timestep too small' in its
-*              dip test before the VDD sweep, so tt is not measured with these taps).
+*              b8 = VREF_NOM/1.39, the same law as the output divider, so that VREF/b(code) = 1.39 V on
+*              every trimmed part; a second comparator with a little hysteresis compares it with VREF.
+*              Centred at 1.39 V, not 1.44 V (review A4, A15): the trip follows VREF, and an untrimmed
+*              part (its trim may come from the 1.2 V domain it supplies) with VREF 5 % high must
+*              still see VDD-good rise below 1.49 V at 1.5 V; at 1.44 V 4 of 10 seeds at ss_cold
+*              never raised PG. The floor of the range is kept by ldo_vref's RDY, which falls on lost
+*              headroom, and by this comparator's own falling trip (about 1.36 V nominal).
 *              Four bits, not three: with the same law the only error left is the trim half step
 *              (0.72 %); three bits would add +-1.4 % and leave little room for comparator offset in
 *              the 1.35-1.5 V window.
@@ -51,11 +53,12 @@ xmp_bo  VBPL ENA  VDD VDD sg13_hv_pmos w=0.5u l=0.5u ; ENA = 0: VBPL to VDD, eve
 
 * ---- CMP: INP against INN -----------------------------------------------------------------------
 xmp_mt  tm   VBPL VDD VDD sg13_hv_pmos w=4u l=4u    ; tail 20 nA (10 nA a side: weak inversion)
-xmp_m1  o1m  INP  tm  tm  sg13_hv_pmos w=8u l=1u    ; input pair, 8 um2 each for a few mV offset, W/L 8
-xmp_m2  am   INN  tm  tm  sg13_hv_pmos w=8u l=1u    ; for weak inversion; bulk at the tail node
-xmn_m3  am   am   VSS VSS sg13_hv_nmos w=1u l=4u    ; mirror diode (INN side), long l for matching
-xmn_m4  o1m  am   VSS VSS sg13_hv_nmos w=1u l=4u    ; mirror output: 1:1 gives the 95 % trip
-xmn_m5b o1m  am   hm  VSS sg13_hv_nmos w=0.5u l=4u  ; +50 % mirror width: trip about 18 mV (3 %) lower
+xmp_m1  o1m  INP  tm  tm  sg13_hv_pmos w=16u l=2u   ; input pair, 32 um2 each (about 1 mV sigma), W/L 8
+xmp_m2  am   INN  tm  tm  sg13_hv_pmos w=16u l=2u   ; for weak inversion; bulk at the tail node
+xmn_m3  am   am   VSS VSS sg13_hv_nmos w=4u l=16u   ; mirror diode (INN side): 64 um2, so the mirror adds about
+*                                                    1 mV at the input, not the 3 mV of a 1u/4u pair (review A4)
+xmn_m4  o1m  am   VSS VSS sg13_hv_nmos w=4u l=16u   ; mirror output: 1:1 gives the 95 % trip
+xmn_m5b o1m  am   hm  VSS sg13_hv_nmos w=2u l=16u   ; +50 % mirror width: trip about 18 mV (3 %) lower
 xmn_m4b hm   CMP  VSS VSS sg13_hv_nmos w=0.5u l=0.5u ; hysteresis switch at the source, on while CMP = 1:
 *                                                    on the drain side its gate charge kicked o1m
 *                                                    against the switching and the loop ringed
@@ -68,27 +71,27 @@ xmp_c2  CMP  CMPB VDD VDD sg13_hv_pmos w=1.5u l=0.5u ; CMP (hysteresis switch an
 xmn_c2  CMP  CMPB VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 
 * ---- VDD-good: rhigh divider, 16 taps ----------------------------------------------------------
-* b(k) = b8/(1 + 0.0143 (k - 8)), b8 = VREF_NOM/1.44 = 0.537/1.44 (VREF_NOM of ldo_divider.spice);
+* b(k) = b8/(1 + 0.0143 (k - 8)), b8 = VREF_NOM/1.39 = 0.537/1.39 (VREF_NOM of ldo_divider.spice);
 * rhigh about 2.96 kOhm per um at w = 0.5u, 13529 um in all (40 MOhm).
 xmp_dt  ntop ENAB VDD VDD sg13_hv_pmos w=2u l=0.5u   ; divider switch, about 30 kOhm << 40 MOhm;
 *                                                      at the top so a weak switch reads VDD low
-xr_t    ntop d0  VSS rhigh w=0.5u l=7832.3u   ; 1 - b(0)          23.18 MOhm
-xr_0    d0   d1  VSS rhigh w=0.5u l=90.5u  ; b(0)  - b(1)       268 kOhm
-xr_1    d1   d2  VSS rhigh w=0.5u l=87.7u   ; b(1)  - b(2)
-xr_2    d2   d3  VSS rhigh w=0.5u l=85.0u
-xr_3    d3   d4  VSS rhigh w=0.5u l=82.4u
-xr_4    d4   d5  VSS rhigh w=0.5u l=80.0u
-xr_5    d5   d6  VSS rhigh w=0.5u l=77.6u
-xr_6    d6   d7  VSS rhigh w=0.5u l=75.3u
-xr_7    d7   d8  VSS rhigh w=0.5u l=73.2u
-xr_8    d8   d9  VSS rhigh w=0.5u l=71.1u
-xr_9    d9   d10 VSS rhigh w=0.5u l=69.2u
-xr_10   d10  d11 VSS rhigh w=0.5u l=67.3u
-xr_11   d11  d12 VSS rhigh w=0.5u l=65.4u
-xr_12   d12  d13 VSS rhigh w=0.5u l=63.7u
-xr_13   d13  d14 VSS rhigh w=0.5u l=62.0u
-xr_14   d14  d15 VSS rhigh w=0.5u l=60.4u   ; b(14) - b(15)      179 kOhm
-xr_b    d15  VSS VSS rhigh w=0.5u l=4586.2u   ; b(15)              13.58 MOhm
+xr_t    ntop d0  VSS rhigh w=0.5u l=7627.2u   ; 1 - b(0)          22.55 MOhm
+xr_0    d0   d1  VSS rhigh w=0.5u l=93.8u  ; b(0)  - b(1)       277 kOhm
+xr_1    d1   d2  VSS rhigh w=0.5u l=90.9u   ; b(1)  - b(2)
+xr_2    d2   d3  VSS rhigh w=0.5u l=88.1u
+xr_3    d3   d4  VSS rhigh w=0.5u l=85.4u
+xr_4    d4   d5  VSS rhigh w=0.5u l=82.8u
+xr_5    d5   d6  VSS rhigh w=0.5u l=80.4u
+xr_6    d6   d7  VSS rhigh w=0.5u l=78.1u
+xr_7    d7   d8  VSS rhigh w=0.5u l=75.8u
+xr_8    d8   d9  VSS rhigh w=0.5u l=73.7u
+xr_9    d9   d10 VSS rhigh w=0.5u l=71.6u
+xr_10   d10  d11 VSS rhigh w=0.5u l=69.7u
+xr_11   d11  d12 VSS rhigh w=0.5u l=67.8u
+xr_12   d12  d13 VSS rhigh w=0.5u l=66.0u
+xr_13   d13  d14 VSS rhigh w=0.5u l=64.2u
+xr_14   d14  d15 VSS rhigh w=0.5u l=62.6u   ; b(14) - b(15)      185 kOhm
+xr_b    d15  VSS VSS rhigh w=0.5u l=4751.1u   ; b(15)              14.05 MOhm
 
 * tap tree: 2:1 transmission-gate muxes, level 1 by T0, then T1, T2, T3 (code = 8 T3 + 4 T2 + 2 T1 + T0).
 * Each gate is an NMOS (gate S, passes when S = 1) and a PMOS (gate SB, keeps the pass on at low VDD),
@@ -160,11 +163,11 @@ xc_vt   VTAP VSS  cap_cmim w=15u l=15u              ; 0.34 pF: the 10 MOhm tap w
 *                                                    the comparator oscillated at its trip; tau 3.3 us
 * VDD comparator: same structure as CMP, VTAP on the output side, 10 nA tail.
 xmp_vt  tv   VBPL VDD VDD sg13_hv_pmos w=2u l=4u    ; tail 10 nA
-xmp_v1  o1v  VTAP tv  tv  sg13_hv_pmos w=2u l=2u    ; input pair, 4 um2 each
-xmp_v2  av   INN  tv  tv  sg13_hv_pmos w=2u l=2u
-xmn_v3  av   av   VSS VSS sg13_hv_nmos w=1.5u l=4u  ; mirror diode
-xmn_v4  o1v  av   VSS VSS sg13_hv_nmos w=1.5u l=4u  ; mirror output 1:1: rising trip at VTAP = VREF
-xmn_v5b o1v  av   hv  VSS sg13_hv_nmos w=0.3u l=4u  ; +20 %: falling trip lower, no chatter (block bench:
+xmp_v1  o1v  VTAP tv  tv  sg13_hv_pmos w=8u l=4u    ; input pair, 32 um2 each (about 1 mV sigma, review A4)
+xmp_v2  av   INN  tv  tv  sg13_hv_pmos w=8u l=4u
+xmn_v3  av   av   VSS VSS sg13_hv_nmos w=4u l=12u   ; mirror diode, 48 um2 (was 1.5u/4u, same W/L)
+xmn_v4  o1v  av   VSS VSS sg13_hv_nmos w=4u l=12u   ; mirror output 1:1: rising trip at VTAP = VREF
+xmn_v5b o1v  av   hv  VSS sg13_hv_nmos w=0.8u l=12u ; +20 %: falling trip lower, no chatter (block bench:
 *                                                    1.46 V rising, 1.41 V falling, ss_cold and ff_hot)
 xmn_v4b hv   VOK  VSS VSS sg13_hv_nmos w=0.5u l=0.5u ; hysteresis switch at the source, on while VOK = 1
 xmn_v6  O2V  o1v  VSS VSS sg13_hv_nmos w=1u l=1u    ; second stage, O2V low = VDD low (bad)
@@ -176,6 +179,19 @@ xmn_v8  O2V  ENAB VSS VSS sg13_hv_nmos w=0.5u l=0.5u ; power-down: bad
 xmn_ra  XREF INN  VSS VSS sg13_hv_nmos w=10u l=1u   ; VREF-present sensor, wide for a low trip level
 xmp_rl  XREF VBPL VDD VDD sg13_hv_pmos w=0.5u l=4u  ; 2.5 nA load
 xmn_v9  O2V  XREF VSS VSS sg13_hv_nmos w=0.5u l=0.5u ; VREF absent: VDD-good forced bad
+* Enable blanking: both comparators start from their power-down levels when ENA rises, and until
+* their 10-20 nA stages have settled CMP can read 'good' for a moment. With RDY already high (a wake
+* from standby) that let PG pulse high for 1.3 us with VOUT at 0 V and set ldo_ctrl's PGSEEN, which
+* ended BOOST before the output had risen (wake bench, tt, sb = 1: 369 us; doc/failures.md). BK rises
+* from VSS at ENA on a 5 nA copy into 0.22 pF and reaches VDD/2 some 40 us later; until then VDD-good
+* reads bad, so FAIL holds PG low and the timer preset. A wake's output needs longer than that to
+* reach 95 % (80 us or more), so the blanking never delays PG.
+xmp_bk  BK   VBPL VDD VDD sg13_hv_pmos w=1u l=4u    ; 5 nA charging source, off while ENA = 0
+xmn_bk  BK   ENAB VSS VSS sg13_hv_nmos w=0.5u l=0.5u ; holds BK at VSS while ENA = 0
+xc_bk   BK   VSS  cap_cmim w=12u l=12u             ; 0.22 pF: 0.9 V x 0.22 pF / 5 nA = 40 us
+xmp_bi  BKB  BK   VDD VDD sg13_hv_pmos w=0.5u l=4u  ; inverter on a 23 mV/us ramp: long devices keep its
+xmn_bi  BKB  BK   VSS VSS sg13_hv_nmos w=0.5u l=4u  ; crowbar current to some 100 nA for a few us
+xmn_v10 O2V  BKB  VSS VSS sg13_hv_nmos w=0.5u l=0.5u ; blanking: VDD-good bad while BK is low
 xmp_k1  VOKB O2V  VDD VDD sg13_hv_pmos w=1.5u l=0.5u ; VOKB
 xmn_k1  VOKB O2V  VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 xmp_k2  VOK  VOKB VDD VDD sg13_hv_pmos w=1.5u l=0.5u ; VOK

@@ -24,7 +24,7 @@
 * only device working on VREF while injecting is M1's gate, on a fixed well and with a cascoded
 * drain, and the slew is low when the comparator decides.
 
-.subckt ldo_speedup VDD VSS ARM RDY VREF VREFF DONE VBN
+.subckt ldo_speedup VDD VSS ARM RDY ENA VREF VREFF DONE VBN
 
 * --- static HV CMOS gates used below (l = 0.5u: the short, fast end allowed for sg13_hv) ---
 .subckt ldo_speedup_inv A Y VDD VSS
@@ -50,6 +50,12 @@ xiarm2 ARMB ARMD VDD VSS ldo_speedup_inv
 xirdy  RDY RDYB VDD VSS ldo_speedup_inv
 * EN = ARM.RDY: enables bias, comparator, injection and timer
 xnen   ARM RDY ENB VDD VSS ldo_speedup_nand2
+* ENAB = not ENA: the hold timer runs only while the regulator is active. ARM is also set in standby
+* (ldo_ctrl), so in standby the speed-up charges VREFF after RDY and then holds it to VREF for as
+* long as standby lasts; the timer starts at EN, so the hold still ties VREFF to VREF for 380 us
+* after the loop's blocks start and move VREF (review A7: when DONE had ended the hold in standby,
+* a wake from standby left VREFF 0.44-0.52 % high). Cost: the unit bias branch, 50 nA, in standby.
+xiena  ENA ENAB VDD VSS ldo_speedup_inv
 xien   ENB EN VDD VSS ldo_speedup_inv
 * CL = ARM./RDY: clamp
 xncl   ARM RDYB CLB VDD VSS ldo_speedup_nand2
@@ -159,16 +165,21 @@ xmppu PI INJ VDD VDD sg13_hv_pmos w=0.5u l=0.5u
 xmiu IJ INJ VDD VDD sg13_hv_pmos w=1u l=0.5u
 
 * ---------------- hold timer: starts at H, DONE after C_T x V_trip / I_T ----------------
-* MTT: unit mirror = 50 nA
-xmtt TA PB VDD VDD sg13_hv_pmos w=1u l=1u
-* MTS: passes the timer current only in hold (H = 1)
-xmts TC HB TA VDD sg13_hv_pmos w=1u l=0.5u
-* MTR: discharges the timer cap while H = 0
+* MTT: half a unit = 25 nA (0.5u against MPD's 1u), so the hold lasts about 380 us
+xmtt TA PB VDD VDD sg13_hv_pmos w=0.5u l=1u
+* MTS, MTA: pass the timer current only in hold (H = 1) and while active (ENA = 1)
+xmts TM HB TA VDD sg13_hv_pmos w=1u l=0.5u
+xmta TC ENAB TM VDD sg13_hv_pmos w=1u l=0.5u
+* MTR, MTQ: discharge the timer cap while H = 0 or ENA = 0
 xmtr TC HB VSS VSS sg13_hv_nmos w=1u l=0.5u
-* C_T: 12 pF (4 plates of 45u x 45u); 50 nA to the 0.8 V trip of the starved inverter = 190 us.
+xmtq TC ENAB VSS VSS sg13_hv_nmos w=1u l=0.5u
+* C_T: 12 pF (4 plates of 45u x 45u); 25 nA to the 0.8 V trip of the starved inverter = 380 us.
 * The hold must outlast VREF's own settling after RDY, not only the hold path's 1 MOhm x 10 pF:
 * in the whole macro at tt VREF still moved 1.3 % for some 100 us after RDY, and a 48 us hold left
-* that error on VREFF (second review, case 2; doc/failures.md). The output does not wait for DONE.
+* that error on VREFF (second review, case 2; doc/failures.md). At ss_cold the hold path is VREF's
+* follower, some 9 MOhm against the filter's 9.1 pF (80 us): a comparator offset of 20 mV on a
+* mismatch seed needs 3.2 time constants to fall within 0.15 %, and 190 us left seeds 0.68 % off
+* (review A15); 380 us is 4.7 of them. The output does not wait for DONE.
 xct  TC VSS cap_cmim w=45u l=45u m=4
 * starved first inverter (l = 4u) so its crossbar current on the slow ramp stays below 100 nA
 xtp1 TD1 TC VDD VDD sg13_hv_pmos w=0.5u l=4u

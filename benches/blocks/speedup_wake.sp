@@ -39,7 +39,7 @@ rarm arms arm 1k
 xcg vreff 0 cap_cmim w=8u l=8u
 
 * --- the blocks under test ---
-xsu vddsu 0 arm rdy vref vreff done vbn ldo_speedup
+xsu vddsu 0 arm rdy vddsu vref vreff done vbn ldo_speedup
 xfl vref vreff 0 ldo_filter
 
 .control

@@ -20,7 +20,7 @@ xmbn vbn vbn 0 0 sg13_hv_nmos w=1u l=4u
 * idle speed-up after a wake
 varm arm 0 0
 vrdy rdy 0 {vdd}
-xsu vdd 0 arm rdy vref vreff done vbn ldo_speedup
+xsu vdd 0 arm rdy rdy vref vreff done vbn ldo_speedup
 xfl vref vreff 0 ldo_filter
 * bench-only DC anchor: VREFF's idle DC point is VREF (less the leakage's 0.03 %, vreff_leak), but
 * behind 1e13 Ohm at ss_cold the operating point does not converge there (it fell back to a

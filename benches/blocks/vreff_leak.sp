@@ -29,7 +29,7 @@ vpf vreff vf_flt 0
 vps vreff vf_su 0
 vpo vreff vf_ota 0
 xfl vref vf_flt 0 ldo_filter
-xsu vddsu 0 arm rdy vref vf_su done vbn ldo_speedup
+xsu vddsu 0 arm rdy rdy vref vf_su done vbn ldo_speedup
 * ldo_ota input device stand-in: pmos gate on VREFF, source/well at the pair's tail (about 1.3 V)
 vtl tl 0 1.3
 xmo 0 vf_ota tl tl sg13_hv_pmos w=10u l=2u

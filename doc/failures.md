@@ -163,3 +163,38 @@ Each failure met while designing, with its cause and fix. Newest last.
   BOOST never ran and the amplifier's normal 50 nA slewed the Miller capacitor.
 - Fix: PGSEEN is cleared while OFF = 1 (power-down, standby and until RDY), which holds from the first
   millivolts of any ramp. Same seed: VOUT at 1.22 V and PG high by 200 us.
+
+## ldo_speedup, ldo_ctrl: a wake from standby left VREFF 0.44-0.52 % high (review A7)
+- Seen: wake bench, sb = 1, every corner (schematic): VREFF 0.44-0.52 % above VREF 1 ms after the
+  wake and for seconds after; row wake_residual judged only sb = 0.
+- Cause: the speed-up ran when PD fell and its hold ended (DONE) in standby; when EN rose, the loop's
+  blocks started and VREF moved (+9 mV kick at tt, settling over some 60 us), and VREFF kept the
+  standby value through the filter's seconds-long time constant.
+- First fix, failed: ARM set in standby and the speed-up held idle there (EN = ARM.RDY.ENA): VREFF
+  then was not charged at all in standby (the clamp held it at 0 V until RDY, and nothing charged it
+  after), and the wake from standby had to inject from 0 V.
+- Fix: ARM is set while ENA = 0 (ldo_ctrl), the speed-up charges VREFF after RDY in standby as before
+  and then holds it to VREF for as long as standby lasts, with its hold timer reset while ENA = 0;
+  the timer starts at EN, so the hold still ties VREFF to VREF for 380 us after the loop's blocks
+  start. wake bench, tt, sb = 1, 0 uA: residual 0.033 % (was 0.52 %). The row covers sb = 0 and 1.
+
+## ldo_pgood: PG pulsed high at a wake from standby
+- Seen: wake bench, tt, sb = 1, 0 uA (schematic): PG high for 1.3 us, 5 us after EN, with VOUT at
+  0 V; that set PGSEEN in ldo_ctrl, BOOST ended at once, and VOUT slewed up on the normal bias:
+  wake 369 us (limit 200).
+- Cause: from a wake from standby RDY is already high when ENA rises, so FAIL = NAND(ENA, RDY, VOK)
+  falls as soon as VDD-good reads good, while the output comparator's 10 nA first stage is still
+  starting from its power-down levels and CMP can read good for a moment.
+- Fix: an enable blanking in ldo_pgood (a 5 nA copy charging 0.22 pF from ENA's rise) holds VDD-good
+  bad, so PG low and its timer preset, for about 40 us after ENA rises. No wake reaches 95 % that soon.
+
+## Trim bench: a search run per seed, VOUT judged through a correction, records too long for CI
+- Seen: CI of the first cut took 66 minutes, the trim bench the largest part (four transients of
+  8.8 ms a seed, 30 seeds); its figure was VOUT x VREF / VREFF, not VOUT (review A9, A12).
+- Fix: the code is chosen from the one reading at code 8 by the divider's law (the same law the
+  search predicted with), with no search run; VOUT is judged as simulated and the corrected value is
+  printed as a figure of its own; the 0 C and 70 C checks run side by side, each a power-up and three
+  changes of 100 us with 300 us holds. Three transients of 0.6, 1.9 and 1.9 ms a seed.
+- Seen on the first run of it (tt, no mismatch): the 100 us supply edge 1.5 -> 2.2 V lifted VOUT to
+  1.56 V and the point after it failed the flatness check: the supply-edge weakness (review A3),
+  not the bench.

@@ -198,3 +198,13 @@ Each failure met while designing, with its cause and fix. Newest last.
 - Seen on the first run of it (tt, no mismatch): the 100 us supply edge 1.5 -> 2.2 V lifted VOUT to
   1.56 V and the point after it failed the flatness check: the supply-edge weakness (review A3),
   not the bench.
+
+## Run time: the charge tolerance set the time step
+- Seen: a wake record at tt took 5825 time points with a maximum step of 0.5 us over 2 ms; the
+  maximum step was not what bound it (the function bench took 87 s with 100 ns and 81 s with 0.5 us).
+- Cause: the truncation-error control with chgtol = 1e-16 C (set in the first cut with abstol = 1e-13
+  to get past the wake's events) shortened the step in flat stretches of the record.
+- Fix: chgtol = 1e-15 C for every run. wake bench, tt, 0 uA, sb = 0 (schematic): the same figures to
+  four digits (t_wake 185.17 against 185.18 us, residual -0.00696 against -0.00697 %) in 4700 points
+  and 105 s, against 5825 and 133 s. reltol = 3e-4 was tried too and stopped at 115 us with
+  'timestep too small'.

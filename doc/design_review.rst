@@ -1,47 +1,20 @@
-Second review of the plan: cases that held
-==========================================
+Design review table
+===================
 
-The five cases of the second review (read from the plan and the specification, nothing simulated
-then), each with what the plan got wrong and where the design now answers it. Every case held for
-the plan as written.
+One row for each finding of the project's design reviews ("Design review of the plan",
+"Review of the first landing" and "Review of the revised plan" in the project's shared documents:
+R1-R11, A1-A15, B1-B5), for the five cases of the second review of the plan (C1-C5), and for the
+cases that this project's own runs found (P1 onward). Each row gives the failing case, its
+severity, the fix (or the reason there is none yet) and the run that shows it, with the figure.
 
-1. VDD-good threshold against an untrimmed reference
-----------------------------------------------------
-The VDD detector in ``ldo_pgood`` compares VDD with raw VREF, whose spread (+-10 %) is wider than
-the 1.35-1.5 V window that the threshold must sit in; trim reached only the output divider.
-*Now:* ``ldo_pgood`` takes T3..T0 and their inverses; its VDD tap follows the divider's trim law,
-so VREF / b(code) is the same on every trimmed part (about 1.41 V falling, 1.46 V rising in the
-block bench ``benches/blocks/pgood_thresholds.sp`` at codes 0, 8 and 15, schematic). Not yet run:
-PG at 1.5 V for every seed (``signoff/pending``).
+Severity: *binding* (a locked row of the specification missed or at risk), *function* (the macro
+misbehaves in use: a false PG, a dead rail, a rail over 1.32 V), *budget* (a plan budget missed, no
+locked row), *measurement* (a figure computed wrongly or a test that a broken measurement passes),
+*documents*.
 
-2. The speed-up ending while VREF still settles
------------------------------------------------
-RDY says VREF is within 3 %; a quick speed-up that ends there leaves VREFF off by what VREF still
-has to move, for the filter's tens of milliseconds.
-*Now:* ``ldo_speedup`` injects, then ties VREFF to VREF in both directions for a hold that outlasts
-VREF's own settling (190 us at tt), and only then raises DONE. The first cut's 48 us hold left
-VREFF 1.3 % high in the whole macro at tt (``doc/failures.md``). Shown by the row
-``wake_residual`` (VOUT 1 ms after the wake against its DC value).
+Runs: ``signoff sim signoff/ldo.toml BENCH --corner C --samples 0`` (written ``sim BENCH C``) at the
+commit named in the row, schematic (nothing is drawn yet). ``CI`` is ``.ci/run`` on a clean clone at
+the commit of the README's results table, whose whole ``signoff run`` prints every row at every
+corner. A status of *open* means that the item stands in ``signoff/pending``.
 
-3. A wake from standby without BOOST
-------------------------------------
-ARM is cleared after the first wake and PG has risen once, so a standby-to-active entry ran at the
-normal, slew-limited bias.
-*Now:* ``ldo_ctrl`` has a PG input; BOOST = ENA and not PGSEEN, where PGSEEN is cleared while
-ENA = 0, so every entry to active is boosted until PG rises. Shown by the row ``wakeup_standby``
-(the wake bench with ``sb = 1``).
-
-4. The speed-up comparator's offset left on VREFF
--------------------------------------------------
-A comparator that ends the injection within 0.15 % of VREF would leave its own offset (mV) on VREFF.
-*Now:* the comparator only ends the injection; the hold that follows ties VREFF to VREF through a
-switch, so the offset is not left. Not yet run: the wake with the trim row's seeds and codes, and a
-binding row on static error plus wake residual (``signoff/pending``).
-
-5. Start-up on the supercapacitor's slow ramp
----------------------------------------------
-A start-up that couples the supply edge through a capacitor delivers femtoamperes on a ramp of
-seconds.
-*Now:* ``ldo_vref`` starts statically (always-on long limiters switched by the cell's own state), and
-ARM is set by RDY = 0, not by an edge. Shown by the row ``startup_slow`` (a 2 s ramp from the
-zero-current state). Still open: RDY rises at VDD = 0.75 V on a slow ramp (``signoff/pending``).
+RUNS_TABLE

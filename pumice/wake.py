@@ -44,19 +44,20 @@ class Figures(dict):
         self.missing = {}
 
 
-def measure(folder):
-    """The wake's figures from wake.dat. A record without DC values or without EN fails whole; a
+def measure(folder, table="wake.dat", dc_window=DC_WINDOW_S):
+    """The wake's figures from a record (wake.dat unless named), its DC values read over the last
+    dc_window of it. A record without DC values or without EN fails whole; a
     figure whose event never comes (VREFF never within 1 % of VREF, PG never high for good) is left
     out with its reason in .missing, so that its row fails with no value and the others still show."""
     folder = Path(folder)
     try:
-        wave = read_table(folder / "wake.dat", COLUMNS + FILTER_CAPS)
+        wave = read_table(folder / table, COLUMNS + FILTER_CAPS)
     except MeasureError as error:
         if "no column @r" not in str(error):
             raise
-        wave = read_table(folder / "wake.dat", COLUMNS)
+        wave = read_table(folder / table, COLUMNS)
     t = wave["time"]
-    dc = dc_point(t, wave["v(vout)"], wave["v(xdut.xm.vref)"], wave["v(xdut.xm.vreff)"], t[-1], DC_WINDOW_S)
+    dc = dc_point(t, wave["v(vout)"], wave["v(xdut.xm.vref)"], wave["v(xdut.xm.vreff)"], t[-1], dc_window)
     high = 0.5 * float(np.max(wave["v(en)"]))
     if high < 0.5:
         raise MeasureError("EN never rises: no supply in the record")
@@ -107,9 +108,9 @@ def measure(folder):
     return figures
 
 
-def simulate(env, iload, sb):
-    """The bench's transient; leaves wake.dat in the folder."""
-    setting = dict(vsup=env.vdd, iload=iload, code=8)
+def simulate(env, iload, sb, code=8, record=RECORD_S, name="wake"):
+    """The bench's transient at a trim code; leaves NAME.dat (wake.dat) in the folder."""
+    setting = dict(vsup=env.vdd, iload=iload, code=code)
     t_en = 600e-6 if sb else 40e-6
     lines = ["* wake transient", env.header(), f'.include "{env.netlist}"', env.top, params(**setting),
              "vdd VDD 0 pwl(0 0 20u {vsup})",
@@ -117,7 +118,7 @@ def simulate(env, iload, sb):
              "vpd pd_s 0 pwl(0 {vsup} 40u {vsup} 40.01u 0)", "ren en_s EN 1k", "rpd pd_s PD 1k",
              *trim_lines(), "rload VOUT 0 {1.2/max(iload,1e-9)}",
              "xdut VDD 0 VOUT EN PD TRIM3 TRIM2 TRIM1 TRIM0 PG ldo"]
-    transient(env, "wake_tran", lines, t_en + RECORD_S, COLUMNS + FILTER_CAPS, "wake.dat")
+    transient(env, f"{name}_tran", lines, t_en + record, COLUMNS + FILTER_CAPS, f"{name}.dat")
 
 
 def main(argv):

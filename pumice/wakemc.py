@@ -8,7 +8,8 @@ name ss_cold and samples = 10), in $SIGNOFF_DIR. Three transients of the whole m
   - the wake from power-down at the corner, 0 uA, at code 8 (untrimmed) and at the chosen code
     (trimmed), each recorded RECORD_S past EN: past the speed-up's hold (DONE), so that VREFF's
     residual is the one the filter then keeps, and short enough for ten seeds in CI.
-The trim reading and the untrimmed wake run side by side (one thread each). Each wake is measured
+The trim reading and the untrimmed wake run side by side (one thread each); a seed whose code is 8
+is its own trimmed part, and its one wake gives both sets of figures. Each wake is measured
 by pumice.wake.measure, its DC values read over the record's last DC_WINDOW_S. Prints, for each of
 untrimmed and trimmed: t_wake_<which>_us (EN to VOUT within 2 % of its DC value and PG high, both
 for good; none when PG never rises, and its row then fails) and residual_<which>_pct (|VREFF / VREF -
@@ -39,7 +40,8 @@ def main():
             ((vout8, _),) = reading.result()
             code = trim.choose_code(vout8)
             found = {"untrimmed": untrimmed.result()}
-        found["trimmed"] = run_wake(env, code, "trimmed")
+        # at code 8 the trimmed part is the untrimmed one: the same deck, not simulated twice
+        found["trimmed"] = found["untrimmed"] if code == 8 else run_wake(env, code, "trimmed")
     except MeasureError as error:
         print(f"Error: wakemc: {error}")
         return 1

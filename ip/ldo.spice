@@ -5,9 +5,9 @@
 *
 * ldo_open is the whole macro with two joints left open, for the loop and supply-rejection benches
 * only: FBD/FBO (the divider's FB output and the error amplifier's INP, review R1: the loop is broken
-* there with its DC point kept) and BOOSTC/BOOSTA (ldo_ctrl's BOOST output and the BOOST input of the
-* amplifier and divider, so a bench can hold either loop state in an AC analysis). The product cell,
-* ldo, joins both.
+* there with its DC point kept) and BOOSTC/BOOSTA (the error amplifier's boost decay node BLO and the
+* gate BLI of every boost device, amplifier and bleeder alike, so a bench can hold any boost level in
+* an AC analysis: review B2). The product cell, ldo, joins both.
 .include ldo_ctrl.spice
 .include ldo_vref.spice
 .include ldo_filter.spice
@@ -18,14 +18,16 @@
 .include ldo_pgood.spice
 
 .subckt ldo_open VDD VSS VOUT EN PD TRIM3 TRIM2 TRIM1 TRIM0 PG FBD FBO BOOSTC BOOSTA
-xctrl VDD VSS EN PD TRIM3 TRIM2 TRIM1 TRIM0 RDY DONE PG ENR ENA OFF ARM BOOSTC T3 T2 T1 T0 T3B T2B T1B T0B ldo_ctrl
+xctrl VDD VSS EN PD TRIM3 TRIM2 TRIM1 TRIM0 RDY DONE PG ENR ENA OFF ARM BOOST T3 T2 T1 T0 T3B T2B T1B T0B ldo_ctrl
 xvref VDD VSS ENR VREF VBN VBP RDY ldo_vref
 xfilt VREF VREFF VSS ldo_filter
 xspd VDD VSS ARM RDY VREF VREFF DONE VBN ldo_speedup
 * error amplifier: INP = FB, INN = VREFF (review R1)
-xota VDD VSS ENA BOOSTA FBO VREFF GATE VBN VBP ldo_ota
+* BOOST (logic, from ldo_ctrl) starts and ends the boost; BLO/BLI carry its decaying level and BSTN
+* the bleeder's share of it to the divider
+xota VDD VSS ENA BOOST FBO VREFF GATE VBN VBP BOOSTC BOOSTA BSTN ldo_ota
 xpass VDD VSS GATE VOUT OFF ldo_pass
-xdiv VOUT VSS FBD FBPG VBN BOOSTA T3 T2 T1 T0 T3B T2B T1B T0B ldo_divider
+xdiv VOUT VSS FBD FBPG VBN BSTN T3 T2 T1 T0 T3B T2B T1B T0B ldo_divider
 xpg VDD VSS ENA RDY FBPG VREF PG VBN T3 T2 T1 T0 T3B T2B T1B T0B ldo_pgood
 * Output capacitor: 200 pF of cap_cmim (1.5 fF/um2; 212 plates of 25 um x 25 um, 0.13 mm2).
 xcout VOUT VSS cap_cmim w=25u l=25u m=212
@@ -46,11 +48,12 @@ cw_arm ARM VSS 10f
 cw_done DONE VSS 10f
 cw_ena ENA VSS 20f
 cw_off OFF VSS 20f
-cw_boost BOOSTA VSS 20f
+cw_boost BOOST VSS 20f
+cw_bstn BSTN VSS 20f
 cw_pg PG VSS 20f
 .ends ldo_open
 
 * The macro: ldo_open with both joints closed.
 .subckt ldo VDD VSS VOUT EN PD TRIM3 TRIM2 TRIM1 TRIM0 PG
-xm VDD VSS VOUT EN PD TRIM3 TRIM2 TRIM1 TRIM0 PG FB FB BOOST BOOST ldo_open
+xm VDD VSS VOUT EN PD TRIM3 TRIM2 TRIM1 TRIM0 PG FB FB BLVL BLVL ldo_open
 .ends ldo

@@ -7,7 +7,7 @@
 *   ENA    = EN and not PD
 *   OFF    = not (ENA and RDY)          pass device off and VOUT discharged until RDY
 *   ARM    = set-dominant latch: ARM = not RDY or (ARM and not DONE)
-*   BOOST  = ENA and not PGSEEN,  PGSEEN = not OFF and (PG or PGSEEN)  (cleared while OFF = 1)
+*   BOOST  = not OFF and not PGSEEN,  PGSEEN = not OFF and (PG or PGSEEN)  (cleared while OFF = 1)
 *   T3..T0 = TRIM3..TRIM0 buffered, T3B..T0B their inverses
 *
 * ARM is the output of the NAND whose other input is RDY: with RDY = 0 its PMOS holds ARM at VDD
@@ -79,11 +79,14 @@ xmp_s3  ns2 OFF    VDD VDD sg13_hv_pmos w=3u   l=0.5u  ; NOR2 series PMOS
 xmp_s4  PGSEEN SEENB ns2 VDD sg13_hv_pmos w=3u l=0.5u  ; NOR2 series PMOS
 xmn_s3  PGSEEN OFF   VSS VSS sg13_hv_nmos w=0.5u l=0.5u ; NOR2 parallel NMOS: OFF = 1 clears
 xmn_s4  PGSEEN SEENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u ; NOR2 parallel NMOS
-* BOOST = NOR(ENAB, PGSEEN) (output: OTA and divider bleeder)
-xmp_b1  nb1 ENAB   VDD VDD sg13_hv_pmos w=4u   l=0.5u  ; NOR2 series PMOS, output drive
-xmp_b2  BOOST PGSEEN nb1 VDD sg13_hv_pmos w=4u l=0.5u  ; NOR2 series PMOS, output drive
-xmn_b1  BOOST ENAB   VSS VSS sg13_hv_nmos w=1u l=0.5u  ; NOR2 parallel NMOS
-xmn_b2  BOOST PGSEEN VSS VSS sg13_hv_nmos w=1u l=0.5u  ; NOR2 parallel NMOS
+* BOOST = NOR(OFF, PGSEEN) (output: the OTA's boost level generator). OFF = 1 while ENA = 0 or
+* RDY = 0, so BOOST is off while RDY is low (review B1) and in power-down and standby. BOOST only
+* starts and stops the OTA's boost: its fall lets the OTA's decay node go, and the boost currents
+* (OTA and bleeder together) then fade over about 150 us (review A1, B2; ldo_ota).
+xmp_b1  nb1 OFF    VDD VDD sg13_hv_pmos w=2u   l=0.5u  ; NOR2 series PMOS, doubled width; drives four gates
+xmp_b2  BOOST PGSEEN nb1 VDD sg13_hv_pmos w=2u l=0.5u  ; NOR2 series PMOS
+xmn_b1  BOOST OFF    VSS VSS sg13_hv_nmos w=0.5u l=0.5u ; NOR2 parallel NMOS
+xmn_b2  BOOST PGSEEN VSS VSS sg13_hv_nmos w=0.5u l=0.5u ; NOR2 parallel NMOS
 
 * ---- trim code buffers (each TRIM pin sees one inverter) ------------------------------------------
 xmp_t3b T3B TRIM3 VDD VDD sg13_hv_pmos w=3u l=0.5u   ; input inverter and driver of TkB

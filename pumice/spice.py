@@ -72,8 +72,15 @@ def macro(ramp, loop="joined", boost=None, supply_ac=False):
 
     Parameters of the deck: vsup (V), iload (A, as a resistor at 1.2 V), code, and b (BOOST level,
     with boost='held'). loop: 'joined' (FBD and FBO through a 0 V source) or 'broken' (1 GH between
-    them, the test signal through 1 kF). boost: None (ldo_ctrl's own BOOST drives the amplifier and
-    divider) or 'held' (BOOSTA held at b x VDD, ldo_ctrl's output open).
+    them, the test signal through 1 kF). boost: None (the amplifier's own boost decay node BLO drives
+    the boost gates BLI) or 'held' (BLI held at the level b: every boost current, amplifier and
+    bleeder, at b times its full value; BLO open).
+
+    The held level: a boost device on BLI carries k IB at full boost because BLO then sits at the
+    amplifier's local diode, at VBP's density (2u/4u per IB). The bench copies the macro's VBP into a
+    2u/4u pmos, which so carries IB at the corner, mirrors b times that current out of a 2u/4u pmos
+    diode, and holds BLI at that diode's gate through 1 kOhm: the boost devices then carry b times
+    their full share, in weak or moderate inversion alike.
     """
     supply = "pwl(0 0 20u {vsup})" if ramp else ("dc {vsup} ac 1" if supply_ac else "dc {vsup}")
     lines = [f"vdd VDD 0 {supply}", "ren VDD EN 1k", "rpd 0 PD 1k", *trim_lines(),
@@ -86,7 +93,9 @@ def macro(ramp, loop="joined", boost=None, supply_ac=False):
     if boost is None:
         lines.append("vbj BOOSTC BOOSTA 0")
     else:
-        lines += ["vbst bst_s 0 {vsup*b}", "rbst bst_s BOOSTA 1k"]
+        lines += ["bvbp vbpc 0 v = v(xdut.vbp)", "xrib rib vbpc VDD VDD sg13_hv_pmos w=2u l=4u", "vrib rib 0 0",
+                  "xrbl blr blr VDD VDD sg13_hv_pmos w=2u l=4u", "fbl blr 0 vrib {b}",
+                  "ebl bli_s 0 blr 0 1", "rbl bli_s BOOSTA 1k"]
     return lines
 
 
@@ -148,7 +157,7 @@ def transient(env, name, lines, stop, save, table, start=0.0, steps=STEPS):
 def settled(env, name, temp=None, **values):
     """The .nodeset lines of the macro settled in the active state at the given parameters.
 
-    values: vsup, iload, code, b; boost='held' holds BOOSTA at b x VDD as macro() does.
+    values: vsup, iload, code, b; boost='held' holds the boost level at b as macro() does.
     """
     boost = values.pop("boost", None)
     for attempt, step in enumerate(STEPS):

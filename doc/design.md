@@ -23,9 +23,9 @@ sg13_hv devices only.
 | ldo_vref | VDD VSS ENR VREF VBN VBP RDY | none |
 | ldo_filter | VREF VREFF VSS | none |
 | ldo_speedup | VDD VSS ARM RDY VREF VREFF DONE VBN | VBN added: the injection current and the end-of-injection comparator take a defined bias instead of a supply-dependent one |
-| ldo_ota | VDD VSS ENA BOOST INP INN OUT VBN VBP | none |
+| ldo_ota | VDD VSS ENA BOOST INP INN OUT VBN VBP BLO BLI BSTN | BLO, BLI, BSTN added (review A1, B2): BOOST ends as one decaying current. BLO is the amplifier's decay node and BLI the gate of every boost device; the top cell ldo joins them, ldo_open leaves them apart so that the loop bench holds any boost level. BSTN is the gate of the divider's bleeder, a diode that carries the bleeder's share of the same decaying current |
 | ldo_pass | VDD VSS GATE VOUT OFF | none |
-| ldo_divider | VOUT VSS FB FBPG VBN BOOST T3 T2 T1 T0 T3B T2B T1B T0B | none |
+| ldo_divider | VOUT VSS FB FBPG VBN BSTN T3 T2 T1 T0 T3B T2B T1B T0B | BOOST replaced by BSTN (review B2): the bleeder mirrors the amplifier's decaying boost current instead of switching with a logic level |
 | ldo_pgood | VDD VSS ENA RDY INP INN PG VBN T3 T2 T1 T0 T3B T2B T1B T0B | VBN added: the comparator takes a defined bias. Trim code added: the VDD-good threshold compares VDD against raw VREF, whose spread (+-10 %) is wider than the 1.35-1.5 V window; scaling the detector's ratio with the trim code corrects it together with VOUT (second review, case 1) |
 | ldo_ctrl | VDD VSS EN PD TRIM3 TRIM2 TRIM1 TRIM0 RDY DONE PG ENR ENA OFF ARM BOOST T3 T2 T1 T0 T3B T2B T1B T0B | PG added: BOOST is set on every entry to active and cleared when PG rises, so a wake from standby is boosted too (second review, case 3) |
 
@@ -36,7 +36,8 @@ sg13_hv devices only.
 - ARM is a set-dominant level latch: set while RDY = 0 (which holds in power-down, since ENR = 0
   stops the reference, at power-on and in any brown-out that stops the reference), cleared by DONE.
   No supply edge is needed to set it at power-on (second review, case 5).
-- BOOST = ENA and not PGSEEN, where the latch PGSEEN is cleared while ENA = 0 and set by PG.
+- BOOST = not OFF and not PGSEEN, where the latch PGSEEN is cleared while OFF = 1 and set by PG. So
+  BOOST is off while RDY is low (review B1). BOOST's fall only lets the boost decay begin (below).
 
 ## Trim law (ldo_divider, ldo_pgood)
 
@@ -62,18 +63,45 @@ each shorted by a pmos when its bit is 0. There the switches see VSG >= 1.1 V. A
 (doc/failures.md). With the segments at the top, VOUT / VFB = 1 + (R_PG + R_TOP0 + code R_U) / R_BOT
 is linear in the code, and FBPG = VFB / 0.95 at every code.
 
-The BOOST bleeder (100 IB) does not hang on VBN: its 400 um2 gate sits on a local diode fed by a
-2 IB copy of VBN through a PMOS mirror that runs from BOOST itself (the divider has no VDD port).
-It draws nothing while BOOST = 0, and its gate charge, which moves when VOUT rises and when BOOST
-falls, no longer reaches the reference's bias cell (doc/failures.md).
+The BOOST bleeder (100 IB at full boost) does not hang on VBN: its 400 um2 gate is BSTN, a 2u/4u
+diode in ldo_ota fed by the amplifier's decaying boost current (below). It draws nothing once the
+boost has decayed, and its gate charge, which moves when VOUT rises, does not reach the reference's
+bias cell (doc/failures.md).
 
 ## Loop (ldo_ota, ldo_pass, ldo_divider, top)
 
-Two-stage Miller loop: the folded-cascode OTA (gm1 of the pmos pair at 25 nA a side) and the pass
+Two-stage Miller loop: the folded-cascode OTA (gm1 of the pmos pair at 50 nA a side) and the pass
 device, Cc = 10 pF from the pass gate to VOUT, 200 pF at VOUT. UGF = beta gm1 / (2 pi Cc) with beta =
-VFB / VOUT = 0.5; the output pole p2 = gm_pass / C_out with the pass current at least the divider's
-0.2 uA plus the sink's 0.4 uA. Both gm1 and the sink follow IB, so UGF / p2 stays put over the
-corners (R4). BOOST multiplies the OTA's bias by 8 and adds a 5 uA bleeder, raising UGF and p2 together.
+VFB / VOUT = 0.45; the output pole p2 = gm_pass / C_out with the pass current at least the divider's
+0.2 uA plus the sink's 1.2 uA (24 IB). Both gm1 and the sink follow IB, so UGF / p2 stays put over
+the corners (R4). The first cut ran the pair at 25 nA a side and the sink at 8 IB (UGF about 4 kHz);
+the spare current of the budget now doubles gm1 and raises the minimum current 2.3 times (review A6).
+
+## BOOST and its end (ldo_ota, ldo_ctrl, ldo_divider)
+
+BOOST (logic, ldo_ctrl) is high from RDY on each entry to active until PG rises. While it is high the
+amplifier holds its decay node BLO at VBPL, a local pmos diode at VBP's density fed with 8 IB, so every
+boost device on BLI (the extra tail, 6 IB; the extra folding sinks through the diode VBB, 6 IB each;
+the cascode biases' extra, 3 IB each; the bleeder through BSTN, 100 IB) carries its full share: the
+amplifier's currents x4 and the pass current 1.4 -> 6.4 uA, so UGF and p2 rise together.
+
+When BOOST falls, BLO is let go and I_c = IB / 80 charges its 2 pF (and 0.5 pF of boost gates) towards
+VDD at about 0.25 mV/us. The boost devices sit in weak or moderate inversion, so every boost current
+falls as exp(-t / tau) with tau = n UT C / I_c: 148 us at tt, 144 us at ss_cold, 161 us at ff_hot
+(block bench ota_decay, schematic). One voltage sets all of them, so UGF / p2 holds at every level of
+the decay (review B2; the loop bench holds the level b through BLI, pumice.spice.macro()).
+
+Why tau of about 150 us: the loop must track the falling bleeder. The gate has to move by n UT
+ln(I_pass ratio) while the bleeder fades; Cc then carries Cc dV_gate/dt, which the pair supplies from
+an input error e = Cc n UT / (tau gm1 beta) at most, that is n UT / (tau omega_u): 0.6 % of VFB at
+tau = 100 us and UGF = 8 kHz, less with the boost's own gm early in the decay. At 150 us the error
+stays near 0.2 % of VOUT in the wake runs.
+
+Why the decay starts at PG and not at VOUT within 1 %: PG rises at 95 % of VOUT, and the boosted loop
+(UGF about 30 kHz) closes the last 5 % in about 10 us, while the decay has taken off 6 % of the boost
+by then (exp(-10/150)); the decay reaches 90 % of the boost only 22 us after BOOST's fall
+(ota_decay, t_start_us). So the output is within 1 % before the boost has changed noticeably, with
+no comparator or timer added.
 
 ## DC values
 

@@ -163,3 +163,42 @@ Each failure met while designing, with its cause and fix. Newest last.
   BOOST never ran and the amplifier's normal 50 nA slewed the Miller capacitor.
 - Fix: PGSEEN is cleared while OFF = 1 (power-down, standby and until RDY), which holds from the first
   millivolts of any ramp. Same seed: VOUT at 1.22 V and PG high by 200 us.
+
+## The wake missed its limit at ss_cold through BOOST's stepped end (review A1, B2)
+- Seen: wake bench, ss_cold, 0 uA (schematic): 202.3 us against 200. PG rose at 180 us and cut the
+  5 uA bleeder and 7/8 of the amplifier's bias at once; VOUT overshot to 1.294 V and re-entered its
+  2 % band at 242.7 us.
+- Cause: a step of the pass current from 5.6 to 0.6 uA needs the gate to move by n UT ln 9 at once,
+  and the unboosted amplifier moved it through Cc at its normal slew; a bleeder cut first would have
+  left the boosted UGF above the unboosted p2 (24-35 degrees).
+- Fix: BOOST ends as one decaying current (ldo_ota, doc/design.md "BOOST and its end"): one gate
+  voltage BLI sets the amplifier's extra bias and, through BSTN, the bleeder; when PG is seen it
+  rises at a constant rate, so every boost current falls as exp(-t / 150 us). BOOST is also off
+  while RDY is low. Wake at ss_cold, 0 uA: 140.7 us, VOUT at most 0.39 % above its DC value after PG
+  (`signoff sim signoff/ldo.toml wake --corner ss_cold --samples 0 --at iload=0 --at sb=0`, schematic,
+  with the reference's old 72 us start).
+
+## ldo_ota: the folding sinks left triode margin negative once made long
+- Seen: block bench ota (tt, schematic): the 4u/32u sinks had VDS - VDSAT = -31 mV.
+- Cause: in moderate inversion their VDSAT is 0.16 V, against 0.11 V for the first cut's 1u/4u, and
+  the cascode bias diode was sized for the latter.
+- Fix: the nmos cascode bias diode 0.5u/30u (was 1u/20u): 54-63 mV of margin at every corner.
+
+## ldo_ota: a larger input pair kicked VREFF at EN
+- Seen: wake bench from standby (sb = 1) at tt, schematic, with a 40u x 2u pair for a lower offset:
+  VREFF jumped from 0.5370 to 0.5488 V at EN (+2.2 %) and stayed there (0.42 % with the first cut's
+  20u x 1u pair, the figure of review A7).
+- Cause: at EN the tail and the pair's wells (at TAIL) rise by about 1 V; the gate-to-well
+  capacitance puts that charge on VREFF, which nothing restores after a wake from standby.
+- Fix: the pair back at 20u x 1u, and its wells at VDD (next note); the offset target is met by
+  larger sinks and mirrors instead (sigma 1.72 mV, block bench ota, ten seeds).
+
+## ldo_ota: the decaying boost pulled VREFF after the speed-up's hold had ended
+- Seen: wake bench at tt, 0 uA (schematic), first decaying boost: VREFF drifted from VREF by -0.12 %
+  between 330 us and 1 ms after EN, so vout_err_1ms_pct rose from 0.008 % to 0.122 %.
+- Cause: TAIL falls by n UT ln 4 while the boost decays, over hundreds of us, and with the pair's
+  wells at TAIL the gate-to-well capacitance carried that onto VREFF after the speed-up's hold had let
+  go. The stepped end of the first cut fell inside the hold, which hid it.
+- Fix: the pair's wells at VDD, so the well no longer moves; in a block run with VREFF on 10 pF the
+  shift fell from -0.29 to -0.10 mV. Wake at tt: residual -0.017 % from power-down, -0.026 % from
+  standby (was 0.42 %).

@@ -13,9 +13,9 @@
 * extra tail (6 IB), the extra folding sinks (6 IB each), the cascode biases' extra (3 IB each) and,
 * through BSTN, the divider's bleeder (100 IB). While BOOST = 1 the decay node BLO is held at VBPL,
 * a local diode at VBP's density, so each boost device carries its full share (x4 in all). When
-* BOOST falls (PG seen), BLO is let go and a 0.6 nA copy of IB charges its 2 pF towards VDD at
-* about 0.25 mV/us; the boost devices are in weak inversion, so every boost current decays as
-* exp(-t / tau) with tau = n UT C / I_c, about 150 us (schematic, block bench ota_decay at tt),
+* BOOST falls (PG seen), BLO is let go and a 0.6 nA copy of IB charges its 1.9 pF towards VDD at
+* about 0.3 mV/us; the boost devices are in weak inversion, so every boost current decays as
+* exp(-t / tau) with tau = n UT C / I_c, about 110 us (schematic, block bench ota_decay),
 * long beside the unboosted loop's 20 us, so the loop tracks the falling bleeder within 1 %. The
 * decay starts at PG: the boosted loop settles within 1 % some 10 us later, while the boost has
 * fallen by under 10 % (doc/design.md, BOOST). BLO and BLI are joined in the top cell ldo; ldo_open
@@ -37,9 +37,10 @@ xbg6 BOOSTEB BOOSTE VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 *
 * -- boost level generator. VBPL: pmos diode at VBP's density (2u/4u per IB) fed with 8 IB from VBN
 * while BOOSTE = 1, so a device on BLI with w = 2u x k, l = 4u carries k IB at full boost.
-xlf LF VBN VSS VSS sg13_hv_nmos w=8u l=4u             $ 8 IB feed: pulls BLO's 2.5 pF to VBPL within about 4 us
+xlf LF VBN VSS VSS sg13_hv_nmos w=8u l=4u             $ 8 IB feed: pulls BLO's 1.9 pF to VBPL within about 3 us
 xlfs VBPL BOOSTE LF VSS sg13_hv_nmos w=2u l=0.5u      $ feed switch: the diode draws nothing without BOOST
 xld VBPL VBPL VDD VDD sg13_hv_pmos w=16u l=4u         $ local diode, 8 IB at VBP's density
+xldup VBPL BOOSTE VDD VDD sg13_hv_pmos w=1u l=0.5u    $ VBPL at VDD without BOOST, so the off switches to BLO leak upwards only
 xlsn BLO BOOSTE VBPL VSS sg13_hv_nmos w=2u l=0.5u     $ transmission gate BLO-VBPL while boosted
 xlsp BLO BOOSTEB VBPL VDD sg13_hv_pmos w=2u l=0.5u
 * decay current I_c = IB / 80 (0.6 nA): four l = 20 um devices in series from VBP (w/l 1/160 of
@@ -48,11 +49,24 @@ xic1 IC1 VBP VDD VDD sg13_hv_pmos w=0.5u l=20u
 xic2 IC2 VBP IC1 VDD sg13_hv_pmos w=0.5u l=20u
 xic3 IC3 VBP IC2 VDD sg13_hv_pmos w=0.5u l=20u
 xic4 BLO VBP IC3 VDD sg13_hv_pmos w=0.5u l=20u
-* decay capacitor: 2 pF of cap_cmim (36.5 um square) plus about 0.5 pF of boost gates on BLI:
-* tau = n UT (2.5 pF) / 0.6 nA, some 150 us
-xcf BLO VSS cap_cmim w=36.5u l=36.5u
+* decay capacitor: 1.4 pF of cap_cmim (30.5 um square) plus about 0.5 pF of boost gates on BLI:
+* tau = n UT (1.9 pF) / 0.6 nA, some 110 us
+xcf BLO VSS cap_cmim w=30.5u l=30.5u
 * BLO at VDD while disabled: boost off in power-down and standby
 xlup BLO ENA VDD VDD sg13_hv_pmos w=1u l=0.5u
+* end of the decay: once the boost has fallen to about 6 %, BLO is pulled to VDD and VBB, BSTN to
+* VSS, so the settled state has no node left to a nA current source alone (an operating point of the
+* macro failed on that; doc/failures.md). The last 6 % of boost ends at once: 0.3 uA of bleeder,
+* a gate step of n UT ln(1.7 / 1.4), which the loop follows within a few mV.
+xdp DT BLO VDD VDD sg13_hv_pmos w=8u l=4u            $ detector: 4 IB at full boost, same decay
+xdn DT VBN VSS VSS sg13_hv_nmos w=0.5u l=8u           $ against IB / 4: DT falls at 6 % of boost
+xdoff DT ENAB VSS VSS sg13_hv_nmos w=0.5u l=0.5u     $ DT low while disabled (VBN may be at VSS)
+xdi1 DTB DT VDD VDD sg13_hv_pmos w=0.5u l=2u         $ inverter, long: DT falls slowly, little crowbar
+xdi2 DTB DT VSS VSS sg13_hv_nmos w=0.5u l=2u
+xfu1 FU DT VDD VDD sg13_hv_pmos w=1u l=0.5u          $ BLO to VDD once DT is low ...
+xfu2 BLO BOOSTE FU VDD sg13_hv_pmos w=1u l=0.5u      $ ... and BOOST is not asking for boost
+xbbfin VBB DTB VSS VSS sg13_hv_nmos w=0.5u l=0.5u    $ boost sink diode to VSS at the end
+xbsfin BSTN DTB VSS VSS sg13_hv_nmos w=0.5u l=0.5u   $ bleeder diode to VSS at the end
 *
 * -- boost devices on BLI (all 4u long, VBP's density: k IB at full boost, exp decay below)
 xbt TAIL BLI VDD VDD sg13_hv_pmos w=12u l=4u         $ extra tail, 6 IB
@@ -87,9 +101,10 @@ xm2 X2 INN TAIL VDD sg13_hv_pmos w=20u l=1u ng=4
 * 0.8 mV of offset, not the 5.8 mV of the first cut's 1u/4u. They hang on the local diode VBNL.
 xm3 X1 VBNL VSS VSS sg13_hv_nmos w=8u l=64u          $ 2 IB
 xm4 X2 VBNL VSS VSS sg13_hv_nmos w=8u l=64u          $ 2 IB
-* VBNL: 1 IB from a VBP copy into a 2u/32u diode (the sinks' density); to VSS while disabled
-xnlf NLF VBP VDD VDD sg13_hv_pmos w=2u l=4u           $ 1 IB copy of VBP
-xnlfs VBNL ENAB NLF VDD sg13_hv_pmos w=1u l=0.5u     $ enable switch at the drain
+* VBNL: 1 IB from a VBP copy into a 4u/64u diode (the sinks' density); to VSS while disabled
+xnlfs NLF ENAB VDD VDD sg13_hv_pmos w=2u l=0.5u      $ enable switch at the source: at the drain
+*                                                       (0.7 V) body effect left it nearly off
+xnlf VBNL VBP NLF VDD sg13_hv_pmos w=2u l=4u          $ 1 IB copy of VBP
 xnld VBNL VBNL VSS VSS sg13_hv_nmos w=4u l=64u        $ local diode, 1 IB
 xnloff VBNL ENAB VSS VSS sg13_hv_nmos w=0.5u l=0.5u   $ sinks off while disabled
 * boost sinks: 6 IB each at VBB's density (6u/8u, 48 um2: 1.5 mV of the boosted offset)
@@ -112,12 +127,12 @@ xm10 OUT VCP P2 VDD sg13_hv_pmos w=16u l=1u
 * VCP: pmos diode whose VSG exceeds the cascodes' by the top devices' VSD (about 0.17 V);
 * VCN: nmos diode whose VGS exceeds the cascodes' by the sinks' VDS (about 0.25 V).
 xmcp VCP VCP VDD VDD sg13_hv_pmos w=1u l=6u
-xmcps VCP ENA CPS VSS sg13_hv_nmos w=1u l=0.5u       $ enable switch
-xmcpn CPS VBN VSS VSS sg13_hv_nmos w=1u l=4u          $ 1 IB from VBN
+xmcpn VCP VBN CPS VSS sg13_hv_nmos w=1u l=4u          $ 1 IB from VBN
+xmcps CPS ENA VSS VSS sg13_hv_nmos w=2u l=0.5u       $ enable switch at the source (body effect)
 xmcpb VCP VBB VSS VSS sg13_hv_nmos w=3u l=8u          $ 3 IB under boost from VBB
 xmcn VCN VCN VSS VSS sg13_hv_nmos w=0.5u l=30u
-xmcns VCN ENAB CNS VDD sg13_hv_pmos w=1u l=0.5u      $ enable switch
-xmcnp CNS VBP VDD VDD sg13_hv_pmos w=2u l=4u          $ 1 IB from VBP
+xmcnp VCN VBP CNS VDD sg13_hv_pmos w=2u l=4u          $ 1 IB from VBP
+xmcns CNS ENAB VDD VDD sg13_hv_pmos w=2u l=0.5u      $ enable switch at the source (body effect)
 *
 * -- disabled: OUT, CL to VDD (pass off, mirror off), cascode gates to their off rails
 xmoff OUT ENA VDD VDD sg13_hv_pmos w=1u l=0.5u

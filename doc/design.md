@@ -85,21 +85,24 @@ boost device on BLI (the extra tail, 6 IB; the extra folding sinks through the d
 the cascode biases' extra, 3 IB each; the bleeder through BSTN, 100 IB) carries its full share: the
 amplifier's currents x4 and the pass current 1.4 -> 6.4 uA, so UGF and p2 rise together.
 
-When BOOST falls, BLO is let go and I_c = IB / 80 charges its 2 pF (and 0.5 pF of boost gates) towards
-VDD at about 0.25 mV/us. The boost devices sit in weak or moderate inversion, so every boost current
-falls as exp(-t / tau) with tau = n UT C / I_c: 148 us at tt, 144 us at ss_cold, 161 us at ff_hot
-(block bench ota_decay, schematic). One voltage sets all of them, so UGF / p2 holds at every level of
-the decay (review B2; the loop bench holds the level b through BLI, pumice.spice.macro()).
+When BOOST falls, BLO is let go and I_c = IB / 80 charges its 1.4 pF (and 0.5 pF of boost gates)
+towards VDD at about 0.3 mV/us. The boost devices sit in weak or moderate inversion, so every boost
+current falls as exp(-t / tau) with tau = n UT C / I_c: 114 us at tt, 110 us at ss_cold, 126 us at
+ff_hot (`signoff sim signoff/ldo.toml ota_decay`, schematic). One voltage sets all of them, so UGF /
+p2 holds at every level of the decay (review B2; the loop bench holds the level b through BLI,
+pumice.spice.macro()). Once the boost has fallen to about 6 % (some 3 tau after PG), a detector on BLO
+pulls BLO to VDD and the boost diodes VBB and BSTN to VSS: the last 0.3 uA of bleeder ends at once,
+and the settled state has every node tied by a conducting device, so its operating point is unique.
 
-Why tau of about 150 us: the loop must track the falling bleeder. The gate has to move by n UT
+Why tau of about 110 us: the loop must track the falling bleeder. The gate has to move by n UT
 ln(I_pass ratio) while the bleeder fades; Cc then carries Cc dV_gate/dt, which the pair supplies from
 an input error e = Cc n UT / (tau gm1 beta) at most, that is n UT / (tau omega_u): 0.6 % of VFB at
-tau = 100 us and UGF = 8 kHz, less with the boost's own gm early in the decay. At 150 us the error
-stays near 0.2 % of VOUT in the wake runs.
+tau = 100 us and UGF = 8 kHz, less with the boost's own gm early in the decay and since the bleeder is
+only part of the pass current. The wake runs show it (doc/failures.md, figures there).
 
 Why the decay starts at PG and not at VOUT within 1 %: PG rises at 95 % of VOUT, and the boosted loop
-(UGF about 30 kHz) closes the last 5 % in about 10 us, while the decay has taken off 6 % of the boost
-by then (exp(-10/150)); the decay reaches 90 % of the boost only 22 us after BOOST's fall
+(UGF about 30 kHz) closes the last 5 % in about 10 us, while the decay has taken off under 9 % of the
+boost by then (exp(-10/110)); the decay reaches 90 % of the boost only 16-20 us after BOOST's fall
 (ota_decay, t_start_us). So the output is within 1 % before the boost has changed noticeably, with
 no comparator or timer added.
 

@@ -202,3 +202,16 @@ Each failure met while designing, with its cause and fix. Newest last.
 - Fix: the pair's wells at VDD, so the well no longer moves; in a block run with VREFF on 10 pF the
   shift fell from -0.29 to -0.10 mV. Wake at tt: residual -0.017 % from power-down, -0.026 % from
   standby (was 0.42 %).
+
+## ldo_ota: no operating point once the boost had decayed
+- Seen: loop bench at tt, 0 uA (schematic): the operating point from the settling run's nodesets
+  ended in NaN and the transient fallback, which the bench refuses; the amplifier's block bench, an
+  .op closed around the pass device, landed in states with the boost at full current and the sinks
+  off, differently at each corner.
+- Cause: the decay node BLO had a DC path only through the 0.6 nA current source that charges it (and
+  leakage), the boost diodes VBB and BSTN carried femtoamperes, and the local diode VBPL floated once
+  its feed was off; two enable switches (VBNL's and the cascode bias's) sat at 0.7-1 V nodes where
+  body effect left them nearly off.
+- Fix: VBPL is pulled to VDD without BOOST; a detector ends the decay at about 6 % by pulling BLO to
+  VDD and VBB, BSTN to VSS; the enable switches moved to the rail side of their mirrors. The block
+  bench reads its figures from the end of a 1 ms transient instead of an .op.

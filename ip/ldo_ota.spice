@@ -58,7 +58,7 @@ xlup BLO ENA VDD VDD sg13_hv_pmos w=1u l=0.5u
 * VSS, so the settled state has no node left to a nA current source alone (an operating point of the
 * macro failed on that; doc/failures.md). The last 6 % of boost ends at once: 0.3 uA of bleeder,
 * a gate step of n UT ln(1.7 / 1.4), which the loop follows within a few mV.
-xdp DT BLO VDD VDD sg13_hv_pmos w=8u l=4u            $ detector: 4 IB at full boost, same decay
+xdp DT BLI VDD VDD sg13_hv_pmos w=8u l=4u            $ detector on BLI: 4 IB at full boost, same decay; a held level (loop bench) keeps it
 xdn DT VBN VSS VSS sg13_hv_nmos w=0.5u l=8u           $ against IB / 4: DT falls at 6 % of boost
 xdoff DT ENAB VSS VSS sg13_hv_nmos w=0.5u l=0.5u     $ DT low while disabled (VBN may be at VSS)
 xdi1 DTB DT VDD VDD sg13_hv_pmos w=0.5u l=2u         $ inverter, long: DT falls slowly, little crowbar

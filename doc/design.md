@@ -90,7 +90,7 @@ towards VDD at about 0.3 mV/us. The boost devices sit in weak or moderate invers
 current falls as exp(-t / tau) with tau = n UT C / I_c: 114 us at tt, 110 us at ss_cold, 126 us at
 ff_hot (`signoff sim signoff/ldo.toml ota_decay`, schematic). One voltage sets all of them, so UGF /
 p2 holds at every level of the decay (review B2; the loop bench holds the level b through BLI,
-pumice.spice.macro()). Once the boost has fallen to about 6 % (some 3 tau after PG), a detector on BLO
+pumice.spice.macro()). Once the boost has fallen to about 6 % (some 3 tau after PG), a detector on BLI
 pulls BLO to VDD and the boost diodes VBB and BSTN to VSS: the last 0.3 uA of bleeder ends at once,
 and the settled state has every node tied by a conducting device, so its operating point is unique.
 

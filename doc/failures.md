@@ -215,3 +215,10 @@ Each failure met while designing, with its cause and fix. Newest last.
 - Fix: VBPL is pulled to VDD without BOOST; a detector ends the decay at about 6 % by pulling BLO to
   VDD and VBB, BSTN to VSS; the enable switches moved to the rail side of their mirrors. The block
   bench reads its figures from the end of a 1 ms transient instead of an .op.
+
+## ldo_ota: the decay's end detector cut a boost level held by the loop bench
+- Seen: loop bench at tt, boost = 1 (schematic): no operating point (transient fallback refused).
+- Cause: the detector watched BLO, which the bench leaves to decay on its own while it holds BLI;
+  once BLO had decayed the detector pulled VBB and BSTN to VSS against the held boost currents.
+- Fix: the detector's gate is on BLI, the level that the boost devices see (BLO and BLI are one net
+  in the product).

@@ -80,7 +80,9 @@ def macro(ramp, loop="joined", boost=None, supply_ac=False):
     amplifier's local diode, at VBP's density (2u/4u per IB). The bench copies the macro's VBP into a
     2u/4u pmos, which so carries IB at the corner, mirrors b times that current out of a 2u/4u pmos
     diode, and holds BLI at that diode's gate through 1 kOhm: the boost devices then carry b times
-    their full share, in weak or moderate inversion alike.
+    their full share, in weak or moderate inversion alike. The amplifier's own decay node BLO, left
+    apart, is tied to VDD through 1 kOhm (its decayed state), so that no node of the operating point
+    hangs on the amplifier's 0.6 nA decay current alone.
     """
     supply = "pwl(0 0 20u {vsup})" if ramp else ("dc {vsup} ac 1" if supply_ac else "dc {vsup}")
     lines = [f"vdd VDD 0 {supply}", "ren VDD EN 1k", "rpd 0 PD 1k", *trim_lines(),
@@ -95,7 +97,7 @@ def macro(ramp, loop="joined", boost=None, supply_ac=False):
     else:
         lines += ["bvbp vbpc 0 v = v(xdut.vbp)", "xrib rib vbpc VDD VDD sg13_hv_pmos w=2u l=4u", "vrib rib 0 0",
                   "xrbl blr blr VDD VDD sg13_hv_pmos w=2u l=4u", "fbl blr 0 vrib {b}",
-                  "ebl bli_s 0 blr 0 1", "rbl bli_s BOOSTA 1k"]
+                  "ebl bli_s 0 blr 0 1", "rbl bli_s BOOSTA 1k", "rblo BOOSTC VDD 1k"]
     return lines
 
 

@@ -174,9 +174,10 @@ Each failure met while designing, with its cause and fix. Newest last.
 - Fix: BOOST ends as one decaying current (ldo_ota, doc/design.md "BOOST and its end"): one gate
   voltage BLI sets the amplifier's extra bias and, through BSTN, the bleeder; when PG is seen it
   rises at a constant rate, so every boost current falls as exp(-t / 150 us). BOOST is also off
-  while RDY is low. Wake at ss_cold, 0 uA: 140.7 us, VOUT at most 0.39 % above its DC value after PG
-  (`signoff sim signoff/ldo.toml wake --corner ss_cold --samples 0 --at iload=0 --at sb=0`, schematic,
-  with the reference's old 72 us start).
+  while RDY is low. Wake at ss_cold: 138.6 us at 0 uA (t_out 29.8 us), 143.1 us at 100 uA (t_out
+  35.1 us); VOUT at most 0.42 % above its DC value after PG, the last 6 % of the boost ending at once
+  350 us after PG (`signoff sim signoff/ldo.toml wake --corner ss_cold --samples 0 --at iload=0
+  --at sb=0`, and iload=1e-4; schematic, with the reference's old 72 us start).
 
 ## ldo_ota: the folding sinks left triode margin negative once made long
 - Seen: block bench ota (tt, schematic): the 4u/32u sinks had VDS - VDSAT = -31 mV.

@@ -96,9 +96,10 @@ xm1 X1 INP TAIL VDD sg13_hv_pmos w=20u l=1u ng=4
 xm2 X2 INN TAIL VDD sg13_hv_pmos w=20u l=1u ng=4
 *
 * -- folding sinks (review A4): in the folded cascode each sink carries twice a pair side's current,
-* so its Vt mismatch reaches the input as 2 x gm/I(sink) / gm/I(pair). Long and narrow (4u x 32u,
-* 128 um2) they sit in moderate inversion (gm/I 11 against the pair's 25) with sigma(Vt) 0.6 mV:
-* 0.8 mV of offset, not the 5.8 mV of the first cut's 1u/4u. They hang on the local diode VBNL.
+* so its Vt mismatch reaches the input as 2 x gm/I(sink) / gm/I(pair). Long and narrow (8u x 64u,
+* 512 um2) they sit in moderate inversion (gm/I about 11 against the pair's 25) with sigma(Vt)
+* 0.3 mV: about 0.4 mV of offset, not the first cut's 5.8 mV (1u/4u). The whole amplifier: sigma
+* 1.72 mV over the ten seeds (block bench ota, tt, schematic). They hang on the local diode VBNL.
 xm3 X1 VBNL VSS VSS sg13_hv_nmos w=8u l=64u          $ 2 IB
 xm4 X2 VBNL VSS VSS sg13_hv_nmos w=8u l=64u          $ 2 IB
 * VBNL: 1 IB from a VBP copy into a 4u/64u diode (the sinks' density); to VSS while disabled
@@ -112,25 +113,25 @@ xm3b X1 VBB VSS VSS sg13_hv_nmos w=6u l=8u
 xm4b X2 VBB VSS VSS sg13_hv_nmos w=6u l=8u
 *
 * -- nmos cascodes: wide and short (weak inversion) so that a small VGS leaves the sinks their VDS
-xm5 CL VCN X1 VSS sg13_hv_nmos w=8u l=1u
+xm5 CL VCN X1 VSS sg13_hv_nmos w=8u l=1u              $ 1 IB, 4 IB boosted
 xm6 OUT VCN X2 VSS sg13_hv_nmos w=8u l=1u
 *
-* -- pmos wide-swing cascode mirror load. Top devices 16u x 8u (128 um2: 0.5 mV of the offset);
+* -- pmos wide-swing cascode mirror load. Top devices 16u x 16u (256 um2: about 0.4 mV of offset);
 * their gates on CL, the input side's cascode drain, so OUT swings to within about 0.25 V of VDD.
 xm7 P1 CL VDD VDD sg13_hv_pmos w=16u l=16u
 xm8 P2 CL VDD VDD sg13_hv_pmos w=16u l=16u
-xm9 CL VCP P1 VDD sg13_hv_pmos w=16u l=1u
+xm9 CL VCP P1 VDD sg13_hv_pmos w=16u l=1u            $ wide, weak inversion: small VSG
 xm10 OUT VCP P2 VDD sg13_hv_pmos w=16u l=1u
 *
 * -- cascode bias (review A5). Each diode carries 1 IB plus 3 IB under boost, 4x like the branches,
 * so the cascodes' VGS and the diodes' move together and the margins hold in both states.
 * VCP: pmos diode whose VSG exceeds the cascodes' by the top devices' VSD (about 0.17 V);
 * VCN: nmos diode whose VGS exceeds the cascodes' by the sinks' VDS (about 0.25 V).
-xmcp VCP VCP VDD VDD sg13_hv_pmos w=1u l=6u
+xmcp VCP VCP VDD VDD sg13_hv_pmos w=1u l=6u           $ W/L 1/6 against the cascodes' 16: 0.17 V more VSG
 xmcpn VCP VBN CPS VSS sg13_hv_nmos w=1u l=4u          $ 1 IB from VBN
 xmcps CPS ENA VSS VSS sg13_hv_nmos w=2u l=0.5u       $ enable switch at the source (body effect)
 xmcpb VCP VBB VSS VSS sg13_hv_nmos w=3u l=8u          $ 3 IB under boost from VBB
-xmcn VCN VCN VSS VSS sg13_hv_nmos w=0.5u l=30u
+xmcn VCN VCN VSS VSS sg13_hv_nmos w=0.5u l=30u         $ W/L 1/60 against the cascodes' 8: room for the long sinks' 0.16 V VDSAT
 xmcnp VCN VBP CNS VDD sg13_hv_pmos w=2u l=4u          $ 1 IB from VBP
 xmcns CNS ENAB VDD VDD sg13_hv_pmos w=2u l=0.5u      $ enable switch at the source (body effect)
 *

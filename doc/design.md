@@ -93,6 +93,8 @@ p2 holds at every level of the decay (review B2; the loop bench holds the level 
 pumice.spice.macro()). Once the boost has fallen to about 6 % (some 3 tau after PG), a detector on BLI
 pulls BLO to VDD and the boost diodes VBB and BSTN to VSS: the last 0.3 uA of bleeder ends at once,
 and the settled state has every node tied by a conducting device, so its operating point is unique.
+That step is the largest move of VOUT after PG: +0.48 % at tt and +0.42 % at ss_cold at 0 uA, 0.02 %
+at ss_cold, 100 uA, against the 1 % allowed (wake bench, schematic, read from wake.dat).
 
 Why tau of about 110 us: the loop must track the falling bleeder. The gate has to move by n UT
 ln(I_pass ratio) while the bleeder fades; Cc then carries Cc dV_gate/dt, which the pair supplies from

@@ -24,6 +24,9 @@ ibn vdd vbn 50n
 xbn vbn vbn 0 0 sg13_hv_nmos w=1u l=4u
 ibp vbp 0 50n
 xbp vbp vbp vdd vdd sg13_hv_pmos w=2u l=4u
+* the bias lines' load in the macro (gates of the other blocks and the wire): 0.5 pF each
+cvbn vbn 0 0.5p
+cvbp vbp vdd 0.5p
 * VREFF: the filtered reference, held by a source behind 1 MOhm
 vref vr 0 {vrefn}
 rref vr vreff 1meg

@@ -15,6 +15,9 @@ ibn vdd vbn 50n
 xbn vbn vbn 0 0 sg13_hv_nmos w=1u l=4u
 ibp vbp 0 50n
 xbp vbp vbp vdd vdd sg13_hv_pmos w=2u l=4u
+* the bias lines' load in the macro (gates of the other blocks and the wire): 0.5 pF each
+cvbn vbn 0 0.5p
+cvbp vbp vdd 0.5p
 vin inp 0 0.537
 vena ena_s 0 {vdd}
 rena ena_s ena 1k

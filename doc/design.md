@@ -132,3 +132,24 @@ need an operating point for their AC analysis.
   0.2 pS it made VREFF's row of the matrix lose the small term to rounding, and the Newton iteration
   diverged below 27 C (doc/failures.md). No DC current flows there; the zero moves from 600 GHz to
   35 MHz, far above the loop's few-kHz crossover.
+
+## Figures of the amplifier, loop and BOOST (schematic, no mismatch unless said)
+
+From `signoff sim signoff/ldo.toml BENCH --corner C --samples 0 --at ...` (ota and ota_decay with
+their own rows; the reference is the first cut's, RDY about 72 us after EN at ss_cold):
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| ota: offset sigma, ten seeds (`--samples 10`) | 1.64 mV | - | - |
+| ota: least VDS - VDSAT, 0 / 100 uA, normal | 57.9 / 58.1 mV | 54.0 / 54.1 mV | 58.3 / 63.7 mV |
+| ota: least VDS - VDSAT, 0 / 100 uA, boosted | 109.8 / 110.0 mV | 89.3 / 89.3 mV | 43.0 / 119.2 mV |
+| ota_decay: tau of the boost's decay | 114 us | 110 us | 126 us |
+| iq | 2.11 uA | - | - |
+| loop: PM, UGF at 0 uA | 70.1 deg, 8.68 kHz | 70.5 deg, 7.85 kHz | 69.8 deg, 9.22 kHz |
+| loop: PM at 100 nA / 100 uA | 71.0 / 86.6 deg | - / 86.6 deg | - / 86.6 deg |
+| loop: PM, UGF at 0 uA, boost level 0.1 / 0.3 / 1 | 69.9 / 69.4 / 66.8 deg; 11.2 / 16.1 / 32.4 kHz | level 1: 66.8 deg, 29.2 kHz | - |
+| wake from power-down, 0 / 100 uA | 116.6 / - us | 138.6 / 143.1 us | 107.1 / - us |
+| wake: t_out, 0 / 100 uA | 19.9 / - us | 29.8 / 35.1 us | 15.1 / - us |
+| wake from standby, 0 uA | 55.3 us | - | - |
+| VOUT 1 ms after the wake against DC, 0 uA | 0.015 % | 0.006 % | 0.021 % |
+| step: undershoot / overshoot, 1 <-> 100 uA | 197 / 174 mV | - | - |

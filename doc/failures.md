@@ -208,3 +208,63 @@ Each failure met while designing, with its cause and fix. Newest last.
   four digits (t_wake 185.17 against 185.18 us, residual -0.00696 against -0.00697 %) in 4700 points
   and 105 s, against 5825 and 133 s. reltol = 3e-4 was tried too and stopped at 115 us with
   'timestep too small'.
+
+## The wake missed its limit at ss_cold through BOOST's stepped end (review A1, B2)
+- Seen: wake bench, ss_cold, 0 uA (schematic): 202.3 us against 200. PG rose at 180 us and cut the
+  5 uA bleeder and 7/8 of the amplifier's bias at once; VOUT overshot to 1.294 V and re-entered its
+  2 % band at 242.7 us.
+- Cause: a step of the pass current from 5.6 to 0.6 uA needs the gate to move by n UT ln 9 at once,
+  and the unboosted amplifier moved it through Cc at its normal slew; a bleeder cut first would have
+  left the boosted UGF above the unboosted p2 (24-35 degrees).
+- Fix: BOOST ends as one decaying current (ldo_ota, doc/design.md "BOOST and its end"): one gate
+  voltage BLI sets the amplifier's extra bias and, through BSTN, the bleeder; when PG is seen it
+  rises at a constant rate, so every boost current falls as exp(-t / 150 us). BOOST is also off
+  while RDY is low. Wake at ss_cold: 138.6 us at 0 uA (t_out 29.8 us), 143.1 us at 100 uA (t_out
+  35.1 us); VOUT at most 0.42 % above its DC value after PG, the last 6 % of the boost ending at once
+  350 us after PG (`signoff sim signoff/ldo.toml wake --corner ss_cold --samples 0 --at iload=0
+  --at sb=0`, and iload=1e-4; schematic, with the reference's old 72 us start).
+
+## ldo_ota: the folding sinks left triode margin negative once made long
+- Seen: block bench ota (tt, schematic): the 4u/32u sinks had VDS - VDSAT = -31 mV.
+- Cause: in moderate inversion their VDSAT is 0.16 V, against 0.11 V for the first cut's 1u/4u, and
+  the cascode bias diode was sized for the latter.
+- Fix: the nmos cascode bias diode 0.5u/30u (was 1u/20u): 54-63 mV of margin at every corner.
+
+## ldo_ota: a larger input pair kicked VREFF at EN
+- Seen: wake bench from standby (sb = 1) at tt, schematic, with a 40u x 2u pair for a lower offset:
+  VREFF jumped from 0.5370 to 0.5488 V at EN (+2.2 %) and stayed there (0.42 % with the first cut's
+  20u x 1u pair, the figure of review A7).
+- Cause: at EN the tail and the pair's wells (at TAIL) rise by about 1 V; the gate-to-well
+  capacitance puts that charge on VREFF, which nothing restores after a wake from standby.
+- Fix: the pair back at 20u x 1u, and its wells at VDD (next note); the offset target is met by
+  larger sinks and mirrors instead (sigma 1.72 mV, block bench ota, ten seeds).
+
+## ldo_ota: the decaying boost pulled VREFF after the speed-up's hold had ended
+- Seen: wake bench at tt, 0 uA (schematic), first decaying boost: VREFF drifted from VREF by -0.12 %
+  between 330 us and 1 ms after EN, so vout_err_1ms_pct rose from 0.008 % to 0.122 %.
+- Cause: TAIL falls by n UT ln 4 while the boost decays, over hundreds of us, and with the pair's
+  wells at TAIL the gate-to-well capacitance carried that onto VREFF after the speed-up's hold had let
+  go. The stepped end of the first cut fell inside the hold, which hid it.
+- Fix: the pair's wells at VDD, so the well no longer moves; in a block run with VREFF on 10 pF the
+  shift fell from -0.29 to -0.10 mV. Wake at tt: residual -0.017 % from power-down, -0.026 % from
+  standby (was 0.42 %).
+
+## ldo_ota: no operating point once the boost had decayed
+- Seen: loop bench at tt, 0 uA (schematic): the operating point from the settling run's nodesets
+  ended in NaN and the transient fallback, which the bench refuses; the amplifier's block bench, an
+  .op closed around the pass device, landed in states with the boost at full current and the sinks
+  off, differently at each corner.
+- Cause: the decay node BLO had a DC path only through the 0.6 nA current source that charges it (and
+  leakage), the boost diodes VBB and BSTN carried femtoamperes, and the local diode VBPL floated once
+  its feed was off; two enable switches (VBNL's and the cascode bias's) sat at 0.7-1 V nodes where
+  body effect left them nearly off.
+- Fix: VBPL is pulled to VDD without BOOST; a detector ends the decay at about 6 % by pulling BLO to
+  VDD and VBB, BSTN to VSS; the enable switches moved to the rail side of their mirrors. The block
+  bench reads its figures from the end of a 1 ms transient instead of an .op.
+
+## ldo_ota: the decay's end detector cut a boost level held by the loop bench
+- Seen: loop bench at tt, boost = 1 (schematic): no operating point (transient fallback refused).
+- Cause: the detector watched BLO, which the bench leaves to decay on its own while it holds BLI;
+  once BLO had decayed the detector pulled VBB and BSTN to VSS against the held boost currents.
+- Fix: the detector's gate is on BLI, the level that the boost devices see (BLO and BLI are one net
+  in the product).

@@ -19,14 +19,32 @@
 *   not in the 30 us RDY budget.  The bias cell's current moves little, so VC is defined.
 * Start-up: static.  Node S is held at VSS in power-down and by a cap_cmim; while S is low,
 *   two injectors (an always-on long PMOS with its gate at VSS as current limit, then a small
-*   switch gated by S) feed VBN and VC.  Once the cell runs a copy of IB pulls S to VDD, which
-*   opens the switches; at VDD the copy carries no current.  The switches are small so that a
-*   supply step cannot couple S high (a first cut with long injector gates on S did not start
-*   from the uic state).
-* RDY: a copy of IB (~11 nA) charges CT from 0 V after the cell has started; an inverter and a
-*   NOR with ENB give RDY.  First cut: sized for margin over VREF's settling (60-75 us), not
-*   yet the 30 us budget, and it does not watch VDD (early on a slow supply ramp).
-*   RDY is low at power-on (CT at 0, NOR input ENB or TB high).
+*   switch gated by S) feed VBN and VC.  Once the cell runs a strong copy of IB pulls S to VDD,
+*   which opens the switches; at VDD the copy carries no current.  The switches are small so that
+*   a supply step cannot couple S high (a first cut with long injector gates on S did not start
+*   from the uic state).  The VC injector's strength trades VREF's settling at the corners: too
+*   strong overcharges VC at ff_hot and VREF comes down late; too weak leaves ss_cold slow from
+*   below (doc/failures.md).
+* Settling: VC and IB form a slow positive-feedback loop (the MOS resistor's gate sits at VC), so
+*   VREF's last per cent is slow: within 3 % 12.9 / 19.9 / 28.8 us after ENR at ss_cold / tt /
+*   ff_hot, within 1 % 38 / 34 / 44 us (block bench vref_start by hand, schematic).
+* RDY = NOR(TB, ENB, KB): the timer has run, the cell is enabled, and VDD leaves the core its headroom.
+*   Timer: a copy of IB (~11 nA) charges CT from 0 V once the cell runs; the PMOS XT_D holds TB
+*     high until T passes VDD - VSG.  That trip is higher at ff_hot (high VDD, low |VTP|) than at
+*     ss_cold, so the timer runs longest where VREF settles last: RDY 36 / 31 / 32 us after ENR
+*     at ss_cold / tt / ff_hot (vref bench, schematic), each after VREF is within 3 %.  The plan's
+*     30 us at ss_cold is not met: the cell itself takes 14 us to start there.
+*   Headroom: a replica of the VC branch's current source and cascode (same devices, same
+*     current) feeds node H, held by the clamp XH_K (gate at VREF) at VREF + VSG, about
+*     VC + 0.1 V, against a sink of 0.37 of the replica's current.  When VDD no longer leaves
+*     the source and cascode their saturation above H, the replica's current falls below the
+*     sink's, K falls and KB rises: RDY falls within 3.4-4.0 us and the timer is reset, so RDY
+*     rises again only a full timer after VDD is back (VREF again within 3 %).  The trip follows
+*     VC and |VTP|, that is the core's own headroom: falling 1.424 / 1.352 / 1.277 V, rising
+*     1.458 / 1.385 / 1.313 V at ss_cold / tt / ff_hot, 105 / 69 / 24 mV above the VDD where
+*     VREF has fallen 0.3 % (vref_trip bench, schematic).  While KB is high a small second sink
+*     raises the trip: 34 mV of hysteresis.  With no bias (VDD below about 0.5 V, or a cell that
+*     has not started) K leaks to VSS: RDY low.  RDY is low at power-on (T at 0, KB high).
 * Power-down (ENR = 0): VBN, VC, VREF, S, T pulled to VSS; VBP pulled to VDD; injectors gated.
 *
 .subckt ldo_vref VDD VSS ENR VREF VBN VBP RDY
@@ -35,17 +53,52 @@ xie_p ENB ENR VDD VDD sg13_hv_pmos w=0.5u l=0.5u  $ min size: drives six switch 
 xie_n ENB ENR VSS VSS sg13_hv_nmos w=0.5u l=0.5u  $ min size
 *
 * ---- bias cell (beta multiplier, weak inversion, MOS resistor)
-xmpb VBP VBP VDD VDD sg13_hv_pmos w=2u l=4u       $ VBP diode, fixed by doc/design.md; carries IB
-xmpl PL VBP VDD VDD sg13_hv_pmos w=2u l=4u        $ 1:1 copy of IB into the VBN diode
+xmpb_00 nmpb_01 VBP VDD VDD sg13_hv_pmos w=2u l=4u $ VBP diode: 3 x 3 units of 2u/4u (W/L of the single 2u/4u that doc/design.md names), 9 draws for matching (A13)
+xmpb_01 nmpb_02 VBP nmpb_01 VDD sg13_hv_pmos w=2u l=4u $ unit of the same composite
+xmpb_02 VBP VBP nmpb_02 VDD sg13_hv_pmos w=2u l=4u $ unit of the same composite
+xmpb_10 nmpb_11 VBP VDD VDD sg13_hv_pmos w=2u l=4u $ unit of the same composite
+xmpb_11 nmpb_12 VBP nmpb_11 VDD sg13_hv_pmos w=2u l=4u $ unit of the same composite
+xmpb_12 VBP VBP nmpb_12 VDD sg13_hv_pmos w=2u l=4u $ unit of the same composite
+xmpb_20 nmpb_21 VBP VDD VDD sg13_hv_pmos w=2u l=4u $ unit of the same composite
+xmpb_21 nmpb_22 VBP nmpb_21 VDD sg13_hv_pmos w=2u l=4u $ unit of the same composite
+xmpb_22 VBP VBP nmpb_22 VDD sg13_hv_pmos w=2u l=4u $ unit of the same composite
+xmpl_00 nmpl_01 VBP VDD VDD sg13_hv_pmos w=2u l=4u $ 1:1 copy of IB into the VBN diode, 3 x 3 units as XMPB
+xmpl_01 nmpl_02 VBP nmpl_01 VDD sg13_hv_pmos w=2u l=4u $ unit of the same composite
+xmpl_02 PL VBP nmpl_02 VDD sg13_hv_pmos w=2u l=4u  $ unit of the same composite
+xmpl_10 nmpl_11 VBP VDD VDD sg13_hv_pmos w=2u l=4u $ unit of the same composite
+xmpl_11 nmpl_12 VBP nmpl_11 VDD sg13_hv_pmos w=2u l=4u $ unit of the same composite
+xmpl_12 PL VBP nmpl_12 VDD sg13_hv_pmos w=2u l=4u  $ unit of the same composite
+xmpl_20 nmpl_21 VBP VDD VDD sg13_hv_pmos w=2u l=4u $ unit of the same composite
+xmpl_21 nmpl_22 VBP nmpl_21 VDD sg13_hv_pmos w=2u l=4u $ unit of the same composite
+xmpl_22 PL VBP nmpl_22 VDD sg13_hv_pmos w=2u l=4u  $ unit of the same composite
 xmplc VBN VBP PL VDD sg13_hv_pmos w=8u l=1u       $ cascode, gate at VBP: wide so VSG < VSG(MPB), leaves MPL ~0.15 V; line 1.6 -> 0.3 %/V
-xmnb VBN VBN VSS VSS sg13_hv_nmos w=1u l=4u       $ VBN diode, fixed by doc/design.md; carries IB
-xmn2 XC VBN X VSS sg13_hv_nmos w=8u l=4u          $ K = 8 times the VBN diode: V(X) = UT*ln(8) ~ 75 mV at tt
+xmnb_00 nmnb_01 VBN VSS VSS sg13_hv_nmos w=1u l=4u $ VBN diode: 3 x 3 units of 1u/4u (W/L of the 1u/4u of doc/design.md), 9 draws for matching
+xmnb_01 nmnb_02 VBN nmnb_01 VSS sg13_hv_nmos w=1u l=4u $ unit of the same composite
+xmnb_02 VBN VBN nmnb_02 VSS sg13_hv_nmos w=1u l=4u $ unit of the same composite
+xmnb_10 nmnb_11 VBN VSS VSS sg13_hv_nmos w=1u l=4u $ unit of the same composite
+xmnb_11 nmnb_12 VBN nmnb_11 VSS sg13_hv_nmos w=1u l=4u $ unit of the same composite
+xmnb_12 VBN VBN nmnb_12 VSS sg13_hv_nmos w=1u l=4u $ unit of the same composite
+xmnb_20 nmnb_21 VBN VSS VSS sg13_hv_nmos w=1u l=4u $ unit of the same composite
+xmnb_21 nmnb_22 VBN nmnb_21 VSS sg13_hv_nmos w=1u l=4u $ unit of the same composite
+xmnb_22 VBN VBN nmnb_22 VSS sg13_hv_nmos w=1u l=4u $ unit of the same composite
+xmn2_00 nmn2_01 VBN X VSS sg13_hv_nmos w=8u l=4u   $ K = 8 times the VBN diode (V(X) = n UT ln 8 ~ 75 mV at tt), 2 x 2 units of 8u/4u
+xmn2_01 XC VBN nmn2_01 VSS sg13_hv_nmos w=8u l=4u  $ unit of the same composite
+xmn2_10 nmn2_11 VBN X VSS sg13_hv_nmos w=8u l=4u   $ unit of the same composite
+xmn2_11 XC VBN nmn2_11 VSS sg13_hv_nmos w=8u l=4u  $ unit of the same composite
 xmnc VBP VC XC VSS sg13_hv_nmos w=2u l=1u         $ cascode, gate at VC: holds MN2's drain near 0.55 V at any VDD
 xmr0 X VC R1 VSS sg13_hv_nmos w=0.5u l=20u        $ MOS resistor, triode (Vov ~0.55 V, VDS 75 mV); 2 x l=20u sets IB ~49 nA at tt
 xmr1 R1 VC VSS VSS sg13_hv_nmos w=0.5u l=20u      $ second half of the resistor
 *
 * ---- core, left branch: control voltage VC
-xmpc PC VBP VDD VDD sg13_hv_pmos w=0.8u l=4u      $ 0.4 IB (~21 nA): enough density for the chain to sit near zero TC
+xmpc_00 nmpc_01 VBP VDD VDD sg13_hv_pmos w=0.8u l=4u $ 0.4 IB (~21 nA) for the chain near its zero TC; 3 x 3 units of 0.8u/4u: its mismatch moves VC
+xmpc_01 nmpc_02 VBP nmpc_01 VDD sg13_hv_pmos w=0.8u l=4u $ unit of the same composite
+xmpc_02 PC VBP nmpc_02 VDD sg13_hv_pmos w=0.8u l=4u $ unit of the same composite
+xmpc_10 nmpc_11 VBP VDD VDD sg13_hv_pmos w=0.8u l=4u $ unit of the same composite
+xmpc_11 nmpc_12 VBP nmpc_11 VDD sg13_hv_pmos w=0.8u l=4u $ unit of the same composite
+xmpc_12 PC VBP nmpc_12 VDD sg13_hv_pmos w=0.8u l=4u $ unit of the same composite
+xmpc_20 nmpc_21 VBP VDD VDD sg13_hv_pmos w=0.8u l=4u $ unit of the same composite
+xmpc_21 nmpc_22 VBP nmpc_21 VDD sg13_hv_pmos w=0.8u l=4u $ unit of the same composite
+xmpc_22 PC VBP nmpc_22 VDD sg13_hv_pmos w=0.8u l=4u $ unit of the same composite
 xmpcc VC VBP PC VDD sg13_hv_pmos w=8u l=1u        $ cascode as MPLC; VDD - VC = 0.3 V at ss_cold is just enough
 xmd0 VC VSS C1 VC sg13_hv_pmos w=0.5u l=20u       $ diode chain (gate at VSS), l = 4 x 20u: long so VC ~1.15 V with TC ~ -0.4 mV/C
 xmd1 C1 VSS C2 VC sg13_hv_pmos w=0.5u l=20u       $ chain, one well at VC
@@ -54,32 +107,48 @@ xmd3 C3 VSS VSS VC sg13_hv_pmos w=0.5u l=20u      $ chain
 *
 * ---- core, right branch: VREF
 xm1 VDD VC VREF VSS sg13_hv_nmos w=6.5u l=4u      $ S1/Sd = 13: PTAT n*UT*ln(13)/(n+1) cancels the drift of VC; l=4u for low DIBL (line)
-xmd VREF VREF VSS VSS sg13_hv_nmos w=0.5u l=4u    $ diode: ~10 nA at tt, ~4 nA at ss_cold, sets VREF's settling (~C/gm)
+xmd_00 nmd_01 VREF VSS VSS sg13_hv_nmos w=0.5u l=4u $ diode, 2 x 2 units of 0.5u/4u: ~10 nA at tt; S1/Sd = 13 kept
+xmd_01 VREF VREF nmd_01 VSS sg13_hv_nmos w=0.5u l=4u $ unit of the same composite
+xmd_10 nmd_11 VREF VSS VSS sg13_hv_nmos w=0.5u l=4u $ unit of the same composite
+xmd_11 VREF VREF nmd_11 VSS sg13_hv_nmos w=0.5u l=4u $ unit of the same composite
 *
 * ---- static start-up
 xsu_c S ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u    $ holds S low in power-down: the cell restarts on every ENR rise
 xsu_l S VSS VSS VSS sg13_hv_nmos w=1u l=1u        $ off-state leak (pA) lets S fall if the cell ever stops with ENR high
-xsu_cap S VSS cap_cmim w=4u l=4u                  $ ~24 fF: keeps S low against gate/junction coupling on a fast VDD edge
-xsu_s S VBP VDD VDD sg13_hv_pmos w=1u l=4u        $ ~25 nA copy of IB: pulls S to VDD within ~1 us of the cell running; no current at VDD
+xsu_cap S VSS cap_cmim w=4u l=4u                  $ ~24 fF: keeps S low against the coupling of XSU_S and the junctions on a fast VDD edge
+xsu_s S VBP VDD VDD sg13_hv_pmos w=4u l=1u        $ strong copy (~0.2 uA at the final VBP): ends injection as soon as the cell conducts; no current at VDD
 xsu_e SE ENB VDD VDD sg13_hv_pmos w=0.5u l=0.5u   $ enable switch of the injectors (off in power-down)
 xsu_ln SN1 VSS SE VDD sg13_hv_pmos w=0.5u l=20u   $ VBN injector's current limit (~0.5 uA), gate at VSS: it does not couple S to VDD
 xsu_in VBN S SN1 VDD sg13_hv_pmos w=0.5u l=0.5u   $ VBN injector's switch: small, so a supply step couples < 0.1 V onto S
-xsu_l0 SC1 VSS SE VDD sg13_hv_pmos w=0.5u l=20u   $ VC injector's current limit, 4 x l=20u in series: ~0.1 uA, only enough to
-xsu_l1 SC2 VSS SC1 VDD sg13_hv_pmos w=0.5u l=20u  $   turn the MOS resistor on (the zero state has VC = 0); a stronger one
-xsu_l2 SC3 VSS SC2 VDD sg13_hv_pmos w=0.5u l=20u  $   overcharged VC to 1.5 V and VREF settled 40 us late
-xsu_l3 SC4 VSS SC3 VDD sg13_hv_pmos w=0.5u l=20u  $   (doc/failures.md)
-xsu_ic VC S SC4 VDD sg13_hv_pmos w=0.5u l=0.5u    $ VC injector's switch, small for the same reason as xsu_in
+xsu_l0 SC1 VSS SE VDD sg13_hv_pmos w=0.5u l=140u  $ VC injector's current limit, one device (a series stack lost its lower devices to body effect
+*                                                    at ss_cold on a supply ramp and never started): only enough to turn the MOS resistor on
+xsu_ic VC S SC1 VDD sg13_hv_pmos w=0.5u l=0.5u    $ VC injector's switch, small for the same reason as xsu_in
 *
 * ---- ready timer
 xt_s T VBP VDD VDD sg13_hv_pmos w=0.4u l=4u       $ ~11 nA copy of IB; starts only when the cell runs
-xt_cap T VSS cap_cmim w=30u l=30u                 $ ~1.35 pF: T reaches VDD/2 after VREF is within 3 % at every corner (first cut: 70-90 us)
+xt_cap T VSS cap_cmim w=14u l=14u                 $ ~0.3 pF: RDY 3.7 us after VREF is within 3 % at ff_hot (the tightest corner), 36 us after ENR at ss_cold
 xt_c T ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u     $ resets T in power-down
-xt1_p TB T VDD VDD sg13_hv_pmos w=0.5u l=2u       $ inverter on the slow ramp: long devices limit the crowbar current
-xt1_n TB T VSS VSS sg13_hv_nmos w=0.5u l=2u       $ threshold ~0.45 VDD
-xr_p1 RN TB VDD VDD sg13_hv_pmos w=1u l=0.5u      $ NOR(TB, ENB) = RDY: series PMOS
-xr_p2 RDY ENB RN VDD sg13_hv_pmos w=1u l=0.5u     $ series PMOS
+xt_h T KB VSS VSS sg13_hv_nmos w=0.5u l=0.5u      $ resets T while the headroom is lost: a full timer again after VDD returns
+xt_d TB T VDD VDD sg13_hv_pmos w=0.5u l=2u        $ detector: TB high until T > VDD - VSG, a trip that rises with VDD and falls with |VTP|, so the
+*                                                    timer runs longest at ff_hot, where VREF settles last, and shortest at ss_cold
+xt_k TB VBN VSS VSS sg13_hv_nmos w=0.3u l=8u      $ ~7.5 nA pull-down: no current once the detector is off (T near VDD) or in power-down
+* ---- headroom detector
+xh_p H1 VBP VDD VDD sg13_hv_pmos w=0.8u l=4u      $ replica of XMPC: same size, 0.4 IB, so the same VSD for its current
+xh_pc H VBP H1 VDD sg13_hv_pmos w=8u l=1u         $ replica of XMPCC (cascode at VBP)
+xh_k K VREF H H sg13_hv_pmos w=0.4u l=28u         $ clamp: H = VREF + VSG, about VC + 0.1 V; l sets the trip: at 34u three of eight ss_cold seeds rose above 1.47 V
+xh_n K VBN VSS VSS sg13_hv_nmos w=0.3u l=8u       $ sink ~7.5 nA (0.37 of the replica): K high while the replica can deliver it
+xh_nh K VBN KH VSS sg13_hv_nmos w=0.3u l=140u     $ hysteresis sink ~0.4 nA while KB is high: 30 mV of VDD at ss_cold, over the 10 mV that 100 Ohm x 100 uA lifts
+xh_sw KH KB VSS VSS sg13_hv_nmos w=0.5u l=0.5u    $ hysteresis switch
+xh_l K VSS VSS VSS sg13_hv_nmos w=0.5u l=0.5u     $ off-state leak: K low (headroom bad) when nothing is biased
+xh_ip KB K VDD VDD sg13_hv_pmos w=0.5u l=2u       $ KB = not K; long devices: K moves slowly near the trip
+xh_in KB K VSS VSS sg13_hv_nmos w=0.5u l=2u       $
+* ---- RDY = NOR(TB, ENB, KB)
+xr_p1 RN TB VDD VDD sg13_hv_pmos w=1.5u l=0.5u    $ three series PMOS, wider to keep the trip central
+xr_p2 RN2 ENB RN VDD sg13_hv_pmos w=1.5u l=0.5u   $ series PMOS
+xr_p3 RDY KB RN2 VDD sg13_hv_pmos w=1.5u l=0.5u   $ series PMOS
 xr_n1 RDY TB VSS VSS sg13_hv_nmos w=0.5u l=0.5u   $ parallel NMOS
 xr_n2 RDY ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u  $ parallel NMOS: RDY = 0 at once when ENR falls
+xr_n3 RDY KB VSS VSS sg13_hv_nmos w=0.5u l=0.5u   $ parallel NMOS: RDY = 0 within a few us of lost headroom
 *
 * ---- power-down clamps (ENR = 0)
 xpd_bn VBN ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u $ VBN to VSS

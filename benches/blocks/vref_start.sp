@@ -27,13 +27,13 @@ let hv = v(vdd)/2
 meas tran t_en when v(enr)=hv rise=1
 meas tran t_r when v(rdy)=hv rise=1
 let t_rdy_us = (t_r - t_en)*1e6
-meas tran vref_v find v(vref) at=290u
+meas tran vref_m find v(vref) at=290u
 meas tran ib_a find i(vib) at=300u
 let ib_na = -ib_a*1e9
 meas tran idd_a avg i(vdd) from=250u to=300u
 let idd_ua = -idd_a*1e6
 echo "t_rdy_us = $&t_rdy_us"
-echo "vref_v = $&vref_v"
+echo "vref_v = $&vref_m"
 echo "ib_na = $&ib_na"
 echo "idd_ua = $&idd_ua"
 .endc

@@ -163,3 +163,57 @@ Each failure met while designing, with its cause and fix. Newest last.
   BOOST never ran and the amplifier's normal 50 nA slewed the Miller capacitor.
 - Fix: PGSEEN is cleared while OFF = 1 (power-down, standby and until RDY), which holds from the first
   millivolts of any ramp. Same seed: VOUT at 1.22 V and PG high by 200 us.
+
+## ldo_vref: a shorter RDY timer rose before VREF was within 3 % at ff_hot
+- Seen: vref_start by hand at the three corners (schematic): with the 1.35 pF timer cut to meet 30 us
+  at ss_cold, RDY came at 19 us at ff_hot while VREF reached 3 % only at 28-31 us.
+- Cause: VREF's last per cent is slow. VC and IB form a positive-feedback loop (the bias cell's MOS
+  resistor has its gate at VC), and the start-up injectors ran for 6-8 us before S rose, so VC
+  overshot to 1.46-1.55 V (final 1.13 V at tt) and came down with a time constant of about 12 us.
+  An inverter-threshold timer runs fastest at ff_hot, exactly where VREF settles last.
+- Fix: S is pulled up by a strong copy of IB (w = 4u, l = 1u) so that injection ends as soon as the
+  cell conducts; the VC injector's strength was chosen between overshoot at ff_hot and a slow
+  start at ss_cold; the timer's detector is a PMOS that trips at T = VDD - VSG, longest at ff_hot.
+  VREF within 3 % at 12.9 / 19.9 / 28.8 us, RDY at 36 / 31 / 32 us after ENR (ss_cold / tt / ff_hot).
+  Still open: 36 us against the 30 us budget at ss_cold, where the cell alone takes 14 us to start.
+
+## ldo_vref: no start at ss_cold with ENR rising with the supply
+- Seen: vref_trip block bench at ss_cold (VDD and ENR ramp together to 1.6 V in 10 us): VC stayed at
+  77 mV, VBN at 0.79 V, the cell never ran.
+- Cause: the VC injector was a stack of six l = 20u PMOS with their wells at VDD. With VC at 0 V the
+  lower devices of the stack sit with their sources near 1 V below the well: body effect lifted
+  their thresholds above the gate drive, so the stack carried nothing. Four devices in the first cut
+  were just enough.
+- Fix: one device, w = 0.5u, l = 140u, with its source at VDD (no body effect); it starts at every
+  corner on this ramp and in vref_start.
+
+## ldo_vref: the headroom detector's first cuts did not trip or tripped the wrong way
+- A replica current source into a PMOS clamp with its gate at VREF (w = 2u, l = 1u) never tripped down
+  to VDD = 1.1 V: its node sat at VREF + 0.5 V, below VC, so the replica had more room than the core.
+- A comparator between a tap of a narrower replica chain and the same tap of the core chain never
+  tripped either: as VDD falls both chains lose current together and keep their order.
+- A hysteresis sink as large as the trip sink (2 x 7.5 nA against a 10 nA replica) held the
+  detector bad from the start at ff_hot, and at ss_cold gave 100 mV of hysteresis (rise 1.469 V).
+- Fix: the clamp w = 0.4u, l = 34u holds the replica's output at about VC + 0.1 V; replica 0.4 IB,
+  sink 0.37 of it, hysteresis sink a tenth. Falling 1.424 / 1.352 / 1.277 V, rising 1.458 / 1.385 /
+  1.313 V (ss_cold / tt / ff_hot), 24 mV above the 0.3 % headroom at ff_hot, the tightest corner.
+
+## vref bench: VREF printed twice, so its sigma row had no value
+- Seen: `signoff sim ... vref --samples 10`: "vref_v was printed 2 times, and a statistic needs one".
+- Cause: the deck's `meas` prints its own name, and the echo printed it again.
+- Fix: the measure is vref_m; only the echo prints vref_v.
+
+## ldo_vref: sigma(VREF) 5.2 % over the ten mismatch seeds at tt (A13)
+- Seen: `signoff sim signoff/ldo.toml vref --corner tt --samples 10` (schematic): VREF 0.514-0.600 V,
+  sigma 27.8 mV; IB sigma 12.4 nA (25 %).
+- Cause: VC follows the chain's current at about 2.5 mV per per cent (the chain sits in strong
+  inversion near its zero-TC point), and that current is a copy of IB. IB's own mismatch is set by
+  the single small VBP and VBN diodes (2u/4u, 1u/4u) and their partners, and the VC-to-resistor
+  positive feedback of the bias cell amplifies it several times (an .op estimate with 1-sigma gate
+  offsets put xmpb, xmnb and xmpc at 8-10 mV of VREF each).
+- Fix: each matched device of the bias cell and the core is a composite of independent units of its
+  old W/L (3 x 3 units for the VBP and VBN diodes, the 1:1 copy and the chain's source; 2 x 2 for the
+  8x device and VREF's diode): sigma 6.45 mV (1.2 %) on the same seeds. The composites keep the
+  diodes' W/L, so consumers still mirror with single l = 4u devices: IB as read by a 1u/4u mirror is
+  48.2 / 50.3 / 51.7 nA at ss_cold / tt / ff_hot against 45.6 / 48.6 / 51.4 nA before, and VREF at tt
+  moved from 0.5371 to 0.5396 V (+0.5 %, within the trim's reach; the divider's taps were not regenerated).

@@ -5,8 +5,8 @@
 * load 100 uA (12 kOhm at 1.2 V), so each reboot of the rail lifts VDD by about 10 mV when the load
 * goes away: a trip without enough hysteresis would cycle.
 * Figures:
-*   rdy_edges    the number of RDY edges in the drift, as RDY's total variation divided by the
-*                supply at the trip (1.4 V): 2 for one fall and one rise, more if RDY cycles
+*   rdy_edges    the number of RDY edges in the drift, as the total variation of RDY / VDD (0 or 1
+*                away from an edge, whatever VDD does): 2 for one fall and one rise, more if RDY cycles
 *   idd_ua       mean current from the source over the drift
 *   vout_end_v   VOUT at the end of the record, 300 us after the source is back at 1.55 V
 .include models_tt.spice
@@ -20,12 +20,11 @@ rpd 0 PD 1k
 xcode VDD TRIM3 TRIM2 TRIM1 TRIM0 trim_code code=8
 rload VOUT 0 12k
 xdut VDD 0 VOUT EN PD TRIM3 TRIM2 TRIM1 TRIM0 PG ldo
-* |dRDY/dt|, a bench-only behavioural source whose integral counts RDY's edges
-brdyd rdyd 0 v='abs(ddt(v(xdut.xm.rdy)))'
+* |d(RDY/VDD)/dt|, a bench-only behavioural source whose integral counts RDY's edges
+brdyd rdyd 0 v='abs(ddt(v(xdut.xm.rdy)/max(v(vdd), 0.5)))'
 .save v(vout) v(pg) v(vdd) v(rdyd) v(xdut.xm.rdy) i(vs)
 .tran 200n 1820u
-.meas tran rdy_tv integ v(rdyd) from=420u to=1820u
-.meas tran rdy_edges param='rdy_tv/1.4'
+.meas tran rdy_edges integ v(rdyd) from=420u to=1820u
 .meas tran is_a avg i(vs) from=420u to=1520u
 .meas tran idd_ua param='-is_a*1e6'
 .meas tran vout_end_v find v(vout) at=1820u

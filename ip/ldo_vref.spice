@@ -17,6 +17,13 @@
 *   Why the core takes its current from the bias cell: sg13_hv has no native device and a
 *   zero-VGS hv device conducts fA, so a self-biased feedback-free branch would settle in ms,
 *   not in the 30 us RDY budget.  The bias cell's current moves little, so VC is defined.
+* Matching (review A13): every matched device of the bias cell and the core is a composite of
+*   independent units of the old single device's W/L (3 x 3 for the VBP and VBN diodes, their 1:1
+*   copy and the chain's source, 2 x 2 for the 8x device and VREF's diode).  The VC-to-resistor
+*   feedback multiplies IB's mismatch, and VC moves 2.5 mV per per cent of the chain's current, so
+*   these devices set VREF's spread: sigma 27.8 mV with single devices, 6.45 mV (1.2 %) now
+*   (signoff sim signoff/ldo.toml vref --corner tt --samples 10, schematic).  The diodes keep the
+*   W/L that doc/design.md gives, so consumers still mirror with single l = 4u devices.
 * Start-up: static.  Node S is held at VSS in power-down and by a cap_cmim; while S is low,
 *   two injectors (an always-on long PMOS with its gate at VSS as current limit, then a small
 *   switch gated by S) feed VBN and VC.  Once the cell runs a strong copy of IB pulls S to VDD,
@@ -26,25 +33,33 @@
 *   strong overcharges VC at ff_hot and VREF comes down late; too weak leaves ss_cold slow from
 *   below (doc/failures.md).
 * Settling: VC and IB form a slow positive-feedback loop (the MOS resistor's gate sits at VC), so
-*   VREF's last per cent is slow: within 3 % 12.9 / 19.9 / 28.8 us after ENR at ss_cold / tt /
-*   ff_hot, within 1 % 38 / 34 / 44 us (block bench vref_start by hand, schematic).
+*   VREF's last per cent is slow: within 3 % 17.1 / 16.6 / 33.5 us after ENR at ss_cold / tt /
+*   ff_hot, within 1 % 56 / 35 / 52 us (ngspice on benches/blocks/vref_start.sp with a 400 us
+*   record, schematic).
+* Figures of the block (signoff sim signoff/ldo.toml vref --samples 0, and --at temp / vdd at tt,
+*   schematic): VREF 0.5572 / 0.5396 / 0.5252 V at ss_cold / tt / ff_hot; at tt 0.54063 / 0.53961 /
+*   0.53410 V at 0 / 27 / 70 C (173 ppm/C over 0-70 C: over the plan's 100, open), 0.53933 /
+*   0.53995 V at 1.5 / 2.2 V (0.16 %/V); 0.136 uA at tt; IB 48.2 / 50.3 / 51.7 nA.
 * RDY = NOR(TB, ENB, KB): the timer has run, the cell is enabled, and VDD leaves the core its headroom.
 *   Timer: a copy of IB (~11 nA) charges CT from 0 V once the cell runs; the PMOS XT_D holds TB
 *     high until T passes VDD - VSG.  That trip is higher at ff_hot (high VDD, low |VTP|) than at
-*     ss_cold, so the timer runs longest where VREF settles last: RDY 36 / 31 / 32 us after ENR
-*     at ss_cold / tt / ff_hot (vref bench, schematic), each after VREF is within 3 %.  The plan's
-*     30 us at ss_cold is not met: the cell itself takes 14 us to start there.
-*   Headroom: a replica of the VC branch's current source and cascode (same devices, same
-*     current) feeds node H, held by the clamp XH_K (gate at VREF) at VREF + VSG, about
-*     VC + 0.1 V, against a sink of 0.37 of the replica's current.  When VDD no longer leaves
-*     the source and cascode their saturation above H, the replica's current falls below the
-*     sink's, K falls and KB rises: RDY falls within 3.4-4.0 us and the timer is reset, so RDY
-*     rises again only a full timer after VDD is back (VREF again within 3 %).  The trip follows
-*     VC and |VTP|, that is the core's own headroom: falling 1.424 / 1.352 / 1.277 V, rising
-*     1.458 / 1.385 / 1.313 V at ss_cold / tt / ff_hot, 105 / 69 / 24 mV above the VDD where
-*     VREF has fallen 0.3 % (vref_trip bench, schematic).  While KB is high a small second sink
-*     raises the trip: 34 mV of hysteresis.  With no bias (VDD below about 0.5 V, or a cell that
-*     has not started) K leaks to VSS: RDY low.  RDY is low at power-on (T at 0, KB high).
+*     ss_cold, so the timer runs longest where VREF settles last and RDY rises after VREF is within
+*     3 % at every corner: RDY 43.2 / 36.4 / 37.8 us after ENR at ss_cold / tt / ff_hot (vref
+*     bench, schematic).  The plan's 30 us at ss_cold is not met: the cell alone takes 14 us to
+*     start there, and ff_hot's slow settling sets the timer's length.
+*   Headroom: a replica of the VC branch's current source and cascode (same units, same current)
+*     feeds node H, held by the clamp XH_K (gate at VREF) at VREF + VSG, about VC + 0.1 V, against
+*     a sink of 0.37 of the replica's current.  When VDD no longer leaves the source and cascode
+*     their saturation above H, the replica's current falls below the sink's, K falls and KB
+*     rises: RDY falls within 3.3-3.7 us and the timer is reset, so RDY rises again only a full
+*     timer after VDD is back (VREF again within 3 %).  The trip follows VC and |VTP|, the core's
+*     own headroom: falling 1.415 / 1.338 / 1.253 V, rising 1.445 / 1.366 / 1.283 V at ss_cold /
+*     tt / ff_hot, +82 / +41 / -8 mV from the VDD where VREF has fallen 0.3 % (signoff sim
+*     signoff/ldo.toml vref_trip --samples 0, schematic).  The trip moves about twice as much
+*     over the corners as the headroom does (the clamp's VSG): ff_hot's margin is open.  While KB
+*     is high a small second sink raises the trip: 29-30 mV of hysteresis.  With no bias (VDD
+*     below about 0.5 V, or a cell that has not started) K leaks to VSS: RDY low.  RDY is low at
+*     power-on (T at 0, KB high).
 * Power-down (ENR = 0): VBN, VC, VREF, S, T pulled to VSS; VBP pulled to VDD; injectors gated.
 *
 .subckt ldo_vref VDD VSS ENR VREF VBN VBP RDY
@@ -126,7 +141,7 @@ xsu_ic VC S SC1 VDD sg13_hv_pmos w=0.5u l=0.5u    $ VC injector's switch, small 
 *
 * ---- ready timer
 xt_s T VBP VDD VDD sg13_hv_pmos w=0.4u l=4u       $ ~11 nA copy of IB; starts only when the cell runs
-xt_cap T VSS cap_cmim w=14u l=14u                 $ ~0.3 pF: RDY 3.7 us after VREF is within 3 % at ff_hot (the tightest corner), 36 us after ENR at ss_cold
+xt_cap T VSS cap_cmim w=15u l=15u                 $ ~0.35 pF: ff_hot sets it (VREF within 3 % at 33.5 us); 14u x 14u let RDY rise 0.3 us early there
 xt_c T ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u     $ resets T in power-down
 xt_h T KB VSS VSS sg13_hv_nmos w=0.5u l=0.5u      $ resets T while the headroom is lost: a full timer again after VDD returns
 xt_d TB T VDD VDD sg13_hv_pmos w=0.5u l=2u        $ detector: TB high until T > VDD - VSG, a trip that rises with VDD and falls with |VTP|, so the

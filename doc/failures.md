@@ -217,3 +217,22 @@ Each failure met while designing, with its cause and fix. Newest last.
   diodes' W/L, so consumers still mirror with single l = 4u devices: IB as read by a 1u/4u mirror is
   48.2 / 50.3 / 51.7 nA at ss_cold / tt / ff_hot against 45.6 / 48.6 / 51.4 nA before, and VREF at tt
   moved from 0.5371 to 0.5396 V (+0.5 %, within the trim's reach; the divider's taps were not regenerated).
+
+## ldo_vref: RDY 0.3 us before VREF was within 3 % at ff_hot, after the composites
+- Seen: vref_start by hand at ff_hot (schematic): VREF within 3 % at 33.5 us after ENR (28.8 us before
+  the composites), RDY at 33.3 us.
+- Cause: the composite diodes and copies put about 0.4 pF more on VBP and VBN; the slow IB-VC mode is
+  slower at ff_hot, and the timer had been sized on the old settling.
+- Fix: CT 14u x 14u -> 15u x 15u (about 2.5 us more at ff_hot, 3 us more at ss_cold).
+
+## brownout_slow: the edge count read 2.8 for one fall and one rise
+- Seen: `signoff sim signoff/ldo.toml brownout_slow --corner ss_cold` (schematic): rdy_edges = 2.81.
+- Cause: RDY's total variation divided by 1.4 V also counted RDY following VDD's drift while high.
+- Fix: the count integrates |d(RDY/VDD)/dt|, which is 0 away from an edge.
+
+## ldo_vref: VREF's temperature drift over the plan's budget (open)
+- Seen: `signoff sim signoff/ldo.toml vref --corner tt --at temp=0,27,70` (schematic): 0.54063 /
+  0.53961 / 0.53410 V, 173 ppm/C over 0-70 C against 100; mostly above 27 C (-128 uV/C).
+- Cause: not isolated. The core's sizes are the first cut's (ratio 13, commented 98 ppm/C); the
+  composites moved IB by 0.6-6 % and VC with it, and that figure was not re-measured before them.
+- Fix: open. The PTAT term n UT ln(S1/Sd) / (n + 1) is the knob; its step also moves VREF_NOM.

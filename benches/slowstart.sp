@@ -20,6 +20,5 @@ xdut VDD 0 VOUT EN PD TRIM3 TRIM2 TRIM1 TRIM0 PG ldo
 .tran 1u {tramp+300u} 0 5u
 .meas tran vout_v find v(vout) at={tramp+300u}
 .meas tran peak_v max v(vout) from=0 to={tramp+300u}
-.meas tran t_rdy when v(xdut.xm.rdy)=0.4 rise=1
-.meas tran vdd_rdy_v find v(vdd) at=t_rdy
+.meas tran vdd_rdy_v find v(vdd) when v(xdut.xm.rdy)=0.4 rise=1
 .end

@@ -236,3 +236,12 @@ Each failure met while designing, with its cause and fix. Newest last.
 - Cause: not isolated. The core's sizes are the first cut's (ratio 13, commented 98 ppm/C); the
   composites moved IB by 0.6-6 % and VC with it, and that figure was not re-measured before them.
 - Fix: open. The PTAT term n UT ln(S1/Sd) / (n + 1) is the knob; its step also moves VREF_NOM.
+
+## Whole macro: ngspice stops at the RDY edges of the new trip (open)
+- Seen (schematic): slowstart at tt (20 ms ramp) stops with 'timestep too small' at 15.06 ms, VDD =
+  1.355 V, node vout (the 2 s ramp used to stop at VDD = 0.44 V, where RDY then rose); brownout at
+  ss_cold, 0 uA, 50 us fall stops at 420.8 us, about 2 us after RDY falls on the first dip (node pd).
+  The same brown-out deck at tt, 100 uA, ran through both dips and both wakes.
+- Cause: not found; both stops sit at an edge of the control logic that the trip drives (RDY, OFF
+  and the pass device's pull-down), as the open numerics item on logic edges.
+- Fix: open.

@@ -39,7 +39,7 @@
 * No static current in power-down: the VBN feeder, the divider and every PMOS source are switched
 * off by ENA.
 
-.subckt ldo_pgood VDD VSS ENA RDY INP INN PG VBN T3 T2 T1 T0 T3B T2B T1B T0B
+.subckt ldo_pgood VDD VSS ENA RDY INP INN PG VBN VFALL T3 T2 T1 T0 T3B T2B T1B T0B
 
 * ---- local logic inverters (n 0.5u / p 1.5u, l 0.5u: minimal, trip near VDD/2) -------------------
 xmp_ea  ENAB ENA VDD VDD sg13_hv_pmos w=1.5u l=0.5u  ; ENAB for power-down switches
@@ -71,27 +71,27 @@ xmp_c2  CMP  CMPB VDD VDD sg13_hv_pmos w=1.5u l=0.5u ; CMP (hysteresis switch an
 xmn_c2  CMP  CMPB VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 
 * ---- VDD-good: rhigh divider, 16 taps ----------------------------------------------------------
-* b(k) = b8/(1 + 0.0143 (k - 8)), b8 = VREF_NOM/1.39 = 0.537/1.39 (VREF_NOM of ldo_divider.spice);
+* b(k) = b8/(1 + 0.0143 (k - 8)), b8 = VREF_NOM/1.39 = 0.540/1.39 (VREF_NOM of ldo_divider.spice);
 * rhigh about 2.96 kOhm per um at w = 0.5u, 13529 um in all (40 MOhm).
 xmp_dt  ntop ENAB VDD VDD sg13_hv_pmos w=2u l=0.5u   ; divider switch, about 30 kOhm << 40 MOhm;
 *                                                      at the top so a weak switch reads VDD low
-xr_t    ntop d0  VSS rhigh w=0.5u l=7627.2u   ; 1 - b(0)          22.55 MOhm
-xr_0    d0   d1  VSS rhigh w=0.5u l=93.8u  ; b(0)  - b(1)       277 kOhm
-xr_1    d1   d2  VSS rhigh w=0.5u l=90.9u   ; b(1)  - b(2)
-xr_2    d2   d3  VSS rhigh w=0.5u l=88.1u
-xr_3    d3   d4  VSS rhigh w=0.5u l=85.4u
-xr_4    d4   d5  VSS rhigh w=0.5u l=82.8u
-xr_5    d5   d6  VSS rhigh w=0.5u l=80.4u
-xr_6    d6   d7  VSS rhigh w=0.5u l=78.1u
-xr_7    d7   d8  VSS rhigh w=0.5u l=75.8u
-xr_8    d8   d9  VSS rhigh w=0.5u l=73.7u
-xr_9    d9   d10 VSS rhigh w=0.5u l=71.6u
-xr_10   d10  d11 VSS rhigh w=0.5u l=69.7u
-xr_11   d11  d12 VSS rhigh w=0.5u l=67.8u
-xr_12   d12  d13 VSS rhigh w=0.5u l=66.0u
-xr_13   d13  d14 VSS rhigh w=0.5u l=64.2u
-xr_14   d14  d15 VSS rhigh w=0.5u l=62.6u   ; b(14) - b(15)      185 kOhm
-xr_b    d15  VSS VSS rhigh w=0.5u l=4751.1u   ; b(15)              14.05 MOhm
+xr_t    ntop d0  VSS rhigh w=0.5u l=7594.2u   ; 1 - b(0)          22.45 MOhm
+xr_0    d0   d1  VSS rhigh w=0.5u l=94.3u  ; b(0)  - b(1)       279 kOhm
+xr_1    d1   d2  VSS rhigh w=0.5u l=91.4u   ; b(1)  - b(2)
+xr_2    d2   d3  VSS rhigh w=0.5u l=88.5u
+xr_3    d3   d4  VSS rhigh w=0.5u l=85.9u
+xr_4    d4   d5  VSS rhigh w=0.5u l=83.3u
+xr_5    d5   d6  VSS rhigh w=0.5u l=80.8u
+xr_6    d6   d7  VSS rhigh w=0.5u l=78.5u
+xr_7    d7   d8  VSS rhigh w=0.5u l=76.2u
+xr_8    d8   d9  VSS rhigh w=0.5u l=74.1u
+xr_9    d9   d10 VSS rhigh w=0.5u l=72.0u
+xr_10   d10  d11 VSS rhigh w=0.5u l=70.1u
+xr_11   d11  d12 VSS rhigh w=0.5u l=68.2u
+xr_12   d12  d13 VSS rhigh w=0.5u l=66.3u
+xr_13   d13  d14 VSS rhigh w=0.5u l=64.6u
+xr_14   d14  d15 VSS rhigh w=0.5u l=62.9u   ; b(14) - b(15)      186 kOhm
+xr_b    d15  VSS VSS rhigh w=0.5u l=4777.6u   ; b(15)              14.13 MOhm
 
 * tap tree: 2:1 transmission-gate muxes, level 1 by T0, then T1, T2, T3 (code = 8 T3 + 4 T2 + 2 T1 + T0).
 * Each gate is an NMOS (gate S, passes when S = 1) and a PMOS (gate SB, keeps the pass on at low VDD),
@@ -214,6 +214,14 @@ xmn_r1  TC   CMP  nr  VSS sg13_hv_nmos w=0.5u l=1u  ; CMP = 1 (and no FAIL): res
 xmn_r2  nr   FAILB VSS VSS sg13_hv_nmos w=0.5u l=1u  ; (gentle edge: a hard one stalled the solver)
 xmp_tf  TC   FAILB VDD VDD sg13_hv_pmos w=0.5u l=2u ; FAIL: preset expired (TC at VDD) within ~1 us;
 *                                                    PG is already low through FAIL itself
+* No deglitch while the supply falls (review B5): VFALL (from ldo_pass, 1 while VDD falls faster than
+* about 2 V/ms) with CMP = 0 presets the timer to expired at once, so a VOUT that drops below 92 %
+* because the supply falls takes PG down within a microsecond, while a load step's dip (VDD steady,
+* VFALL = 0) keeps the 100 us deglitch (R8). Two minimum series PMOS, no static current.
+xmp_vf1 TC   CMP  nvf VDD sg13_hv_pmos w=0.5u l=0.5u ; passes while CMP = 0 (VOUT below the trip)
+xmp_vf2 nvf  VFALLB VDD VDD sg13_hv_pmos w=0.5u l=0.5u ; passes while VFALL = 1
+xmp_vfi VFALLB VFALL VDD VDD sg13_hv_pmos w=1.5u l=0.5u ; VFALL inverter
+xmn_vfi VFALLB VFALL VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 xc_t    TC   VSS  cap_cmim w=29u l=29u               ; 1.26 pF: about 0.3 V x 1.26 pF / 2.5 nA = 150 us
 xmn_td  TD   TC   VSS VSS sg13_hv_nmos w=1u l=1u     ; detector: EXP flips near TC = 0.3 V (tt)
 xmp_tl  TD   VBPL VDD VDD sg13_hv_pmos w=1u l=4u     ; 5 nA load: TD high (not expired) needs bias

@@ -38,7 +38,7 @@ vinpd inpd_s 0 pwl(0 {1.02*vref} 0.8m {1.02*vref} 0.80001m {0.90*vref})
 rinpd inpd_s inpd 1k
 venad enad_s 0 pwl(0 {vdd} 1.6m {vdd} 1.60001m 0)
 renad enad_s enad 1k
-xd vddd 0 enad hi inpd vref pgd vbnd t3 lo lo lo t3b hi hi t0b ldo_pgood
+xd vddd 0 enad hi inpd vref pgd vbnd 0 t3 lo lo lo t3b hi hi t0b ldo_pgood
 cpgd pgd 0 50f
 
 * ---- xe: collapse of VDD, VREF and bias -------------------------------------------------------------
@@ -58,7 +58,7 @@ brye rye_s 0 v = v(vdde)*v(ge)
 rrye rye_s rye 1k
 rhie vdde hie 1k
 rloe loe 0 1k
-xe vdde 0 hie rye ie re pge vbne hie loe loe loe loe hie hie hie ldo_pgood
+xe vdde 0 hie rye ie re pge vbne 0 hie loe loe loe loe hie hie hie ldo_pgood
 cpge pge 0 50f
 
 * ---- xf: abrupt collapse, RDY stuck high ----------------------------------------------------------
@@ -76,7 +76,7 @@ bif  if_s 0 v = 0.612*(1-v(gf))
 rif  if_s if 1k
 rhif vddf hif 1k
 rlof lof 0 1k
-xf vddf 0 hif hif if rf pgf vbnf hif lof lof lof lof hif hif hif ldo_pgood
+xf vddf 0 hif hif if rf pgf vbnf 0 hif lof lof lof lof hif hif hif ldo_pgood
 cpgf pgf 0 50f
 
 .control

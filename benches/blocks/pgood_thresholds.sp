@@ -1,6 +1,6 @@
 ldo_pgood thresholds, delays, dip filter and VDD-good trip over trim codes
-* Stand-ins: VREF 0.537 V (VREF_NOM) behind 1 MOhm; VBN from a diode-connected sg13_hv_nmos w=1u l=4u fed by 50 nA;
-* logic inputs through 1 kOhm with 10 ns edges; PG loaded with 50 fF. VBN carries 1 pF for the gate
+* Stand-ins: VREF 0.540 V (VREF_NOM) behind 1 MOhm; VBN from a diode-connected sg13_hv_nmos w=1u l=4u fed by 50 nA;
+* logic inputs through 1 kOhm with 10 ns edges; PG loaded with 50 fF; VFALL (the supply-fall flag) at 0. VBN carries 1 pF for the gate
 * loads of the other blocks on that rail (without it the solver stalls on the lone high-impedance node).
 *  xa  code 8, {vdd}: INP ramps 0.94 -> 1.02 VREF in 1 ms and back in 1 ms: rise_pct, fall_pct
 *      (95 x INP/INN where the comparator output CMP switches; fall_pg_pct where PG itself falls)
@@ -16,7 +16,7 @@ ldo_pgood thresholds, delays, dip filter and VDD-good trip over trim codes
 .lib cornerCAP.lib cap_typ
 .temp 27
 .param vdd=1.8
-.param vref=0.537
+.param vref=0.540
 .options method=gear reltol=1e-4
 
 * ---- shared stand-ins at {vdd} --------------------------------------------------------------------
@@ -53,7 +53,7 @@ rt0b hi t0b 1k
 vdda vdda 0 {vdd}
 vinpa inpa_s 0 pwl(0 {0.94*vref} 0.1m {0.94*vref} 1.1m {1.02*vref} 1.2m {1.02*vref} 2.2m {0.94*vref})
 rinpa inpa_s inpa 1k
-xa vdda 0 hi hi inpa vref pga vbna t3 lo lo lo t3b hi hi t0b ldo_pgood
+xa vdda 0 hi hi inpa vref pga vbna 0 t3 lo lo lo t3b hi hi t0b ldo_pgood
 cpga pga 0 50f
 
 * ---- xb: step, dips, fail-safe --------------------------------------------------------------------
@@ -66,11 +66,11 @@ vrdyb rdyb_s 0 pwl(0 {vdd} 2.2m {vdd} 2.20001m 0 2.3m 0 2.30001m {vdd})
 rrdyb rdyb_s rdyb 1k
 venab enab_s 0 pwl(0 {vdd} 2.6m {vdd} 2.60001m 0 2.7m 0 2.70001m {vdd})
 renab enab_s enab 1k
-xb vddb 0 enab rdyb inpb vref pgb vbnb t3 lo lo lo t3b hi hi t0b ldo_pgood
+xb vddb 0 enab rdyb inpb vref pgb vbnb 0 t3 lo lo lo t3b hi hi t0b ldo_pgood
 cpgb pgb 0 50f
 
 * ---- xc: VDD trip over codes (each with its own supply, code and scaled VREF) ------------------------
-.param a0=0.537/(1-8*0.0143) a15=0.537/(1+7*0.0143)
+.param a0=0.540/(1-8*0.0143) a15=0.540/(1+7*0.0143)
 vddc vddc 0 pwl(0 2.2 0.2m 2.2 1.7m 1.0 3.2m 2.2)
 rhic vddc hic 1k
 rloc loc 0 1k
@@ -79,17 +79,17 @@ vr0  r0_s 0 {a0}
 rr0  r0_s r0 1meg
 vi0  i0_s 0 {1.02*a0}
 ri0  i0_s i0 1k
-xc0 vddc 0 hic hic i0 r0 pgc0 vbnc0 loc loc loc loc hic hic hic hic ldo_pgood
-* code 8: VREF 0.537
+xc0 vddc 0 hic hic i0 r0 pgc0 vbnc0 0 loc loc loc loc hic hic hic hic ldo_pgood
+* code 8: VREF 0.540
 vi8  i8_s 0 {1.02*vref}
 ri8  i8_s i8 1k
-xc8 vddc 0 hic hic i8 vref pgc8 vbnc8 hic loc loc loc loc hic hic hic ldo_pgood
+xc8 vddc 0 hic hic i8 vref pgc8 vbnc8 0 hic loc loc loc loc hic hic hic ldo_pgood
 * code 15: VREF 0.4881
 vr15 r15_s 0 {a15}
 rr15 r15_s r15 1meg
 vi15 i15_s 0 {1.02*a15}
 ri15 i15_s i15 1k
-xc15 vddc 0 hic hic i15 r15 pgc15 vbnc15 hic hic hic hic loc loc loc loc ldo_pgood
+xc15 vddc 0 hic hic i15 r15 pgc15 vbnc15 0 hic hic hic hic loc loc loc loc ldo_pgood
 cpgc0 pgc0 0 50f
 cpgc8 pgc8 0 50f
 cpgc15 pgc15 0 50f

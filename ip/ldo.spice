@@ -24,7 +24,9 @@ xfilt VREF VREFF VSS ldo_filter
 xspd VDD VSS ARM RDY VREF VREFF DONE VBN ldo_speedup
 * error amplifier: INP = FB, INN = VREFF (review R1)
 xota VDD VSS ENA BOOSTA FBO VREFF GATE VBN VBP ldo_ota
-xpass VDD VSS GATE VOUT OFF ldo_pass
+* pass device with its gate aids; VFALL (1 while VDD falls faster than about 2 V/ms) is for
+* ldo_pgood's deglitch (review B5) and is not wired yet
+xpass VDD VSS GATE VOUT OFF BOOSTA VBN VBP VFALL ldo_pass
 xdiv VOUT VSS FBD FBPG VBN BOOSTA T3 T2 T1 T0 T3B T2B T1B T0B ldo_divider
 xpg VDD VSS ENA RDY FBPG VREF PG VBN T3 T2 T1 T0 T3B T2B T1B T0B ldo_pgood
 * Output capacitor: 200 pF of cap_cmim (1.5 fF/um2; 212 plates of 25 um x 25 um, 0.13 mm2).
@@ -48,6 +50,7 @@ cw_ena ENA VSS 20f
 cw_off OFF VSS 20f
 cw_boost BOOSTA VSS 20f
 cw_pg PG VSS 20f
+cw_vfall VFALL VSS 10f
 .ends ldo_open
 
 * The macro: ldo_open with both joints closed.

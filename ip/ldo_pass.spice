@@ -1,10 +1,15 @@
-* ldo_pass: PMOS pass device of the 1.2 V regulator, with its gate pull-up and output discharge
-* while OFF. sg13_hv devices; sizes are first-cut, reasons beside each device.
+* ldo_pass: PMOS pass device of the 1.2 V regulator with its gate aids: gate pull-up and output
+* discharge while OFF, a supply-edge injector (reviews A3, B4), a load-release pull-up (A14, B3) and
+* a fast-supply-fall flag VFALL (B5). sg13_hv devices and cap_cmim only; reasons beside each device.
 *
 * GATE comes from the error amplifier (ldo_ota), VOUT is the regulated rail with the 200 pF cap_cmim
-* of the top cell. OFF (0/VDD) = 1 holds the pass device off and VOUT at VSS: power-down, standby,
-* and the wake until the reference reports RDY (review R11).
-.subckt ldo_pass VDD VSS GATE VOUT OFF
+* and Cc = 10 pF (GATE to VOUT) of the top cell. OFF (0/VDD) = 1 holds the pass device off and VOUT
+* at VSS: power-down, standby, and the wake until the reference reports RDY (review R11).
+* BOOST (0/VDD): ldo_ctrl's wake state; the release pull-up is off while it is 1.
+* VBN, VBP: the unit bias IB = 50 nA of ldo_vref (doc/design.md); both off in power-down.
+* VFALL (0/VDD): 1 while VDD falls faster than about 1-2 V/ms at tt, for ldo_pgood's deglitch (B5):
+* a PG deglitch that holds PG through load-step dips can drop it at once while VFALL is 1.
+.subckt ldo_pass VDD VSS GATE VOUT OFF BOOST VBN VBP VFALL
 * Pass device. 100 uA at an inversion coefficient of 3 or less needs W/L around 400 (specific current
 * of sg13_hv_pmos roughly 0.1 uA per square); dropout at 100 uA is then a few Vdsat, well under 250 mV.
 * 40 fingers of 5 um keep each finger short for the layout and the gate cap near 0.3 pF, small beside Cc.
@@ -17,4 +22,77 @@ xmpu GATE OFFB VDD VDD sg13_hv_pmos w=2u l=0.5u
 * VOUT discharge while OFF: about 10 uA at VGS = VDD, so 200 pF falls from 1.2 V in some 30 us;
 * long channel keeps the pull-down current bounded at ff_hot, 2.2 V.
 xmdis VOUT OFF VSS VSS sg13_hv_nmos w=0.5u l=4u
+*
+* ---- Supply-edge injector (A3, B4): I(GATE) = N x Cr x dA/dt, both ways, with N x Cr = 10 pF, about
+* Cc + the gate's other capacitance to VSS and VOUT. The gate must follow VDD with the pass device's
+* VSG kept; at a supply edge only the charge (Cc + Cgate) x dVDD/dt does that, far beyond the OTA's
+* 25 nA. The replica Cr hangs from node A, which a pmos diode (xma) holds one VSG below VDD; a class-AB
+* pmos (xms, gate at R, two VSG below VDD) takes Cr's discharge when VDD falls. By KCL at A,
+* I(xma) - I(xms) = Cr dA/dt; xmb copies I(xma) x 10 into GATE and xmnn copies I(xms) x 9 out of it
+* (9, not 10: at its larger VDS the nmos copy carries as much as the pmos one, so the quiescent
+* copies, 22 nA each, cancel and VOUT stays within 2 mV of its value without the injector). Cr and
+* Cc are both cap_cmim, so the ratio holds over the cap corners. Iq comes from the translinear loop
+* xr1 + xr2 = xma + xms: Iq = I1 sqrt(Sa Ss / S1 S2) = I1 / 2.
+* Limit of this circuit: A lags VDD by the rise of xma's VSG from Iq to the edge's current,
+* n UT ln(I_peak / Iq), some 0.3 V on a 1 us edge, and the gate lags with it; any mirror whose
+* quiescent output stays within the budget has the same lag (doc/failures.md). 100 us edges are met.
+* Static, tt, 1.8 V (pass_edge bench, operating point, schematic): 34 nA.
+xcr A VSS cap_cmim w=25.8u l=25.8u
+* A's diode: W/L 2 at Iq = 2.3 nA sits in weak inversion, so the 10x copy matches in ratio;
+* l = 2 um for matching and output resistance of the copies.
+xma A A VDD VDD sg13_hv_pmos w=4u l=2u
+* Copy into GATE, N = 10 (same l, ten times w): up to 7 uA on a 1 us edge of 0.7 V.
+xmb GATE A VDD VDD sg13_hv_pmos w=40u l=2u ng=4
+* Class-AB sink of A: source at A (own well), gate at R; W/L 8 sets Iq with the stack below.
+xms ND R A A sg13_hv_pmos w=16u l=2u ng=2
+* ND diode and its copy that pulls GATE down on a falling VDD (9x, see above).
+xmnd ND ND VSS VSS sg13_hv_nmos w=2u l=2u
+xmnn GATE ND VSS VSS sg13_hv_nmos w=18u l=2u ng=2
+* R = VDD - 2 VSG(I1): two pmos diodes of W/L 8 (the second in its own well, as xms) carry
+* I1 = 4.5 nA from a VBN copy of W/L 1/40 against the reference's 1/4.
+xr1 R1 R1 VDD VDD sg13_hv_pmos w=16u l=2u ng=2
+xr2 R R R1 R1 sg13_hv_pmos w=16u l=2u ng=2
+xri R VBN VSS VSS sg13_hv_nmos w=0.5u l=20u
+* R must follow a falling VDD at once (the stack can only pull it up): 0.3 pF from VDD, about ten
+* times R's own capacitance to VSS.
+xcx VDD R cap_cmim w=14u l=14u
+*
+* ---- VFALL (B5): high while I(xms) > 2 I(xma), that is while Cr |dVDD/dt| exceeds about Iq; at tt
+* it is high for falls of 7 and 2 V/ms and stays low for 0.7 V/ms (pass_edge, schematic). F: sourced
+* by twice A's current, sunk by ND's; high (VFALL low) when idle, with no current in the inverter.
+xfp F A VDD VDD sg13_hv_pmos w=8u l=2u
+xfn F ND VSS VSS sg13_hv_nmos w=2u l=2u
+* output inverter: minimum devices, drives ldo_pgood's gate only
+xfip VFALL F VDD VDD sg13_hv_pmos w=1u l=0.5u
+xfin VFALL F VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+*
+* ---- Load-release pull-up (A14, B3): a one-way Miller boost. Only Cc lifts the gate otherwise, so
+* a 100 uA release needs VOUT to rise as far as the gate must (about 0.25 V at tt). Cv feeds the nmos
+* diode xvd (biased at Id = 21 nA by xvb); its copy xvc, less xvl's threshold current (2 Id),
+* flows through the pmos diode xvp, and xvu copies that x 20 into GATE. While VOUT rises faster than
+* about Id / Cv = 10 mV/us, the gate gets 20 x (Cv dVOUT/dt - Id) more; falling VOUT gives nothing
+* (one way), so its charge is bounded by VOUT's rise and the gate is not lifted far past its new
+* point. Off while BOOST (the wake's own ramp is a rise) and while VDD rises (F2 high: the injector
+* is still delivering its charge, and both together would lift the gate too far).
+* Limit: xvd must rise n UT ln(I / Id) before the boost reaches I, so VOUT climbs some 60 mV before it
+* acts; a release still peaks 0.13 V above the set point at tt (1.42 V without it; doc/failures.md).
+* Static, tt, 1.8 V (pass_edge, operating point, schematic): 43 nA (xvp and xvu carry none).
+xcv VOUT V cap_cmim w=36.5u l=36.5u
+* diode and its 1:1 copy: the unit mirror's l = 4 um; Id from W/L 1/5 on VBP (2/4 at IB)
+xvd V V VSS VSS sg13_hv_nmos w=1u l=4u
+xvb V VBP VDD VDD sg13_hv_pmos w=1u l=5u
+xvc D V VSS VSS sg13_hv_nmos w=1u l=4u
+* threshold 2 Id (W/L 0.4): the dead zone keeps the loop's small signals and slow recoveries out
+xvl D VBP VDD VDD sg13_hv_pmos w=1.6u l=4u
+* pmos diode and its x20 copy at l = 0.5 um: small gates, so D moves within a microsecond from
+* zero current; their ratio needs no precision (the dead zone sets the static current, zero)
+xvp D D VDD VDD sg13_hv_pmos w=0.5u l=0.5u
+* off while BOOST = 1 or F2 = 1: the detector's diode is shorted, so D stays at VDD; minimum devices
+* (no floating node in either state, so the operating point is defined)
+xvs V BOOST VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+xvs2 V F2 VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+xvu GATE D VDD VDD sg13_hv_pmos w=10u l=0.5u
+* F2: 1 while I(xma) > 2 I(xms), that is while the injector drives GATE up; 1x and 2x copies
+xgp F2 A VDD VDD sg13_hv_pmos w=4u l=2u
+xgn F2 ND VSS VSS sg13_hv_nmos w=4u l=2u
 .ends ldo_pass

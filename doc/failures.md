@@ -163,3 +163,50 @@ Each failure met while designing, with its cause and fix. Newest last.
   BOOST never ran and the amplifier's normal 50 nA slewed the Miller capacitor.
 - Fix: PGSEEN is cleared while OFF = 1 (power-down, standby and until RDY), which holds from the first
   millivolts of any ramp. Same seed: VOUT at 1.22 V and PG high by 200 us.
+
+## ldo_pass: the supply-edge injector lags on 1 and 10 us edges
+- Seen: pass_edge block bench and the supply_step bench at tt (schematic): with the replica
+  injector, VOUT peaks at 1.53-1.54 V on a 1 us rise from 1.5 to 2.2 V (1.87 V without it) and
+  1.39 V on a 10 us rise; 100 us edges stay within 1.15-1.26 V. The same bench with a bench-only
+  ideal source of 10.4 pF x dVDD/dt into the gate peaks at 1.22 V: the circuit, not the idea, lags.
+- Cause: the replica's node A sits one VSG below VDD; on an edge that VSG must rise from the
+  quiescent current Iq to the edge's current, n UT ln(I_peak / Iq), and Cr loses that much swing:
+  0.29 V on a 1 us edge (A's VSG went from 0.49 to 0.78 V). Any mirror gives the same lag for the
+  same ratio of peak to quiescent output current (7 uA against the budget's tens of nA), whatever
+  its Cr, N or widths: wider mirrors (1.56 V), four times Iq (1.50 V, +0.25 uA), a replica 20 %
+  larger (1.51 V, and a dip after) and a VOUT clamp driven by the injector's current (1.49-1.54 V:
+  its large gate could not be charged in time) were tried and dropped.
+- Fix: open. Tracking a 1 us edge within some 50 mV of VSG needs gain between A and the copies'
+  gates (a class-AB loop that holds A), at more bias than the 0.1 uA budget allows at nA slew; rows
+  supply_step_peak and supply_step_dip at 1 and 10 us stay pending with their figures.
+
+## ldo_pass: a bang-bang release pull-up lifted the gate too far
+- Seen: pass_edge at tt: a comparator on VOUT's rise rate that switched a pmos pull-up on GATE cut
+  the release peak to 1.33 V, but drove the pass device's VSG to 0.01-0.13 V; VOUT then fell at the
+  load's rate (to 1.04 V after a release, to 0.85 V after a 1 us supply rise) while the OTA's 25 nA
+  took 100-200 us to bring the gate back.
+- Cause: the detector's memory (about 2 us) kept the pull-up on after VOUT had stopped rising; on a
+  supply rise it added to the injector's late charge.
+- Fix: a one-way Miller boost instead: the detector's current above a threshold, copied x 20 into
+  GATE, so its charge follows VOUT's rise; off while BOOST and while the injector drives GATE up (F2).
+
+## ldo_pass: the first release detector did not see a release
+- Seen: pass_edge at tt, 0 -> 100 uA -> 0: the pull-up never switched; VOUT crept to 1.42 V over
+  10 us at 10-90 mV/us, below the detector's threshold of 0.1 V/us.
+- Fix: the detector's bias Id raised to 21 nA and its threshold lowered to 2 Id with Cv = 2 pF
+  (threshold 10 mV/us): 1.33 V at tt in the block bench. It still needs VOUT to rise some 60 mV before
+  it acts (n UT ln(I / Id) on its diode), so the project row (1.32 V) is not met yet.
+
+## ldo_pass: a VOUT-fall boost referenced to VDD fired on supply rises
+- Seen: pass_edge at tt: a pmos-diode detector of falling VOUT (to pull GATE down and recover the
+  droop after a supply fall) raised the 1 us supply-rise peak from 1.54 to 1.64 V.
+- Cause: its diode sits one VSG below VDD, so a rising VDD looked like a falling VOUT.
+- Fix: dropped; a detector referenced to VSS is the way if the falling-edge droop needs one.
+
+## ldo_pass: the injector's quiescent copies shifted VOUT by 8 mV
+- Seen: pass_edge at tt: VOUT 1.208 V against 1.200 V without the injector's copies.
+- Cause: the two x10 copies (22 nA each) cancel only at equal channel-length modulation; the nmos
+  copy sees a VDS of 1.0-1.7 V, the pmos one 0.5-0.7 V, so the sink won by about 2 nA, which the
+  OTA's input had to offset.
+- Fix: the nmos copy is x9: VOUT 1.197-1.199 V at 1.5 and 1.8 V (the falling edge's pull-down is
+  10 % weaker for it).

@@ -26,9 +26,11 @@ xspd VDD VSS ARM RDY ENA VREF VREFF DONE VBN ldo_speedup
 * BOOST (logic, from ldo_ctrl) starts and ends the boost; BLO/BLI carry its decaying level and BSTN
 * the bleeder's share of it to the divider
 xota VDD VSS ENA BOOST FBO VREFF GATE VBN VBP BOOSTC BOOSTA BSTN ldo_ota
-xpass VDD VSS GATE VOUT OFF ldo_pass
+* pass device with its gate aids (supply-edge injector, release pull-up, off while BOOST); VFALL
+* (1 while VDD falls faster than about 2 V/ms) drops ldo_pgood's deglitch (review B5)
+xpass VDD VSS GATE VOUT OFF BOOST VBN VBP VFALL ldo_pass
 xdiv VOUT VSS FBD FBPG VBN BSTN T3 T2 T1 T0 T3B T2B T1B T0B ldo_divider
-xpg VDD VSS ENA RDY FBPG VREF PG VBN T3 T2 T1 T0 T3B T2B T1B T0B ldo_pgood
+xpg VDD VSS ENA RDY FBPG VREF PG VBN VFALL T3 T2 T1 T0 T3B T2B T1B T0B ldo_pgood
 * Output capacitor: 200 pF of cap_cmim (1.5 fF/um2; 212 plates of 25 um x 25 um, 0.13 mm2).
 xcout VOUT VSS cap_cmim w=25u l=25u m=212
 * Miller capacitor from the pass gate to VOUT: 10 pF (4 plates of 41 um x 41 um). It sets the
@@ -51,6 +53,7 @@ cw_off OFF VSS 20f
 cw_boost BOOST VSS 20f
 cw_bstn BSTN VSS 20f
 cw_pg PG VSS 20f
+cw_vfall VFALL VSS 10f
 .ends ldo_open
 
 * The macro: ldo_open with both joints closed.

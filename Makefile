@@ -4,6 +4,8 @@
 #   make divider   regenerate ip/ldo_divider.spice from tools/gen_divider.py
 #   make crossings each block's shortest bench at the crossings of the ranges (outside CI, about
 #                  an hour on 8 cores); the table goes to doc/crossings.md
+#   make sweeps    the rows too long for CI (slow start, 1 ms brown-out falls, the boost decay's
+#                  loop levels and the no-cycling ramp at every corner); the table goes to doc/sweeps.md
 SHELL := bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VREF_NOM := $(shell sed -n 's/.*VREF_NOM = \([0-9.]*\) V.*/\1/p' ip/ldo_divider.spice)
@@ -11,7 +13,7 @@ VREF_NOM := $(shell sed -n 's/.*VREF_NOM = \([0-9.]*\) V.*/\1/p' ip/ldo_divider.
 CROSSINGS := ss_cold,ff_lowv,ss_hot,ss_highv,ss_rc_bcs,ff_rc_wcs
 CROSSING_BENCHES := vref filter leak function loop
 
-.PHONY: typical test pytest signoff divider crossings
+.PHONY: typical test pytest signoff divider crossings sweeps
 typical:
 	signoff sim signoff/ldo.toml function --corner tt --samples 0
 
@@ -31,4 +33,16 @@ divider:
 crossings:
 	-signoff sim tools/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
 	    --at iload=0 -j 8 --out build/crossings
-	python3 tools/crossings/record.py build/crossings "$$(git rev-parse --short HEAD)" > doc/crossings.md
+	python3 tools/record.py "Crossings of the specification's ranges" crossings "$$(git rev-parse --short HEAD)" \
+	    build/crossings > doc/crossings.md
+
+sweeps:
+	-signoff sim tools/sweeps/sweeps.toml slowstart --samples 0 -j 3 --out build/sweeps/slowstart
+	-signoff sim tools/sweeps/sweeps.toml brownout --at tfall=1m --at iload=0,1e-4 --samples 0 -j 6 \
+	    --out build/sweeps/brownout
+	-signoff sim tools/sweeps/sweeps.toml loop --corner ss_cold,ff_hot --at iload=0 --at boost=0.1,0.3 \
+	    --samples 0 -j 4 --out build/sweeps/loop
+	-signoff sim tools/sweeps/sweeps.toml brownout_slow --corner tt,ff_hot --samples 0 -j 2 \
+	    --out build/sweeps/brownout_slow
+	python3 tools/record.py "Sweeps outside CI" sweeps "$$(git rev-parse --short HEAD)" build/sweeps/slowstart \
+	    build/sweeps/brownout build/sweeps/loop build/sweeps/brownout_slow > doc/sweeps.md

@@ -22,6 +22,8 @@ vdd VDD 0 pwl(0 0 20u 1.8 {t1} 1.8 {t1+tfall} 0.6 {t1+tfall+50u} 0.6 {t1e} 1.8
 + {t2} 1.8 {t2+tfall} 1.2 {t2+tfall+50u} 1.2 {t2e} 1.8 {tend} 1.8)
 ren VDD EN 1k
 rpd 0 PD 1k
+cen EN 0 1p
+cpd PD 0 1p
 xcode VDD TRIM3 TRIM2 TRIM1 TRIM0 trim_code code=8
 rload VOUT 0 {1.2/max(iload,1e-9)}
 xdut VDD 0 VOUT EN PD TRIM3 TRIM2 TRIM1 TRIM0 PG ldo

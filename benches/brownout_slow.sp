@@ -17,6 +17,8 @@ vs src 0 pwl(0 0 20u 1.8 400u 1.8 420u 1.55 920u 1.30 1020u 1.30 1520u 1.55 1820
 rs src VDD 100
 ren VDD EN 1k
 rpd 0 PD 1k
+cen EN 0 1p
+cpd PD 0 1p
 xcode VDD TRIM3 TRIM2 TRIM1 TRIM0 trim_code code=8
 rload VOUT 0 12k
 xdut VDD 0 VOUT EN PD TRIM3 TRIM2 TRIM1 TRIM0 PG ldo

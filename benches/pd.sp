@@ -7,6 +7,8 @@
 vdd VDD 0 pwl(0 0 20u {vdd})
 ren VDD EN 1k
 rpd VDD PD 1k
+cen EN 0 1p
+cpd PD 0 1p
 xcode VDD TRIM3 TRIM2 TRIM1 TRIM0 trim_code code=8
 xdut VDD 0 VOUT EN PD TRIM3 TRIM2 TRIM1 TRIM0 PG ldo
 .save v(vout) i(vdd)

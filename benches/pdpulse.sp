@@ -16,6 +16,8 @@ vpd pd_s 0 pwl(0 {vdd} 40u {vdd} 40.01u 0
 + 1100u 0 1100.01u {vdd} 1200u {vdd} 1200.01u 0)
 ren en_s EN 1k
 rpd pd_s PD 1k
+cen EN 0 1p
+cpd PD 0 1p
 xcode VDD TRIM3 TRIM2 TRIM1 TRIM0 trim_code code=8
 rload VOUT 0 120k
 xdut VDD 0 VOUT EN PD TRIM3 TRIM2 TRIM1 TRIM0 PG ldo

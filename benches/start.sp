@@ -9,6 +9,8 @@
 vdd VDD 0 pwl(0 0 100u {vdd})
 ren VDD EN 1k
 rpd 0 PD 1k
+cen EN 0 1p
+cpd PD 0 1p
 xcode VDD TRIM3 TRIM2 TRIM1 TRIM0 trim_code code=8
 rload VOUT 0 120k
 xdut VDD 0 VOUT EN PD TRIM3 TRIM2 TRIM1 TRIM0 PG ldo

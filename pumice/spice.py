@@ -57,6 +57,11 @@ def top_cells(root):
     return "\n".join(line for line in text.splitlines() if not line.lower().startswith(".include"))
 
 
+# Every pin that a bench drives carries 1 pF besides its 1 kOhm: the driver's output and the wire to the
+# macro. A pin node with a gate alone on it stopped ngspice's Newton iteration (doc/failures.md).
+PIN_LOADS = ["cen EN 0 1p", "cpd PD 0 1p"] + [f"ct{bit} TRIM{bit} 0 1p" for bit in range(4)]
+
+
 def trim_lines():
     """TRIM3..TRIM0 held at the code (parameter code) through 1 kOhm to VDD or VSS."""
     lines = []
@@ -85,7 +90,7 @@ def macro(ramp, loop="joined", boost=None, supply_ac=False):
     hangs on the amplifier's 0.6 nA decay current alone.
     """
     supply = "pwl(0 0 20u {vsup})" if ramp else ("dc {vsup} ac 1" if supply_ac else "dc {vsup}")
-    lines = [f"vdd VDD 0 {supply}", "ren VDD EN 1k", "rpd 0 PD 1k", *trim_lines(),
+    lines = [f"vdd VDD 0 {supply}", "ren VDD EN 1k", "rpd 0 PD 1k", *trim_lines(), *PIN_LOADS,
              "rload VOUT 0 {1.2/max(iload,1e-9)}",
              "xdut VDD 0 VOUT EN PD TRIM3 TRIM2 TRIM1 TRIM0 PG FBD FBO BOOSTC BOOSTA ldo_open"]
     if loop == "joined":

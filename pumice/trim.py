@@ -25,7 +25,7 @@ import numpy as np
 
 from . import MeasureError
 from .settle import dc_point, worst
-from .spice import Env, transient
+from .spice import PIN_LOADS, Env, transient
 from .waveform import read_table
 
 TARGET = 1.2
@@ -84,7 +84,7 @@ def deck(env, temp, steps):
         vdd += [(start, vdd[-1][1]), (start + RAMP_S, step[1])]
     lines = ["* trim points", env.header(temp), f'.include "{env.netlist}"', env.top,
              "vdd VDD 0 pwl(" + " ".join(f"{t:.9g} {v:.9g}" for t, v in vdd) + ")",
-             "ren VDD EN 1k", "rpd 0 PD 1k"]
+             "ren VDD EN 1k", "rpd 0 PD 1k", *PIN_LOADS]
     for bit in range(4):
         # each TRIM pin through 1 kOhm to VDD (bit 1) or VSS (bit 0), as the macro's driver holds it
         lines.append(f"rt{bit} {'VDD' if (code >> bit) & 1 else '0'} TRIM{bit} 1k")

@@ -27,7 +27,7 @@ import numpy as np
 
 from . import MeasureError
 from .settle import crossing, dc_point, settling_time, stays_from
-from .spice import Env, params, transient, trim_lines
+from .spice import PIN_LOADS, Env, params, transient, trim_lines
 from .waveform import read_table
 
 COLUMNS = ["v(en)", "v(vout)", "v(pg)", "v(xdut.xm.vref)", "v(xdut.xm.vreff)", "v(xdut.xm.done)", "v(xdut.xm.rdy)"]
@@ -116,7 +116,7 @@ def simulate(env, iload, sb, code=8, record=RECORD_S, name="wake"):
              "vdd VDD 0 pwl(0 0 20u {vsup})",
              f"ven en_s 0 pwl(0 0 {t_en:g} 0 {t_en + 10e-9:g} {{vsup}})",
              "vpd pd_s 0 pwl(0 {vsup} 40u {vsup} 40.01u 0)", "ren en_s EN 1k", "rpd pd_s PD 1k",
-             *trim_lines(), "rload VOUT 0 {1.2/max(iload,1e-9)}",
+             *trim_lines(), *PIN_LOADS, "rload VOUT 0 {1.2/max(iload,1e-9)}",
              "xdut VDD 0 VOUT EN PD TRIM3 TRIM2 TRIM1 TRIM0 PG ldo"]
     transient(env, f"{name}_tran", lines, t_en + record, COLUMNS + FILTER_CAPS, f"{name}.dat")
 

@@ -22,20 +22,23 @@ sg13_hv devices only.
 |---|---|---|
 | ldo_vref | VDD VSS ENR VREF VBN VBP RDY | none |
 | ldo_filter | VREF VREFF VSS | none |
-| ldo_speedup | VDD VSS ARM RDY VREF VREFF DONE VBN | VBN added: the injection current and the end-of-injection comparator take a defined bias instead of a supply-dependent one |
+| ldo_speedup | VDD VSS ARM RDY ENA VREF VREFF DONE VBN | VBN added: the injection current and the end-of-injection comparator take a defined bias instead of a supply-dependent one. ENA added (review A7): the hold timer runs only while active, so the hold that ties VREFF to VREF in standby lasts until some 380 us after each entry to active |
 | ldo_ota | VDD VSS ENA BOOST INP INN OUT VBN VBP BLO BLI BSTN | BLO, BLI, BSTN added (review A1, B2): BOOST ends as one decaying current. BLO is the amplifier's decay node and BLI the gate of every boost device; the top cell ldo joins them, ldo_open leaves them apart so that the loop bench holds any boost level. BSTN is the gate of the divider's bleeder, a diode that carries the bleeder's share of the same decaying current |
-| ldo_pass | VDD VSS GATE VOUT OFF | none |
+| ldo_pass | VDD VSS GATE VOUT OFF BOOST VBN VBP VFALL | BOOST, VBN, VBP, VFALL added (reviews A3, B3, B4, B5): the supply-edge injector and the load-release pull-up are biased from VBN/VBP, the pull-up is off while BOOST (the wake's own rise), and VFALL (1 while VDD falls faster than about 2 V/ms) tells ldo_pgood to drop its deglitch |
 | ldo_divider | VOUT VSS FB FBPG VBN BSTN T3 T2 T1 T0 T3B T2B T1B T0B | BOOST replaced by BSTN (review B2): the bleeder mirrors the amplifier's decaying boost current instead of switching with a logic level |
-| ldo_pgood | VDD VSS ENA RDY INP INN PG VBN T3 T2 T1 T0 T3B T2B T1B T0B | VBN added: the comparator takes a defined bias. Trim code added: the VDD-good threshold compares VDD against raw VREF, whose spread (+-10 %) is wider than the 1.35-1.5 V window; scaling the detector's ratio with the trim code corrects it together with VOUT (second review, case 1) |
-| ldo_ctrl | VDD VSS EN PD TRIM3 TRIM2 TRIM1 TRIM0 RDY DONE PG ENR ENA OFF ARM BOOST T3 T2 T1 T0 T3B T2B T1B T0B | PG added: BOOST is set on every entry to active and cleared when PG rises, so a wake from standby is boosted too (second review, case 3) |
+| ldo_pgood | VDD VSS ENA RDY INP INN PG VBN VFALL T3 T2 T1 T0 T3B T2B T1B T0B | VBN added: the comparator takes a defined bias. VFALL added (review B5): while the supply falls fast and VOUT is below the trip, PG falls at once, not after the 100 us deglitch. Trim code added: the VDD-good threshold compares VDD against raw VREF, whose spread (+-10 %) is wider than the 1.35-1.5 V window; scaling the detector's ratio with the trim code corrects it together with VOUT (second review, case 1) |
+| ldo_ctrl | VDD VSS EN PD TRIM3 TRIM2 TRIM1 TRIM0 RDY DONE PG ENR ENA OFF ARM BOOST T3 T2 T1 T0 T3B T2B T1B T0B | PG added: BOOST is set on every entry to active and cleared when PG rises, so a wake from standby is boosted too (second review, case 3). ARM is also set while ENA = 0 (review A7) |
 
 ## Control rules (ldo_ctrl)
 
 - ENR = not PD. ENA = EN and not PD. OFF = not (ENA and RDY): the pass device stays off and VOUT
   discharged until the reference reports RDY (R2, R10, R11).
 - ARM is a set-dominant level latch: set while RDY = 0 (which holds in power-down, since ENR = 0
-  stops the reference, at power-on and in any brown-out that stops the reference), cleared by DONE.
-  No supply edge is needed to set it at power-on (second review, case 5).
+  stops the reference, at power-on and in any brown-out that stops the reference, and RDY falls on
+  lost headroom), and while ENA = 0 (standby), cleared by DONE. No supply edge is needed to set it
+  at power-on (second review, case 5). In standby the speed-up charges VREFF once RDY is high and
+  then holds it to VREF, its hold timer reset until ENA rises, so each entry to active ends with a
+  hold of some 380 us after the loop's blocks have started (review A7).
 - BOOST = not OFF and not PGSEEN, where the latch PGSEEN is cleared while OFF = 1 and set by PG. So
   BOOST is off while RDY is low (review B1). BOOST's fall only lets the boost decay begin (below).
 

@@ -397,3 +397,13 @@ Each failure met while designing, with its cause and fix. Newest last.
   OTA's input had to offset.
 - Fix: the nmos copy is x9: VOUT 1.197-1.199 V at 1.5 and 1.8 V (the falling edge's pull-down is
   10 % weaker for it).
+
+## Benches: ngspice stopped at the pins' nodes
+- Seen: after the blocks of this round were merged, every trim run at tt stopped with 'timestep too
+  small' at 12 us of the supply ramp (trouble with node TRIM0) or at 40-97 us (node PD), at all
+  three maximum steps the bench tries.
+- Cause: each pin was driven through 1 kOhm onto a node that carried a gate alone, a few fF; with
+  the input inverters' thresholds crossed during the ramp, Newton's iteration failed there at any
+  step. A hand run of the same deck with 1 pF on each pin passed.
+- Fix: every bench drives EN, PD and TRIM3..0 through 1 kOhm with 1 pF on the pin, the driver's
+  output and the wire to the macro (benches/drive.spice, pumice.spice.PIN_LOADS).

@@ -135,8 +135,18 @@ xsu_s S VBP VDD VDD sg13_hv_pmos w=4u l=1u        $ strong copy (~0.2 uA at the 
 xsu_e SE ENB VDD VDD sg13_hv_pmos w=0.5u l=0.5u   $ enable switch of the injectors (off in power-down)
 xsu_ln SN1 VSS SE VDD sg13_hv_pmos w=0.5u l=20u   $ VBN injector's current limit (~0.5 uA), gate at VSS: it does not couple S to VDD
 xsu_in VBN S SN1 VDD sg13_hv_pmos w=0.5u l=0.5u   $ VBN injector's switch: small, so a supply step couples < 0.1 V onto S
-xsu_l0 SC1 VSS SE VDD sg13_hv_pmos w=0.5u l=140u  $ VC injector's current limit, one device (a series stack lost its lower devices to body effect
-*                                                    at ss_cold on a supply ramp and never started): only enough to turn the MOS resistor on
+* VC injector's current limit: only enough to turn the MOS resistor on. One 0.5u x 140u channel, drawn
+* as seven 0.5u x 20u in series with one gate and one well at VDD: the composite is the long device
+* (the channel's body effect is the same along it), but the single l = 140u model drove its drain
+* node to -4.5 V on the supply ramp and stopped ngspice at 12 us (doc/failures.md). A stack of
+* four with l = 20u (80u) lost its lower devices to body effect at ss_cold and never started.
+xsu_l00 SL1 VSS SE VDD sg13_hv_pmos w=0.5u l=20u $ 1/7 of the 0.5u x 140u limiter
+xsu_l01 SL2 VSS SL1 VDD sg13_hv_pmos w=0.5u l=20u $ 1/7 of the 0.5u x 140u limiter
+xsu_l02 SL3 VSS SL2 VDD sg13_hv_pmos w=0.5u l=20u $ 1/7 of the 0.5u x 140u limiter
+xsu_l03 SL4 VSS SL3 VDD sg13_hv_pmos w=0.5u l=20u $ 1/7 of the 0.5u x 140u limiter
+xsu_l04 SL5 VSS SL4 VDD sg13_hv_pmos w=0.5u l=20u $ 1/7 of the 0.5u x 140u limiter
+xsu_l05 SL6 VSS SL5 VDD sg13_hv_pmos w=0.5u l=20u $ 1/7 of the 0.5u x 140u limiter
+xsu_l06 SC1 VSS SL6 VDD sg13_hv_pmos w=0.5u l=20u $ 1/7 of the 0.5u x 140u limiter
 xsu_ic VC S SC1 VDD sg13_hv_pmos w=0.5u l=0.5u    $ VC injector's switch, small for the same reason as xsu_in
 *
 * ---- ready timer
@@ -152,7 +162,16 @@ xh_p H1 VBP VDD VDD sg13_hv_pmos w=0.8u l=4u      $ replica of XMPC: same size, 
 xh_pc H VBP H1 VDD sg13_hv_pmos w=8u l=1u         $ replica of XMPCC (cascode at VBP)
 xh_k K VREF H H sg13_hv_pmos w=0.4u l=28u         $ clamp: H = VREF + VSG, about VC + 0.1 V; l sets the trip: at 34u three of eight ss_cold seeds rose above 1.47 V
 xh_n K VBN VSS VSS sg13_hv_nmos w=0.3u l=8u       $ sink ~7.5 nA (0.37 of the replica): K high while the replica can deliver it
-xh_nh K VBN KH VSS sg13_hv_nmos w=0.3u l=140u     $ hysteresis sink ~0.4 nA while KB is high: 30 mV of VDD at ss_cold, over the 10 mV that 100 Ohm x 100 uA lifts
+* hysteresis sink ~0.4 nA while KB is high: 30 mV of VDD at ss_cold, over the 10 mV that 100 Ohm x
+* 100 uA lifts. One 0.3u x 140u channel as seven 0.3u x 20u in series (one gate, bulk at VSS: the same
+* composite device), for the same reason as the injector's limiter
+xh_nh0 K VBN KH1 VSS sg13_hv_nmos w=0.3u l=20u $ 1/7 of the 0.3u x 140u sink
+xh_nh1 KH1 VBN KH2 VSS sg13_hv_nmos w=0.3u l=20u $ 1/7 of the 0.3u x 140u sink
+xh_nh2 KH2 VBN KH3 VSS sg13_hv_nmos w=0.3u l=20u $ 1/7 of the 0.3u x 140u sink
+xh_nh3 KH3 VBN KH4 VSS sg13_hv_nmos w=0.3u l=20u $ 1/7 of the 0.3u x 140u sink
+xh_nh4 KH4 VBN KH5 VSS sg13_hv_nmos w=0.3u l=20u $ 1/7 of the 0.3u x 140u sink
+xh_nh5 KH5 VBN KH6 VSS sg13_hv_nmos w=0.3u l=20u $ 1/7 of the 0.3u x 140u sink
+xh_nh6 KH6 VBN KH VSS sg13_hv_nmos w=0.3u l=20u $ 1/7 of the 0.3u x 140u sink
 xh_sw KH KB VSS VSS sg13_hv_nmos w=0.5u l=0.5u    $ hysteresis switch
 xh_l K VSS VSS VSS sg13_hv_nmos w=0.5u l=0.5u     $ off-state leak: K low (headroom bad) when nothing is biased
 xh_ip KB K VDD VDD sg13_hv_pmos w=0.5u l=2u       $ KB = not K; long devices: K moves slowly near the trip

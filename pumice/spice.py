@@ -144,21 +144,29 @@ def run(folder, name, text, minutes=30, strict=True):
     return log
 
 
+def tries(steps):
+    """The attempts of a run: each maximum step of `steps` with the configuration's charge tolerance,
+    then each again with chgtol = 1e-16 C. ngspice at times stops with 'timestep too small' at the
+    wake's logic edges, at a place that depends on the step history; another maximum step or charge
+    tolerance changes that history and not the circuit (doc/failures.md)."""
+    return [(step, None) for step in steps] + [(step, 1e-16) for step in steps]
+
+
 def transient(env, name, lines, stop, save, table, start=0.0, steps=STEPS):
     """Run a transient deck (its element lines given) to `stop` and write the saved vectors to
-    `table` (a wrdata file with names). ngspice at times stops with 'timestep too small' at the
-    wake's logic edges; the run is then repeated with the next maximum step of STEPS, which changes
-    the step history and not the circuit (doc/failures.md)."""
-    for attempt, step in enumerate(steps):
-        deck = [*lines, ".control", "set num_threads=1", "save " + " ".join(save),
+    `table` (a wrdata file with names), through the attempts of tries(steps)."""
+    attempts = tries(steps)
+    for attempt, (step, chgtol) in enumerate(attempts):
+        deck = [*lines, ".control", "set num_threads=1", *([f"option chgtol={chgtol:g}"] if chgtol else []),
+                "save " + " ".join(save),
                 f"tran 100n {stop:g} {start:g} {step:g}", "set wr_singlescale", "set wr_vecnames",
                 f"wrdata {table} " + " ".join(save), ".endc", ".end"]
         try:
             return run(env.folder, name, "\n".join(deck) + "\n")
         except MeasureError as error:
-            if "timestep too small" not in str(error).lower() or attempt == len(steps) - 1:
+            if "timestep too small" not in str(error).lower() or attempt == len(attempts) - 1:
                 raise
-            print(f"* {name}: ngspice stopped at an edge; again with a maximum step of {steps[attempt + 1]:g} s")
+            print(f"* {name}: ngspice stopped at an edge; again with {attempts[attempt + 1]}")
 
 
 def settled(env, name, temp=None, **values):
@@ -167,19 +175,21 @@ def settled(env, name, temp=None, **values):
     values: vsup, iload, code, b; boost='held' holds the boost level at b as macro() does.
     """
     boost = values.pop("boost", None)
-    for attempt, step in enumerate(STEPS):
+    attempts = tries(STEPS)
+    for attempt, (step, chgtol) in enumerate(attempts):
         lines = ["* settling run: supply ramp with EN high, to the settled active state",
                  env.header(temp), f'.include "{env.netlist}"', env.top, params(**values),
                  *macro(True, "joined", boost),
-                 ".control", "set num_threads=1", f"tran 200n {SETTLE_S:g} {SETTLE_S - 2e-6:g} {step:g}",
+                 ".control", "set num_threads=1", *([f"option chgtol={chgtol:g}"] if chgtol else []),
+                 f"tran 200n {SETTLE_S:g} {SETTLE_S - 2e-6:g} {step:g}",
                  "set filetype=ascii", f"write {name}.raw", ".endc", ".end"]
         try:
             run(env.folder, name, "\n".join(lines) + "\n")
             break
         except MeasureError as error:
-            if "timestep too small" not in str(error).lower() or attempt == len(STEPS) - 1:
+            if "timestep too small" not in str(error).lower() or attempt == len(attempts) - 1:
                 raise
-            print(f"* {name}: ngspice stopped at an edge; again with a maximum step of {STEPS[attempt + 1]:g} s")
+            print(f"* {name}: ngspice stopped at an edge; again with {attempts[attempt + 1]}")
     voltages = last_point(env.folder / f"{name}.raw")
     # FBD and FBO both exist in the settling run, joined by vfj: a broken loop starts from them too.
     return [f".nodeset v({node})={value:.9g}" for node, value in voltages.items()]

@@ -407,3 +407,16 @@ Each failure met while designing, with its cause and fix. Newest last.
   step. A hand run of the same deck with 1 pF on each pin passed.
 - Fix: every bench drives EN, PD and TRIM3..0 through 1 kOhm with 1 pF on the pin, the driver's
   output and the wire to the macro (benches/drive.spice, pumice.spice.PIN_LOADS).
+
+## ldo_vref: a 140 um channel drove its node to -4.5 V, and the wake's edges stopped ngspice more often
+- Seen: the first whole sign-off run after this round's merge: every trim transient at tt stopped
+  with 'timestep too small' (at 12 us of the supply ramp, or at 40-430 us at the wake's events),
+  after all three maximum steps. A hand run of the failing deck showed the node between the VC
+  injector's limiter (one sg13_hv_pmos of 0.5u x 140u) and its switch at -4.5 V on the ramp.
+- Cause: the single 140 um device's model misbehaves there; the composite of seven 20 um devices
+  with one gate and one well is the same channel and stays between the rails. The later stops are
+  the known ones at the speed-up comparator's and the logic's edges; with this round's blocks they
+  came at more step histories (the same deck passed or stopped by maximum step and by chgtol).
+- Fix: both 140 um devices of ldo_vref drawn as seven 20 um devices in series. The command benches
+  try each maximum step with the configuration's chgtol and then with chgtol = 1e-16
+  (pumice.spice.tries): six histories before a run counts as failed.

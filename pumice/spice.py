@@ -145,19 +145,21 @@ def run(folder, name, text, minutes=30, strict=True):
 
 
 def tries(steps):
-    """The attempts of a run: each maximum step of `steps` with the configuration's charge tolerance,
-    then each again with chgtol = 1e-16 C. ngspice at times stops with 'timestep too small' at the
-    wake's logic edges, at a place that depends on the step history; another maximum step or charge
-    tolerance changes that history and not the circuit (doc/failures.md)."""
-    return [(step, None) for step in steps] + [(step, 1e-16) for step in steps]
+    """The attempts of a run, (maximum step, option line or None): each maximum step of `steps` as
+    configured, then the first with maxord = 1 (backward Euler). ngspice at times stops with
+    'timestep too small' at the wake's logic edges, at a place that depends on the step history
+    (with mismatch seeds at most runs); another step changes that history and not the circuit, and
+    backward Euler, whose damping passes the edges that the second-order method stops at, takes some
+    three times the points (doc/failures.md)."""
+    return [(step, None) for step in steps[:2]] + [(steps[0], "option maxord=1")]
 
 
 def transient(env, name, lines, stop, save, table, start=0.0, steps=STEPS):
     """Run a transient deck (its element lines given) to `stop` and write the saved vectors to
     `table` (a wrdata file with names), through the attempts of tries(steps)."""
     attempts = tries(steps)
-    for attempt, (step, chgtol) in enumerate(attempts):
-        deck = [*lines, ".control", "set num_threads=1", *([f"option chgtol={chgtol:g}"] if chgtol else []),
+    for attempt, (step, option) in enumerate(attempts):
+        deck = [*lines, ".control", "set num_threads=1", *([option] if option else []),
                 "save " + " ".join(save),
                 f"tran 100n {stop:g} {start:g} {step:g}", "set wr_singlescale", "set wr_vecnames",
                 f"wrdata {table} " + " ".join(save), ".endc", ".end"]
@@ -176,11 +178,11 @@ def settled(env, name, temp=None, **values):
     """
     boost = values.pop("boost", None)
     attempts = tries(STEPS)
-    for attempt, (step, chgtol) in enumerate(attempts):
+    for attempt, (step, option) in enumerate(attempts):
         lines = ["* settling run: supply ramp with EN high, to the settled active state",
                  env.header(temp), f'.include "{env.netlist}"', env.top, params(**values),
                  *macro(True, "joined", boost),
-                 ".control", "set num_threads=1", *([f"option chgtol={chgtol:g}"] if chgtol else []),
+                 ".control", "set num_threads=1", *([option] if option else []),
                  f"tran 200n {SETTLE_S:g} {SETTLE_S - 2e-6:g} {step:g}",
                  "set filetype=ascii", f"write {name}.raw", ".endc", ".end"]
         try:

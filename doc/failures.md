@@ -417,6 +417,10 @@ Each failure met while designing, with its cause and fix. Newest last.
   with one gate and one well is the same channel and stays between the rails. The later stops are
   the known ones at the speed-up comparator's and the logic's edges; with this round's blocks they
   came at more step histories (the same deck passed or stopped by maximum step and by chgtol).
-- Fix: both 140 um devices of ldo_vref drawn as seven 20 um devices in series. The command benches
-  try each maximum step with the configuration's chgtol and then with chgtol = 1e-16
-  (pumice.spice.tries): six histories before a run counts as failed.
+- Fix: both 140 um devices of ldo_vref drawn as seven 20 um devices in series.
+- The edges remain. Hand runs of the trim bench's power-up at tt with mismatch seeds 1, 2, 4 and 6
+  (150 us, maximum step 1 us) stopped at 50-130 us with the blocks of this round, with the blocks
+  before it, with chgtol 1e-16, abstol 1e-12, vntol 1e-5, gmin 1e-15 and method = trap alike; with
+  maxord = 1 (backward Euler) all passed, in some three times the points. So the command benches try
+  two maximum steps and then backward Euler (pumice.spice.tries). The cause inside the
+  nA-biased logic is not found (plan:numerics:edges).

@@ -144,20 +144,24 @@ def run(folder, name, text, minutes=30, strict=True):
     return log
 
 
-def tries(steps):
+def tries(steps, backward_euler=True):
     """The attempts of a run, (maximum step, option line or None): each maximum step of `steps` as
     configured, then the first with maxord = 1 (backward Euler). ngspice at times stops with
     'timestep too small' at the wake's logic edges, at a place that depends on the step history
     (with mismatch seeds at most runs); another step changes that history and not the circuit, and
     backward Euler, whose damping passes the edges that the second-order method stops at, takes some
-    three times the points (doc/failures.md)."""
+    three times the points (doc/failures.md). A bench with many runs (the seeds of trim and wakemc)
+    tries the maximum steps alone, so that its time stays bounded; a run that still stops gives no
+    value, and its row fails."""
+    if not backward_euler:
+        return [(step, None) for step in steps]
     return [(step, None) for step in steps[:2]] + [(steps[0], "option maxord=1")]
 
 
-def transient(env, name, lines, stop, save, table, start=0.0, steps=STEPS):
+def transient(env, name, lines, stop, save, table, start=0.0, steps=STEPS, backward_euler=True):
     """Run a transient deck (its element lines given) to `stop` and write the saved vectors to
     `table` (a wrdata file with names), through the attempts of tries(steps)."""
-    attempts = tries(steps)
+    attempts = tries(steps, backward_euler)
     for attempt, (step, option) in enumerate(attempts):
         deck = [*lines, ".control", "set num_threads=1", *([option] if option else []),
                 "save " + " ".join(save),

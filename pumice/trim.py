@@ -31,11 +31,11 @@ from .waveform import read_table
 TARGET = 1.2
 STEP = 0.0143        # VOUT's relative step a code, R_U / R_TOTAL of tools/gen_divider.py
 NOMINAL = (8, 1.8, 10e-6)
-SETTLE_S = 0.6e-3    # power-up to the first point: the wake is over by 0.25 ms at ss_cold and VREF
+SETTLE_S = 0.5e-3    # power-up to the first point: the wake is over by 0.25 ms at ss_cold and VREF
                      # settled; the flatness check fails a seed that is still moving
 RAMP_S = 100e-6      # each change of load or supply: the 100 us supply edge that the supply_step
                      # bench holds within 1.08-1.32 V, and a load ramp the loop follows
-HOLD_S = 0.3e-3      # from the end of a ramp to the next point
+HOLD_S = 0.25e-3     # from the end of a ramp to the next point (the loop's UGF is 8-9 kHz)
 WINDOW_S = 50e-6     # VREF and VOUT must be flat within 0.05 % over this window before each point
 # Maximum time steps, tried in turn after a stop at an edge: the record is mostly flat, and the DC
 # values do not need the 0.5 us of the wake bench.
@@ -117,7 +117,7 @@ def read_points(table, points):
 def simulate(env, name, temp, steps):
     """(VOUT, VOUT x VREF / VREFF) at each step (code, vsup, iload) of one transient."""
     lines, points = deck(env, temp, steps)
-    transient(env, name, lines, points[-1][0] + 1e-6, SAVE, f"{name}.dat", steps=STEPS)
+    transient(env, name, lines, points[-1][0] + 1e-6, SAVE, f"{name}.dat", steps=STEPS, backward_euler=False)
     return read_points(env.folder / f"{name}.dat", points)
 
 

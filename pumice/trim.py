@@ -31,8 +31,9 @@ from .waveform import read_table
 TARGET = 1.2
 STEP = 0.0143        # VOUT's relative step a code, R_U / R_TOTAL of tools/gen_divider.py
 NOMINAL = (8, 1.8, 10e-6)
-SETTLE_S = 0.5e-3    # power-up to the first point: the wake is over by 0.25 ms at ss_cold and VREF
-                     # settled; the flatness check fails a seed that is still moving
+SETTLE_S = 0.75e-3   # power-up to the first point: past the speed-up's hold, which ties VREF to the
+                     # filter until some 0.55 ms at ss_cold (at 0.5 ms VREF still moved 0.1-0.4 %
+                     # on nine seeds of ten at tt); the flatness check fails a seed still moving
 RAMP_S = 100e-6      # each change of load or supply: the 100 us supply edge that the supply_step
                      # bench holds within 1.08-1.32 V, and a load ramp the loop follows
 HOLD_S = 0.25e-3     # from the end of a ramp to the next point (the loop's UGF is 8-9 kHz)

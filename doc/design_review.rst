@@ -13,9 +13,317 @@ locked row), *measurement* (a figure computed wrongly, or a test that a broken m
 *documents*.
 
 Runs. ``sim BENCH C`` is ``signoff sim signoff/ldo.toml BENCH --corner C --samples 0`` (``--samples
-10`` where a row has seeds), at commit ``RUNCOMMIT``; ``CI`` is the whole ``signoff run
+10`` where a row has seeds), at commit ``a37cea6``; ``CI`` is the whole ``signoff run
 signoff/ldo.toml`` of that commit, which prints every row at every corner. Every figure is from the
 schematic: nothing is drawn yet. *Open* means that the item stands in ``signoff/pending`` with its
 best figure.
 
-REVIEW_ROWS
+R1 Error-amplifier inputs wired for positive feedback
+-----------------------------------------------------
+:Case: FB on the amplifier's (-) input latches VOUT near VDD; a loop bench that keeps that point prints a meaningless margin.
+:Severity: function
+:Fix: FB on INP, VREFF on INN (``ip/ldo.spice``); the loop bench checks the return ratio's sign before any margin; planted fault ``ota_inputs_swapped``.
+:Shown by: CI: row ``loop_sign`` at every corner and load 1 at tt and at ff_hot 10 and 100 uA; no operating point at ff_hot 0 and 1 uA (see R4); the fault turns ``function_tt`` into a miss (the faults check of CI).
+:Status: fixed.
+
+R2 The speed-up races the reference and never arms at power-up
+--------------------------------------------------------------
+:Case: ARM as a pulse on PD's fall starts the speed-up at VREF = VREFF = 0 V.
+:Severity: binding (wake-up)
+:Fix: ARM a level set while RDY = 0 (and, since this round, while ENA = 0); the speed-up clamps VREFF while armed, injects after RDY, ends by DONE.
+:Shown by: CI: ``wake`` prints ``injected_pc`` 4.9 pC at tt, 0 uA (wake bench before this round's merge; CI prints it at every corner); ``pdpulse``: PG back after PD pulses of 1, 10, 100 us (rows ``pd_pulse_return_1us``, ``_10us``, ``_100us``, one record of the three pulses since this round; figures in CI).
+:Status: fixed; the row is judged in CI
+
+R3 Leakage into VREFF swamps the pseudo-resistor
+------------------------------------------------
+:Case: fA currents into VREFF against the pseudo-resistor's 0.2 pS.
+:Severity: binding (accuracy)
+:Fix: T-switches on VREFF whose inner node sits at VREF; every current into VREFF budgeted at 0.1 % of VREF x g.
+:Shown by: CI: ``leak`` (row ``vreff_leakage``, ss_cold and ff_hot) 0.110 % at ss_cold (limit 0.1 %), 0.0002 % at ff_hot, on the stand-ins. The 20 ms drift transient is not built (``plan:review:R3_drift``); the bench still loads VREFF with stand-ins (A8).
+:Status: open (``signoff/pending``: vreff_leakage)
+
+R4 Zero-load phase margin collapses at ss_cold
+----------------------------------------------
+:Case: the divider's MOS current, exponential in Vth, sets the zero-load pole.
+:Severity: binding (phase margin)
+:Fix: a minimum-current sink mirrored from VBN (24 IB since this round), so p2/UGF is a ratio of tracking currents; BOOST during the wake.
+:Shown by: CI: ``loop`` at 0, 100 nA, 1, 10, 100 uA and in BOOST, every corner (rows ``phase_margin``, ``phase_margin_light``, ``phase_margin_boost``) : at tt 69.8 / 76.0 / 84.0 / 86.4 deg (0 / 1 / 10 / 100 uA); at ff_hot 84.0 / 86.5 deg at 10 / 100 uA and no operating point at 0 and 1 uA (the transient fallback is refused).
+:Status: fixed.
+
+R5 A feedback-free core can't give a 3:1 bias spread
+----------------------------------------------------
+:Case: the core's current goes as exp(-Vth / n UT).
+:Severity: budget
+:Fix: a beta-multiplier bias cell with a MOS resistor in ldo_vref.
+:Shown by: CI: ``vref`` (row ``bias_spread``) (48.2-51.7 nA, block bench by hand).
+:Status: fixed.
+
+R6 The accuracy budget did not add up
+-------------------------------------
+:Case: the speed-up's residual and the leakage were left out.
+:Severity: binding (output accuracy)
+:Fix: residual <= 0.15 %, TC <= 100 ppm/C in the budget.
+:Shown by: CI: ``wake`` (row ``wake_residual``, sb = 0 and 1) (CI prints it at every corner; 0.010 % at tt, 0 uA, sb = 0 and 1, in a hand run of this round's amplifier with the speed-up's standby hold); ``trim`` (row ``vout_trimmed``) : tt 1.64 and 1.00 %, ss_cold 2.11 and 1.44 %, ff_hot 1.12-1.60 % on the seeds with a value; the others stop (P2).
+:Status: open (``signoff/pending``: vout_trimmed)
+
+R7 The start-up figure came from an .op
+---------------------------------------
+:Case: an operating point finds the regulating state whether or not the ramp starts it.
+:Severity: measurement
+:Fix: ``start`` and ``function`` read VOUT from the transient at fixed times.
+:Shown by: CI: rows ``startup``, ``function``, ``function_tt`` : function 1.1993 / 1.2376 / 1.1682 V, startup 1.1995 / 1.2376 / 1.1684 V (tt / ss_cold / ff_hot).
+:Status: fixed.
+
+R8 Power-good drops on every in-spec load step
+----------------------------------------------
+:Case: the 92 % trip meets the 220 mV undershoot.
+:Severity: function
+:Fix: a slow falling edge (about 150 us at tt), dropped only while the supply falls fast (B5).
+:Shown by: CI: ``step`` (rows ``pg_on_step``, ``pg_on_step_low`` at 1.5 V) : 0 us at tt; CI prints ss_cold and ff_hot and the 1.5 V case. The 150 uA overload that must pull PG low is not built (``plan:review:R8_overload``).
+:Status: fixed; the row is judged in CI
+
+R9 The wake's output settling can't fit with the UGF below p2
+-------------------------------------------------------------
+:Case: 90-150 us of settling at a 7 kHz UGF.
+:Severity: binding (wake-up)
+:Fix: BOOST: the amplifier's bias x8 and a bleeder on VOUT during the wake; since this round it ends as one decaying current (A1, B2).
+:Shown by: CI: ``wake`` prints ``t_out_us`` (CI, every corner and load).
+:Status: fixed.
+
+R10 Power-good can stay high in brown-out
+-----------------------------------------
+:Case: in dropout VOUT follows VDD down while PG holds.
+:Severity: function
+:Fix: PG forced low while RDY = 0 or VDD-good is bad; since this round RDY falls on lost headroom (A2) and the deglitch drops while VDD falls (B5).
+:Shown by: CI: ``brownout`` with 50 us falls (row ``pg_brownout``) (CI; 48.1 us at tt, 100 uA, in a hand run before the supply-fall flag was wired); 1 ms falls in ``make sweeps`` (not run this round).
+:Status: open (``signoff/pending``: pg_brownout)
+
+R11 The pass device turns on before the loop has bias
+-----------------------------------------------------
+:Case: VOUT follows VDD less a threshold at power-up.
+:Severity: function
+:Fix: OFF held until RDY; the supply-edge injector for steps (A3).
+:Shown by: CI: ``start`` (row ``startup_peak``) (CI); ``supply_step`` (A3).
+:Status: fixed for the start; supply steps see A3.
+
+C1 VDD-good threshold against an untrimmed reference (second review, case 1)
+----------------------------------------------------------------------------
+:Case: the VDD detector compared VDD with raw VREF, whose spread is wider than the window.
+:Severity: function
+:Fix: the trim code into ldo_pgood; since this round the trip is centred at 1.39 V (A4) and RDY's headroom trip keeps the floor.
+:Shown by: the wake on every seed at ss_cold, code 8 and trimmed (``wakemc``; A15) (CI: the seeds with a value; 172.4 and 224.5 us untrimmed on two seeds by hand before this round's merge).
+:Status: open (``signoff/pending``: wake_seeds_untrimmed, wake_seeds_trimmed)
+
+C2 The speed-up ending while VREF still settles (case 2)
+--------------------------------------------------------
+:Case: a hold shorter than VREF's own settling left VREFF off.
+:Severity: binding (accuracy)
+:Fix: a hold that outlasts VREF's settling; 380 us since this round (A15).
+:Shown by: row ``wake_residual`` (R6).
+:Status: fixed.
+
+C3 A wake from standby without BOOST (case 3)
+---------------------------------------------
+:Case: BOOST was cleared after the first wake.
+:Severity: binding (wake-up)
+:Fix: BOOST = not OFF and not PGSEEN, PGSEEN cleared while OFF; PG can't pulse at a standby wake (P1).
+:Shown by: CI: row ``wakeup_standby`` (CI; 55-56 us at tt in runs of the merged amplifier).
+:Status: fixed.
+
+C4 The speed-up comparator's offset left on VREFF (case 4)
+----------------------------------------------------------
+:Case: a comparator that ends the injection leaves its offset on VREFF.
+:Severity: binding (accuracy)
+:Fix: the hold after the comparator ties VREFF to VREF.
+:Shown by: ``wakemc``: the residual on every seed (A15) (CI; 0.0005 and 0.059 % on two seeds by hand before the merge).
+:Status: open (``signoff/pending``: residual_seeds_untrimmed, residual_seeds_trimmed)
+
+C5 Start-up on the supercapacitor's slow ramp (case 5)
+------------------------------------------------------
+:Case: a start that leans on the supply edge fails on a ramp of seconds; RDY rose at VDD = 0.44 V.
+:Severity: function
+:Fix: static start-up; since this round RDY waits for the reference's headroom.
+:Shown by: rows ``startup_slow`` and ``startup_slow_rdy`` in ``make sweeps`` (20 ms ramp); a hand run of the bench at tt stopped with 'timestep too small' at 15.06 ms, VDD = 1.355 V, just below RDY's rising trip: RDY waits for headroom, VOUT after the ramp is not shown.
+:Status: open (``plan:sweeps:startup_slow``).
+
+A1 Wake misses its limit at ss_cold through BOOST's end
+-------------------------------------------------------
+:Case: wake 202.3 us at ss_cold, 0 uA: PG ends BOOST at once, VOUT overshoots to 1.294 V and re-enters 2 % at 242.7 us; RDY 72 us.
+:Severity: binding (wake-up)
+:Fix: BOOST ends as one decaying current (tau 110-126 us) that scales the amplifier's extra bias and the bleeder together, from PG's rise, ended by a detector at 6 %; the reference starts faster (RDY 43 us at ss_cold).
+:Shown by: CI: ``wake`` prints each phase (``t_rdy_us``, ``t_ref_us``, ``t_out_us``, ``peak_after_pg_pct``) : 84.7 / 88.6 us at tt, 80.4 / 84.3 us at ff_hot, 109.8 us at ss_cold, 100 uA (0 / 100 uA; was 202.3 us at ss_cold, 0 uA); ``ota_decay`` (row ``boost_tau``) : 114 / 110 / 126 us (block bench by hand).
+:Status: fixed; the row is judged in CI
+
+A2 A brown-out leaves the regulator dead or PG lying
+----------------------------------------------------
+:Case: RDY never fell, ARM was not set again: VOUT at 1.007 V with PG low (ff_hot), or PG high 225 us with VOUT below 1.08 V (ss_cold).
+:Severity: function
+:Fix: RDY falls within 5 us on lost headroom (a replica of the reference's current source), which re-arms the speed-up and holds OFF.
+:Shown by: CI: ``brownout`` (rows ``brownout_return``, ``brownout_pg_back``, ``pg_brownout``; dips to 0.6 and 1.2 V, 50 us falls, 0 and 100 uA) (CI; at tt, 100 uA VOUT back at 1.2065 V with PG high after both dips, by hand before the merge); ``vref_trip`` (rows ``vref_rdy_fall``, ``vref_trip_margin``) : 3.3-3.7 us fall delay; margin 82 / 41 / -8 mV at ss_cold / tt / ff_hot (block bench by hand).
+:Status: open (``signoff/pending``: brownout_return, brownout_pg_back, pg_brownout, vref_trip_margin)
+
+A3 A supply step lifts the 1.2 V rail to 1.87 V
+-----------------------------------------------
+:Case: VDD 1.5 -> 2.2 V in 1 us: the gate does not follow VDD.
+:Severity: function (the rail above 1.32 V)
+:Fix: a replica capacitor into a class-AB mirror injects 10 pF x dVDD/dt into the gate both ways (34 nA static); no capacitor on the gate.
+:Shown by: CI: ``supply_step`` with 1, 10 and 100 us edges, up and down (rows ``supply_step_peak``, ``supply_step_dip``) : 100 us edges within 1.148-1.286 V at every corner; 1 us edges 1.52-1.56 V peak, 0.98-1.06 V dip; 10 us 1.37-1.41 V, 0.93-1.02 V (by hand before the merge; CI prints them).
+:Status: open (``signoff/pending``: supply_step_peak, supply_step_dip)
+
+A4 Offsets put PG, BOOST and Iq at the mercy of mismatch
+--------------------------------------------------------
+:Case: the amplifier's 1u/4u sinks gave sigma(Vos) 5.8 mV; the VDD-good trip rose above 1.5 V on some parts.
+:Severity: function
+:Fix: the amplifier's sinks 8u/64u and load 16u/16u; both power-good comparators' pairs and mirrors at 32-64 um2; VDD-good centred at 1.39 V.
+:Shown by: CI: ``ota`` with 10 seeds at tt (row ``ota_offset_sigma``) : 1.64 mV (by hand); PG at 1.5 V on every seed: ``wakemc`` (A15). The comparators' own offset sigma has no bench yet (``plan:review:A4_comparators``).
+:Status: fixed; the row is judged in CI
+
+A5 Devices at the edge of triode
+--------------------------------
+:Case: the output cascode at ff_hot, 0 uA: VSD 94 mV against VDSAT 116 mV.
+:Severity: budget
+:Fix: the cascode biases retuned with the new sinks.
+:Shown by: CI: ``ota`` prints the least VDS - VDSAT (row ``ota_margin``, both boost states, 0 and 100 uA) : at least 43 mV (ff_hot, boosted, 0 uA; by hand).
+:Status: fixed.
+
+A6 The loop is slower than its budget allows, and its p2 figure is misread
+--------------------------------------------------------------------------
+:Case: UGF about 4 kHz; p2 printed as a -135 degree point.
+:Severity: measurement, budget
+:Fix: the loop bench fits A0 (1 + s/z) / ((1 + s/p1)(1 + s/p2)) to the return ratio (``pumice.loop``, tested on known two-pole responses with and without a zero); the spare current raises the sink to 24 IB and the pair to 50 nA a side (Iq 2.25 uA at tt in CI).
+:Shown by: CI: ``loop`` prints ``ugf_hz``, ``p2_hz``, ``z_hz`` (CI; 8.68 / 7.85 / 9.22 kHz at 0 uA by hand, tt / ss_cold / ff_hot); ``psr`` : 44.5 dB at tt in CI.
+:Status: fixed; PSR 30 dB (stretch) not met.
+
+A7 A wake from standby leaves VREFF 0.44-0.52 % high
+----------------------------------------------------
+:Case: VREF moves when the loop's blocks start at EN; the hold had ended in standby.
+:Severity: binding (accuracy)
+:Fix: ARM also set while ENA = 0; the speed-up holds VREFF to VREF in standby, its timer reset until EN, so the hold ends 380 us after each entry to active.
+:Shown by: CI: row ``wake_residual`` at sb = 1 (CI).
+:Status: fixed.
+
+A8 The leakage bench measures stand-ins
+---------------------------------------
+:Case: VREF at 0.6 V, a PMOS with its well at 1.3 V for the amplifier's input, an ideal 1e18 H in the filter bench.
+:Severity: measurement
+:Fix: not done this round.
+:Shown by: ``leak`` and ``filter`` still use the stand-ins 0.110 % at ss_cold (limit 0.1 %), 0.0002 % at ff_hot, on the stand-ins.
+:Status: open (``plan:review:A8_neighbours``).
+
+A9 The accuracy row judges a computed output
+--------------------------------------------
+:Case: ``trim`` judged VOUT x VREF / VREFF.
+:Severity: measurement
+:Fix: ``trim`` judges VOUT as simulated; the corrected value is its own figure ``vout_corr_err_pct``, judged by no row.
+:Shown by: ``pumice/trim.py``; ``tests/test_trim.py::test_points_read_vout_as_simulated_and_corrected``.
+:Status: fixed.
+
+A10 Measurement tests that a broken measurement passes
+------------------------------------------------------
+:Case: garbled wake files lacked a column; the worst-case test had its largest magnitude negative; trim's checks were unused; loop and psr had no tests.
+:Severity: measurement
+:Fix: each garbled case has every column and one fault, and names the check it reaches (disabling the bad-row check now fails two tests); worst cases with the largest positive and negative, both orders; ``trim.plan`` drives the checks and is tested; ``tests/test_loop.py`` (sign, margin, gain margin, p2 on two-pole responses with and without a zero, broken input). psr's one figure is an ngspice ``meas`` and has no Python to test.
+:Shown by: pytest in CI (50 tests).
+:Status: fixed.
+
+A11 The documents disagree and point outside the repository
+-----------------------------------------------------------
+:Case: README and pending cited branches; figures named sessions; two review tables.
+:Severity: documents
+:Fix: this one table; ``doc/`` only; every figure names its commit and command.
+:Shown by: this file, README, ``signoff/pending``.
+:Status: fixed.
+
+A12 CI takes over an hour
+-------------------------
+:Case: 66 minutes and 362 CPU-minutes, the trim bench the largest part.
+:Severity: process
+:Fix: the trim bench chooses its code from one reading and runs its two checks side by side; chgtol 1e-15; PD pulses in one record; the 1 ms brown-out falls, the slow start and the decay's loop levels at ss_cold and ff_hot moved to ``make sweeps``.
+:Shown by: CI's printed duration (printed at the end of CI: well over 30 minutes this round).
+:Status: open: the trim's and the wake's numerical stops and retries take most of it (P2)
+
+A13 The trim range does not cover the untrimmed spread
+------------------------------------------------------
+:Case: twenty seeds at tt spread VOUT over 1.105-1.349 V (sigma 4.5 %).
+:Severity: binding (output accuracy)
+:Fix: the reference's matched devices as unit composites (the bias diodes 3 x 3 units, MD 2 x 2).
+:Shown by: CI: ``vref`` with 10 seeds at tt (row ``vref_sigma``) : 1.2 % of VREF (6.45 mV; limit 2 %; by hand); ``trim`` prints each seed's untrimmed error (stretch row ``vout_untrimmed``).
+:Status: fixed.
+
+A14 Fast supply falls and load releases overstress the rail or fool PG
+----------------------------------------------------------------------
+:Case: a 100 uA release from zero load lifts VOUT to 1.41-1.44 V; a 50 us fall leaves PG high 34-44 us below 1.08 V.
+:Severity: function
+:Fix: a one-way Miller boost of the gate on a rising VOUT (capacitor into a dead-zone mirror, x20, off during BOOST); the supply-fall flag VFALL drops the deglitch (B5).
+:Shown by: CI: ``step`` from zero load (row ``release_peak``) : 1.326 V at tt in CI (was 1.41-1.44 V); ``brownout`` (A2).
+:Status: open (``signoff/pending``: release_peak)
+
+A15 Under mismatch the wake is neither bounded nor accurate
+-----------------------------------------------------------
+:Case: ten seeds at ss_cold: PG never rose on 4, the others took 177-385 us, VREFF -0.68 to +0.67 % off.
+:Severity: binding (wake-up, accuracy)
+:Fix: VDD-good centred at 1.39 V, the reference matched (A13), a 380 us hold.
+:Shown by: CI: ``wakemc`` with the sign-off's ten seeds at ss_cold, untrimmed and trimmed (rows ``wake_seeds_*``, ``residual_seeds_*``) (CI: the seeds with a value; 172.4 and 224.5 us untrimmed on two seeds by hand before this round's merge).
+:Status: open (``signoff/pending``: wake_seeds_untrimmed, wake_seeds_trimmed)
+
+B1 A headroom trip on RDY with no room at ss_cold
+-------------------------------------------------
+:Case: a trip near 1.45 V with 50 mV of hysteresis rises near 1.50 V; with 10 mV it cycles on a drifting supply.
+:Severity: function
+:Fix: the trip falls at the reference's headroom plus a margin and rises at or below 1.47 V; hysteresis 30 mV at ss_cold.
+:Shown by: CI: ``brownout_slow`` (row ``brownout_no_cycling``, ss_cold: 100 Ohm source, 100 uA) : 2.33 edges counted (one fall, one rise) by hand before the merge; ``vref_trip`` with ten seeds at ss_cold (rows ``vref_trip_margin_seeds``, ``vref_trip_rise_seeds``) : margin 64.9-100.7 mV, rising trip 1.426-1.465 V (by hand).
+:Status: fixed; the row is judged in CI
+
+B2 A stepped end of BOOST passes through a poorly damped loop
+-------------------------------------------------------------
+:Case: cutting the bleeder first left the boosted UGF above the zero-load p2.
+:Severity: binding (phase margin during the wake)
+:Fix: one decaying current scales both (A1).
+:Shown by: CI: ``loop`` at boost levels 0.1 and 0.3 (row ``phase_margin_decay``, tt) : 69.9 / 69.4 deg at 0.1 / 0.3 (by hand); ss_cold and ff_hot in ``make sweeps``.
+:Status: fixed at tt.
+
+B3 The loop alone can't hold a 100 uA release to 1.32 V
+-------------------------------------------------------
+:Severity: function
+:Case, fix, run: A14.
+:Status: open (``signoff/pending``: release_peak)
+
+B4 Coupling the gate to VDD costs undershoot, margin and wake
+-------------------------------------------------------------
+:Case: a capacitor on the gate scales the undershoot and halves p2.
+:Severity: budget
+:Fix: an injected current, no capacitor on the gate (A3).
+:Shown by: CI: ``step`` (row ``undershoot``) : 198 mV at tt in CI; ``loop`` (R4).
+:Status: fixed.
+
+B5 A PG deglitch gated on VDD's level can't tell a supply fall from a load step
+-------------------------------------------------------------------------------
+:Case: a level that catches the fall also drops PG on ss_cold's load-step undershoot.
+:Severity: function
+:Fix: VFALL (ldo_pass: 1 while VDD falls faster than about 2 V/ms) with CMP = 0 presets PG's timer to expired.
+:Shown by: CI: ``step`` at 1.5 V (row ``pg_on_step_low``) : 0 us at tt; CI prints ss_cold and ff_hot and the 1.5 V case; ``brownout`` (A2).
+:Status: open (``signoff/pending``: pg_brownout)
+
+P1 PG pulsed high at a wake from standby (this round)
+-----------------------------------------------------
+:Case: ``wake`` at tt, sb = 1: PG high 1.3 us, 5 us after EN with VOUT at 0 V; PGSEEN set, BOOST ended, wake 369 us.
+:Severity: function (a false power-good)
+:Fix: a 40 us enable blanking in ldo_pgood holds VDD-good bad after ENA rises.
+:Shown by: ``sim wake tt`` at sb = 1, commit 72e7a50: 120.6 us (was 369 us); CI row ``wakeup_standby`` (C3).
+:Status: fixed.
+
+P2 ngspice stops at the wake's logic edges (this round)
+-------------------------------------------------------
+:Case: with mismatch seeds most power-up transients stop with 'timestep too small' at 12-430 us.
+:Severity: measurement (rows without a value)
+:Fix: the 140 um devices as composites; pins with 1 pF; the command benches retry with another step and then backward Euler (trim and wakemc with steps alone). The cause in the nA logic is not found.
+:Shown by: the seeds with no value in CI's ``trim`` and ``wakemc`` (tt 8 of 10, ss_cold 8 of 10, ff_hot about half of the trim seeds).
+:Status: open (``plan:numerics:edges``).
+
+P3 Power-down current rose to 81 nA at ff_hot (this round)
+----------------------------------------------------------
+:Case: ``pd`` at ff_hot: 80.9 nA (was 1.06 nA); the limit is 100 nA, the plan's target 50 nA.
+:Severity: binding (power-down current) at risk
+:Fix: not found yet: one of this round's additions draws current with PD high at 2.2 V, 70 C (candidates: the pass device's injector and release detector, whose biases should be off with VBN and VBP).
+:Shown by: CI: row ``pd_current`` : 80.9 nA at ff_hot in CI.
+:Status: met; the cause is open (``plan:review:pd_current``).

@@ -4,8 +4,8 @@
 #   make divider   regenerate ip/ldo_divider.spice from tools/gen_divider.py
 #   make crossings each block's shortest bench at the crossings of the ranges (outside CI, about
 #                  an hour on 8 cores); the table goes to doc/crossings.md
-#   make sweeps    the rows too long for CI (slow start, 1 ms brown-out falls, the boost decay's
-#                  loop levels and the no-cycling ramp at every corner); the table goes to doc/sweeps.md
+#   make sweeps    the rows too long for CI (slow start, brown-outs, the boost decay's loop levels at
+#                  ss_cold and ff_hot, the wake on every seed); the table goes to doc/sweeps.md
 SHELL := bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VREF_NOM := $(shell sed -n 's/.*VREF_NOM = \([0-9.]*\) V.*/\1/p' ip/ldo_divider.spice)
@@ -42,7 +42,10 @@ sweeps:
 	    --out build/sweeps/brownout
 	-signoff sim tools/sweeps/sweeps.toml loop --corner ss_cold,ff_hot --at iload=0 --at boost=0.1,0.3 \
 	    --samples 0 -j 4 --out build/sweeps/loop
-	-signoff sim tools/sweeps/sweeps.toml brownout_slow --corner tt,ff_hot --samples 0 -j 2 \
-	    --out build/sweeps/brownout_slow
+	-signoff sim tools/sweeps/sweeps.toml brownout_slow --samples 0 -j 3 --out build/sweeps/brownout_slow
+	-signoff sim tools/sweeps/sweeps.toml brownout --at tfall=50u --at iload=0,1e-4 --samples 0 -j 6 \
+	    --out build/sweeps/brownout50
+	-signoff sim tools/sweeps/sweeps.toml wakemc --corner ss_cold --samples 10 -j 8 --out build/sweeps/wakemc
 	python3 tools/record.py "Sweeps outside CI" sweeps "$$(git rev-parse --short HEAD)" build/sweeps/slowstart \
-	    build/sweeps/brownout build/sweeps/loop build/sweeps/brownout_slow > doc/sweeps.md
+	    build/sweeps/brownout build/sweeps/loop build/sweeps/brownout_slow build/sweeps/brownout50 \
+	    build/sweeps/wakemc > doc/sweeps.md

@@ -95,7 +95,7 @@ R10 Power-good can stay high in brown-out
 :Case: in dropout VOUT follows VDD down while PG holds.
 :Severity: function
 :Fix: PG forced low while RDY = 0 or VDD-good is bad; since this round RDY falls on lost headroom (A2) and the deglitch drops while VDD falls (B5).
-:Shown by: CI: ``brownout`` with 50 us falls (row ``pg_brownout``) (CI; 48.1 us at tt, 100 uA, in a hand run before the supply-fall flag was wired); 1 ms falls in ``make sweeps`` (not run this round).
+:Shown by: ``make sweeps`` (moved from CI this round, not run yet): ``brownout`` with 50 us falls (row ``pg_brownout``) (CI; 48.1 us at tt, 100 uA, in a hand run before the supply-fall flag was wired); 1 ms falls in ``make sweeps`` (not run this round).
 :Status: open (``signoff/pending``: pg_brownout)
 
 R11 The pass device turns on before the loop has bias
@@ -159,7 +159,7 @@ A2 A brown-out leaves the regulator dead or PG lying
 :Case: RDY never fell, ARM was not set again: VOUT at 1.007 V with PG low (ff_hot), or PG high 225 us with VOUT below 1.08 V (ss_cold).
 :Severity: function
 :Fix: RDY falls within 5 us on lost headroom (a replica of the reference's current source), which re-arms the speed-up and holds OFF.
-:Shown by: CI: ``brownout`` (rows ``brownout_return``, ``brownout_pg_back``, ``pg_brownout``; dips to 0.6 and 1.2 V, 50 us falls, 0 and 100 uA) (CI; at tt, 100 uA VOUT back at 1.2065 V with PG high after both dips, by hand before the merge); ``vref_trip`` (rows ``vref_rdy_fall``, ``vref_trip_margin``) : 3.3-3.7 us fall delay; margin 82 / 41 / -8 mV at ss_cold / tt / ff_hot (block bench by hand).
+:Shown by: ``make sweeps`` (moved from CI this round, not run yet): ``brownout`` (rows ``brownout_return``, ``brownout_pg_back``, ``pg_brownout``; dips to 0.6 and 1.2 V, 50 us falls, 0 and 100 uA) (CI; at tt, 100 uA VOUT back at 1.2065 V with PG high after both dips, by hand before the merge); ``vref_trip`` (rows ``vref_rdy_fall``, ``vref_trip_margin``) : 3.3-3.7 us fall delay; margin 82 / 41 / -8 mV at ss_cold / tt / ff_hot (block bench by hand).
 :Status: open (``signoff/pending``: brownout_return, brownout_pg_back, pg_brownout, vref_trip_margin)
 
 A3 A supply step lifts the 1.2 V rail to 1.87 V
@@ -255,7 +255,7 @@ A14 Fast supply falls and load releases overstress the rail or fool PG
 :Case: a 100 uA release from zero load lifts VOUT to 1.41-1.44 V; a 50 us fall leaves PG high 34-44 us below 1.08 V.
 :Severity: function
 :Fix: a one-way Miller boost of the gate on a rising VOUT (capacitor into a dead-zone mirror, x20, off during BOOST); the supply-fall flag VFALL drops the deglitch (B5).
-:Shown by: CI: ``step`` from zero load (row ``release_peak``) : 1.326 V at tt in CI (was 1.41-1.44 V); ``brownout`` (A2).
+:Shown by: CI: ``step`` from zero load (row ``release_peak``) : 1.326 V at tt in CI (was 1.41-1.44 V); ``brownout`` (A2, in ``make sweeps``).
 :Status: open (``signoff/pending``: release_peak)
 
 A15 Under mismatch the wake is neither bounded nor accurate
@@ -263,7 +263,7 @@ A15 Under mismatch the wake is neither bounded nor accurate
 :Case: ten seeds at ss_cold: PG never rose on 4, the others took 177-385 us, VREFF -0.68 to +0.67 % off.
 :Severity: binding (wake-up, accuracy)
 :Fix: VDD-good centred at 1.39 V, the reference matched (A13), a 380 us hold.
-:Shown by: CI: ``wakemc`` with the sign-off's ten seeds at ss_cold, untrimmed and trimmed (rows ``wake_seeds_*``, ``residual_seeds_*``) (CI: the seeds with a value; 172.4 and 224.5 us untrimmed on two seeds by hand before this round's merge).
+:Shown by: ``make sweeps`` (moved from CI this round, not run yet): ``wakemc`` with the sign-off's ten seeds at ss_cold, untrimmed and trimmed (rows ``wake_seeds_*``, ``residual_seeds_*``) (CI: the seeds with a value; 172.4 and 224.5 us untrimmed on two seeds by hand before this round's merge).
 :Status: open (``signoff/pending``: wake_seeds_untrimmed, wake_seeds_trimmed)
 
 B1 A headroom trip on RDY with no room at ss_cold
@@ -271,7 +271,7 @@ B1 A headroom trip on RDY with no room at ss_cold
 :Case: a trip near 1.45 V with 50 mV of hysteresis rises near 1.50 V; with 10 mV it cycles on a drifting supply.
 :Severity: function
 :Fix: the trip falls at the reference's headroom plus a margin and rises at or below 1.47 V; hysteresis 30 mV at ss_cold.
-:Shown by: CI: ``brownout_slow`` (row ``brownout_no_cycling``, ss_cold: 100 Ohm source, 100 uA) : 2.33 edges counted (one fall, one rise) by hand before the merge; ``vref_trip`` with ten seeds at ss_cold (rows ``vref_trip_margin_seeds``, ``vref_trip_rise_seeds``) : margin 64.9-100.7 mV, rising trip 1.426-1.465 V (by hand).
+:Shown by: ``make sweeps`` (moved from CI this round, not run yet): ``brownout_slow`` (row ``brownout_no_cycling``, ss_cold: 100 Ohm source, 100 uA) : 2.33 edges counted (one fall, one rise) by hand before the merge; ``vref_trip`` with ten seeds at ss_cold (rows ``vref_trip_margin_seeds``, ``vref_trip_rise_seeds``) : margin 64.9-100.7 mV, rising trip 1.426-1.465 V (by hand).
 :Status: fixed; the row is judged in CI
 
 B2 A stepped end of BOOST passes through a poorly damped loop
@@ -301,7 +301,7 @@ B5 A PG deglitch gated on VDD's level can't tell a supply fall from a load step
 :Case: a level that catches the fall also drops PG on ss_cold's load-step undershoot.
 :Severity: function
 :Fix: VFALL (ldo_pass: 1 while VDD falls faster than about 2 V/ms) with CMP = 0 presets PG's timer to expired.
-:Shown by: CI: ``step`` at 1.5 V (row ``pg_on_step_low``) : 0 us at tt; CI prints ss_cold and ff_hot and the 1.5 V case; ``brownout`` (A2).
+:Shown by: CI: ``step`` at 1.5 V (row ``pg_on_step_low``) : 0 us at tt; CI prints ss_cold and ff_hot and the 1.5 V case; ``brownout`` (A2, in ``make sweeps``).
 :Status: open (``signoff/pending``: pg_brownout)
 
 P1 PG pulsed high at a wake from standby (this round)

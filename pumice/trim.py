@@ -40,7 +40,7 @@ HOLD_S = 0.25e-3     # from the end of a ramp to the next point (the loop's UGF 
 WINDOW_S = 50e-6     # VREF and VOUT must be flat within 0.05 % over this window before each point
 # Maximum time steps, tried in turn after a stop at an edge: the record is mostly flat, and the DC
 # values do not need the 0.5 us of the wake bench.
-STEPS = (1e-6, 0.5e-6, 0.23e-6)
+STEPS = (1e-6, 0.5e-6)
 CHECK_TEMPS = (0.0, 70.0)
 CHECK_STEPS = ((1.5, 0.0), (1.5, 100e-6), (2.2, 100e-6), (2.2, 0.0))   # (vsup, iload) in turn
 SAVE = ["v(vout)", "v(xdut.vref)", "v(xdut.vreff)", "v(xdut.rdy)", "v(vdd)"]

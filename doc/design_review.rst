@@ -96,7 +96,7 @@ R10 Power-good can stay high in brown-out
 :Severity: function
 :Fix: PG forced low while RDY = 0 or VDD-good is bad; since this round RDY falls on lost headroom (A2) and the deglitch drops while VDD falls (B5).
 :Shown by: ``make sweeps`` (moved from CI this round, not run yet): ``brownout`` with 50 us falls (row ``pg_brownout``) (CI; 48.1 us at tt, 100 uA, in a hand run before the supply-fall flag was wired); 1 ms falls in ``make sweeps`` (not run this round).
-:Status: open (``signoff/pending``: pg_brownout)
+:Status: open (``plan:sweeps``)
 
 R11 The pass device turns on before the loop has bias
 -----------------------------------------------------
@@ -112,7 +112,7 @@ C1 VDD-good threshold against an untrimmed reference (second review, case 1)
 :Severity: function
 :Fix: the trim code into ldo_pgood; since this round the trip is centred at 1.39 V (A4) and RDY's headroom trip keeps the floor.
 :Shown by: the wake on every seed at ss_cold, code 8 and trimmed (``wakemc``; A15) (CI: the seeds with a value; 172.4 and 224.5 us untrimmed on two seeds by hand before this round's merge).
-:Status: open (``signoff/pending``: wake_seeds_untrimmed, wake_seeds_trimmed)
+:Status: open (``plan:sweeps``)
 
 C2 The speed-up ending while VREF still settles (case 2)
 --------------------------------------------------------
@@ -136,7 +136,7 @@ C4 The speed-up comparator's offset left on VREFF (case 4)
 :Severity: binding (accuracy)
 :Fix: the hold after the comparator ties VREFF to VREF.
 :Shown by: ``wakemc``: the residual on every seed (A15) (CI; 0.0005 and 0.059 % on two seeds by hand before the merge).
-:Status: open (``signoff/pending``: residual_seeds_untrimmed, residual_seeds_trimmed)
+:Status: open (``plan:sweeps``)
 
 C5 Start-up on the supercapacitor's slow ramp (case 5)
 ------------------------------------------------------
@@ -160,7 +160,7 @@ A2 A brown-out leaves the regulator dead or PG lying
 :Severity: function
 :Fix: RDY falls within 5 us on lost headroom (a replica of the reference's current source), which re-arms the speed-up and holds OFF.
 :Shown by: ``make sweeps`` (moved from CI this round, not run yet): ``brownout`` (rows ``brownout_return``, ``brownout_pg_back``, ``pg_brownout``; dips to 0.6 and 1.2 V, 50 us falls, 0 and 100 uA) (CI; at tt, 100 uA VOUT back at 1.2065 V with PG high after both dips, by hand before the merge); ``vref_trip`` (rows ``vref_rdy_fall``, ``vref_trip_margin``) : 3.3-3.7 us fall delay; margin 82 / 41 / -8 mV at ss_cold / tt / ff_hot (block bench by hand).
-:Status: open (``signoff/pending``: brownout_return, brownout_pg_back, pg_brownout, vref_trip_margin)
+:Status: open (``plan:sweeps``; ``signoff/pending``: vref_trip_margin)
 
 A3 A supply step lifts the 1.2 V rail to 1.87 V
 -----------------------------------------------
@@ -264,7 +264,7 @@ A15 Under mismatch the wake is neither bounded nor accurate
 :Severity: binding (wake-up, accuracy)
 :Fix: VDD-good centred at 1.39 V, the reference matched (A13), a 380 us hold.
 :Shown by: ``make sweeps`` (moved from CI this round, not run yet): ``wakemc`` with the sign-off's ten seeds at ss_cold, untrimmed and trimmed (rows ``wake_seeds_*``, ``residual_seeds_*``) (CI: the seeds with a value; 172.4 and 224.5 us untrimmed on two seeds by hand before this round's merge).
-:Status: open (``signoff/pending``: wake_seeds_untrimmed, wake_seeds_trimmed)
+:Status: open (``plan:sweeps``)
 
 B1 A headroom trip on RDY with no room at ss_cold
 -------------------------------------------------
@@ -302,7 +302,7 @@ B5 A PG deglitch gated on VDD's level can't tell a supply fall from a load step
 :Severity: function
 :Fix: VFALL (ldo_pass: 1 while VDD falls faster than about 2 V/ms) with CMP = 0 presets PG's timer to expired.
 :Shown by: CI: ``step`` at 1.5 V (row ``pg_on_step_low``) : 0 us at tt; CI prints ss_cold and ff_hot and the 1.5 V case; ``brownout`` (A2, in ``make sweeps``).
-:Status: open (``signoff/pending``: pg_brownout)
+:Status: open (``plan:sweeps``)
 
 P1 PG pulsed high at a wake from standby (this round)
 -----------------------------------------------------

@@ -17,7 +17,9 @@ reference's RDY falls on lost headroom and the reference is matched for the trim
 decays instead of stopping, the pass gate follows supply edges and a released load, power-good
 drops its deglitch while the supply falls and is blanked while its comparators start, and a wake
 from standby ends with the filtered reference held to the raw one. Open items stand in
-`signoff/pending`.
+`signoff/pending`. ngspice stops at the wake's logic edges on most runs with mismatch seeds, and each
+stop costs a retry: the brown-out rows and the wake on every seed run in `make sweeps` this round,
+outside CI, and CI still takes over an hour.
 
 ```
  VDD 1.5-2.2 V --+----------------+------------------+-----------------------------+

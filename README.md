@@ -57,8 +57,8 @@ so. The complete verdict is the one that CI prints; rows not met stand in `signo
 | VOUT 300 us after a 100 us supply ramp (startup) | 1.1995 V | 1.2376 V | 1.1684 V | 1.08-1.32 V |
 | quiescent current, no load (iq); VOUT then (iq_regulating) | 2.25 uA; 1.1993 V | - | - | <= 3 uA at tt |
 | power-down current (pd_current) | - | - | 80.9 nA | <= 100 nA at ff_hot |
-| phase margin at 0 / 1 / 10 / 100 uA (phase_margin) | 69.8 / 76.0 / 84.0 / 86.4 deg | see CI | no value / no value / 84.0 / 86.5 deg (operating point not found at light load) | >= 45 deg |
-| wake-up from power-down, 0 / 100 uA (wakeup) | 84.7 / 88.6 us | see CI / 109.8 us | 80.4 / 84.3 us | <= 200 us (stretch 50 us) |
+| phase margin at 0 / 1 / 10 / 100 uA (phase_margin) | 69.8 / 76.0 / 84.0 / 86.4 deg | 70.3 / 76.5 / 84.2 / 86.4 deg | no value / no value / 84.0 / 86.5 deg (operating point not found at light load) | >= 45 deg |
+| wake-up from power-down, 0 / 100 uA (wakeup) | 84.7 / 88.6 us | 105.6 / 109.8 us | 80.4 / 84.3 us | <= 200 us (stretch 50 us) |
 | undershoot 1 -> 100 uA in 1 us (undershoot); PG low (pg_on_step) | 198 mV; 0 us | see CI | see CI | <= 300 mV; 0 |
 | VOUT peak on a 100 uA release from zero load (release_peak) | 1.326 V | see CI | see CI | <= 1.32 V |
 | supply rejection at 1 kHz, 50 uA (psr_1k, stretch) | 44.5 dB | see CI | see CI | >= 30 dB |

@@ -27,8 +27,10 @@ cpd PD 0 1p
 xcode VDD TRIM3 TRIM2 TRIM1 TRIM0 trim_code code=8
 rload VOUT 0 {1.2/max(iload,1e-9)}
 xdut VDD 0 VOUT EN PD TRIM3 TRIM2 TRIM1 TRIM0 PG ldo
-* PG high while VOUT is below 1.08 V, as a 0/1 waveform for the integral (a bench-only behavioural source)
-bfalse pgfalse 0 v='(v(pg) > 0.5*v(vdd)) && (v(vout) < 1.08) ? 1 : 0'
+* PG high while VOUT is below 1.08 V, as a 0/1 waveform for the integral (a bench-only behavioural
+* source). Smooth (tanh steps 5 mV and 1 mV wide): a 0/1 step flips at every Newton iteration at
+* an edge and stops ngspice there (doc/failures.md).
+bfalse pgfalse 0 v='(0.5 + 0.5*tanh((v(pg) - 0.5*v(vdd))/5m)) * (0.5 - 0.5*tanh((v(vout) - 1.08)/1m))'
 .save v(vout) v(pg) v(vdd) v(pgfalse) v(xdut.xm.rdy)
 .tran 200n {tend}
 .meas tran pg_false_s integ v(pgfalse) from=0 to={tend}

@@ -25,8 +25,10 @@ xdut VDD 0 VOUT EN PD TRIM3 TRIM2 TRIM1 TRIM0 PG ldo
 .meas tran undershoot_mv param='(vout_pre-vout_min)*1000'
 .meas tran overshoot_mv param='(vout_max-vout_pre)*1000'
 .meas tran pg_pre_v find v(pg) at=599u
-* PG low as a 0/1 waveform for the integral (a bench-only behavioural source)
-bpglow pglow 0 v='v(pg) < 0.5*vdd ? 1 : 0'
+* PG low as a 0/1 waveform for the integral (a bench-only behavioural source). Smooth (a 5 mV wide
+* tanh at VDD/2): a 0/1 step in v(pg) flipped at every Newton iteration at PG's edge and stopped
+* ngspice there with 'timestep too small' at any step (doc/failures.md).
+bpglow pglow 0 v='0.5 - 0.5*tanh((v(pg) - 0.5*vdd)/5m)'
 .meas tran pg_low_s integ v(pglow) from=600u to=1.3m
 .meas tran pg_low_us param='pg_low_s*1e6'
 .meas tran zl_pre_v find v(vout) at=1.299m

@@ -132,21 +132,28 @@ xsu_c S ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u    $ holds S low in power-down: t
 xsu_l S VSS VSS VSS sg13_hv_nmos w=1u l=1u        $ off-state leak (pA) lets S fall if the cell ever stops with ENR high
 xsu_cap S VSS cap_cmim w=4u l=4u                  $ ~24 fF: keeps S low against the coupling of XSU_S and the junctions on a fast VDD edge
 xsu_s S VBP VDD VDD sg13_hv_pmos w=4u l=1u        $ strong copy (~0.2 uA at the final VBP): ends injection as soon as the cell conducts; no current at VDD
-xsu_e SE ENB VDD VDD sg13_hv_pmos w=0.5u l=0.5u   $ enable switch of the injectors (off in power-down)
-xsu_ln SN1 VSS SE VDD sg13_hv_pmos w=0.5u l=20u   $ VBN injector's current limit (~0.5 uA), gate at VSS: it does not couple S to VDD
+* Each injector: a long PMOS with its gate at VSS as current limit, fed from VDD, then the enable
+* switch (ENB), then the switch gated by S. The limiters sit at VDD with their channels on in every
+* state, so a PD edge only closes a short switch below them. A first cut put one enable switch
+* between VDD and the limiters: in power-down their nodes floated at about VDD/2 with the channels
+* nearly off, and at PD's edge the quasi-static channel charge of each 20 um device pulled its
+* floating drain to -11 V and stopped ngspice at every PD edge (doc/failures.md).
+xsu_ln SN0 VSS VDD VDD sg13_hv_pmos w=0.5u l=20u  $ VBN injector's current limit (~0.5 uA), gate at VSS: it does not couple S to VDD
+xsu_en SN1 ENB SN0 VDD sg13_hv_pmos w=0.5u l=0.5u $ enable switch of the VBN injector (off in power-down)
 xsu_in VBN S SN1 VDD sg13_hv_pmos w=0.5u l=0.5u   $ VBN injector's switch: small, so a supply step couples < 0.1 V onto S
 * VC injector's current limit: only enough to turn the MOS resistor on. One 0.5u x 140u channel, drawn
 * as seven 0.5u x 20u in series with one gate and one well at VDD: the composite is the long device
 * (the channel's body effect is the same along it), but the single l = 140u model drove its drain
 * node to -4.5 V on the supply ramp and stopped ngspice at 12 us (doc/failures.md). A stack of
 * four with l = 20u (80u) lost its lower devices to body effect at ss_cold and never started.
-xsu_l00 SL1 VSS SE VDD sg13_hv_pmos w=0.5u l=20u $ 1/7 of the 0.5u x 140u limiter
+xsu_l00 SL1 VSS VDD VDD sg13_hv_pmos w=0.5u l=20u $ 1/7 of the 0.5u x 140u limiter
 xsu_l01 SL2 VSS SL1 VDD sg13_hv_pmos w=0.5u l=20u $ 1/7 of the 0.5u x 140u limiter
 xsu_l02 SL3 VSS SL2 VDD sg13_hv_pmos w=0.5u l=20u $ 1/7 of the 0.5u x 140u limiter
 xsu_l03 SL4 VSS SL3 VDD sg13_hv_pmos w=0.5u l=20u $ 1/7 of the 0.5u x 140u limiter
 xsu_l04 SL5 VSS SL4 VDD sg13_hv_pmos w=0.5u l=20u $ 1/7 of the 0.5u x 140u limiter
 xsu_l05 SL6 VSS SL5 VDD sg13_hv_pmos w=0.5u l=20u $ 1/7 of the 0.5u x 140u limiter
-xsu_l06 SC1 VSS SL6 VDD sg13_hv_pmos w=0.5u l=20u $ 1/7 of the 0.5u x 140u limiter
+xsu_l06 SC0 VSS SL6 VDD sg13_hv_pmos w=0.5u l=20u $ 1/7 of the 0.5u x 140u limiter
+xsu_ec SC1 ENB SC0 VDD sg13_hv_pmos w=0.5u l=0.5u $ enable switch of the VC injector (off in power-down)
 xsu_ic VC S SC1 VDD sg13_hv_pmos w=0.5u l=0.5u    $ VC injector's switch, small for the same reason as xsu_in
 *
 * ---- ready timer

@@ -20,10 +20,8 @@ from .waveform import NUMBER
 
 SETTLE_S = 0.8e-3        # transient from the supply ramp to the settled active state (DONE by about 0.35 ms at ss_cold)
 RAMP_S = 20e-6           # supply ramp of the settling run
-# Maximum time steps of the settling run, tried in turn: ngspice at times stops with 'timestep too
-# small' at the wake's logic edges (RDY, the speed-up's comparator), and another step history passes
-# them (doc/failures.md). Only the run's last point is used, so the step does not change the result.
-STEPS = (0.5e-6, 0.37e-6, 0.23e-6)
+# Maximum time step of the settling run: only its last point is used.
+MAX_STEP = 0.5e-6
 
 
 class Env:
@@ -144,35 +142,13 @@ def run(folder, name, text, minutes=30, strict=True):
     return log
 
 
-def tries(steps, backward_euler=True):
-    """The attempts of a run, (maximum step, option line or None): each maximum step of `steps` as
-    configured, then the first with maxord = 1 (backward Euler). ngspice at times stops with
-    'timestep too small' at the wake's logic edges, at a place that depends on the step history
-    (with mismatch seeds at most runs); another step changes that history and not the circuit, and
-    backward Euler, whose damping passes the edges that the second-order method stops at, takes some
-    three times the points (doc/failures.md). A bench with many runs (the seeds of trim and wakemc)
-    tries the maximum steps alone, so that its time stays bounded; a run that still stops gives no
-    value, and its row fails."""
-    if not backward_euler:
-        return [(step, None) for step in steps]
-    return [(step, None) for step in steps[:2]] + [(steps[0], "option maxord=1")]
-
-
-def transient(env, name, lines, stop, save, table, start=0.0, steps=STEPS, backward_euler=True):
-    """Run a transient deck (its element lines given) to `stop` and write the saved vectors to
-    `table` (a wrdata file with names), through the attempts of tries(steps)."""
-    attempts = tries(steps, backward_euler)
-    for attempt, (step, option) in enumerate(attempts):
-        deck = [*lines, ".control", "set num_threads=1", *([option] if option else []),
-                "save " + " ".join(save),
-                f"tran 100n {stop:g} {start:g} {step:g}", "set wr_singlescale", "set wr_vecnames",
-                f"wrdata {table} " + " ".join(save), ".endc", ".end"]
-        try:
-            return run(env.folder, name, "\n".join(deck) + "\n")
-        except MeasureError as error:
-            if "timestep too small" not in str(error).lower() or attempt == len(attempts) - 1:
-                raise
-            print(f"* {name}: ngspice stopped at an edge; again with {attempts[attempt + 1]}")
+def transient(env, name, lines, stop, save, table, start=0.0, step=MAX_STEP):
+    """Run a transient deck (its element lines given) to `stop` with maximum step `step` and write the
+    saved vectors to `table` (a wrdata file with names). One run: a stop fails the bench."""
+    deck = [*lines, ".control", "set num_threads=1", "save " + " ".join(save),
+            f"tran 100n {stop:g} {start:g} {step:g}", "set wr_singlescale", "set wr_vecnames",
+            f"wrdata {table} " + " ".join(save), ".endc", ".end"]
+    return run(env.folder, name, "\n".join(deck) + "\n")
 
 
 def settled(env, name, temp=None, **values):
@@ -181,21 +157,13 @@ def settled(env, name, temp=None, **values):
     values: vsup, iload, code, b; boost='held' holds the boost level at b as macro() does.
     """
     boost = values.pop("boost", None)
-    attempts = tries(STEPS)
-    for attempt, (step, option) in enumerate(attempts):
-        lines = ["* settling run: supply ramp with EN high, to the settled active state",
-                 env.header(temp), f'.include "{env.netlist}"', env.top, params(**values),
-                 *macro(True, "joined", boost),
-                 ".control", "set num_threads=1", *([option] if option else []),
-                 f"tran 200n {SETTLE_S:g} {SETTLE_S - 2e-6:g} {step:g}",
-                 "set filetype=ascii", f"write {name}.raw", ".endc", ".end"]
-        try:
-            run(env.folder, name, "\n".join(lines) + "\n")
-            break
-        except MeasureError as error:
-            if "timestep too small" not in str(error).lower() or attempt == len(attempts) - 1:
-                raise
-            print(f"* {name}: ngspice stopped at an edge; again with {attempts[attempt + 1]}")
+    lines = ["* settling run: supply ramp with EN high, to the settled active state",
+             env.header(temp), f'.include "{env.netlist}"', env.top, params(**values),
+             *macro(True, "joined", boost),
+             ".control", "set num_threads=1",
+             f"tran 200n {SETTLE_S:g} {SETTLE_S - 2e-6:g} {MAX_STEP:g}",
+             "set filetype=ascii", f"write {name}.raw", ".endc", ".end"]
+    run(env.folder, name, "\n".join(lines) + "\n")
     voltages = last_point(env.folder / f"{name}.raw")
     # FBD and FBO both exist in the settling run, joined by vfj: a broken loop starts from them too.
     return [f".nodeset v({node})={value:.9g}" for node, value in voltages.items()]

@@ -47,7 +47,7 @@ vt0 t0 0 0
 vt0b t0b 0 {vdd}
 xota vdd 0 ena boost fb vreff gate vbn vbp blo bli bstn ldo_ota
 vlvl blo bli 0
-xpass vdd 0 gate vout off ldo_pass
+xpass vdd 0 gate vout off boost vbn vbp vfall ldo_pass
 xcc gate vout cap_cmim w=41u l=41u m=4
 xcout vout 0 cap_cmim w=25u l=25u m=212
 xdiv vout 0 fb fbpg vbn bstn t3 t2 t1 t0 t3b t2b t1b t0b ldo_divider

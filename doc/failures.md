@@ -424,3 +424,40 @@ Each failure met while designing, with its cause and fix. Newest last.
   maxord = 1 (backward Euler) all passed, in some three times the points. So the command benches try
   two maximum steps and then backward Euler (pumice.spice.tries). The cause inside the
   nA-biased logic is not found (plan:numerics:edges).
+
+## ngspice's stops at the wake's edges: the matrix's pivot floor (plan:numerics:edges, closed)
+- Seen: the CI run of 94bc5be: step at tt, 1.5 V stopped at 40.4 us (node pd), the pd pulses at
+  810 us, 29 of 30 trim seeds, the step at ss_cold, the supply steps at tt and ss_cold, and the
+  planted amplifier fault's function run; all 'timestep too small', each at a fixed time for a fixed
+  deck whatever itl4, bypass or the maximum step. With `set ngdebug` ngspice printed
+  'non-convergence, node en is nan' at the step at 125 us: the linear solve returned NaN.
+- Cause: ngspice's default pivtol of 1e-13 S. The macro has nodes whose whole conductance is fA/V
+  (nA-biased gates, the filter's pseudo-resistor) beside the kit's 55 mOhm in series with each
+  cap_cmim (0.26 mOhm for the 212 units of the output capacitor): after elimination a diagonal
+  below 1e-13 was refused as a zero pivot and the step gave NaN at any size. The same deck passed
+  with pivtol = 1e-20, with pivrel = 0.1 and with KLU; with the capacitors' series resistors removed
+  (a hand run) it passed too. Backward Euler had passed only because its history differs.
+- Fix: pivtol = 1e-20 in the [spice] options of signoff/ldo.toml, which every bench and command
+  bench reads. The command benches' retries (other maximum steps, then backward Euler) are gone: a
+  run that stops fails. Step at tt (1.8 and 1.5 V) and the supply steps at tt now run through
+  (signoff sim ... --corner tt --samples 0: 260 s and 248 s).
+
+## ldo_vref: the start-up limiters' drains went to -11 V at PD's falling edge
+- Seen: with the pivot floor fixed, the step at tt, 1.5 V still stopped at 40.38 us, 0.38 us after
+  PD fell; a hand run with every node saved showed SN1 at -10.9 V and SL1..SL4 at -10.8 to -1.6 V in
+  turn, a wave down the limiter chain.
+- Cause: the two injectors' current limiters (0.5u x 20u PMOS, gates at VSS) sat below one enable
+  switch: in power-down their nodes floated near VDD/2 with the channels barely on. When the switch
+  closed, the source rose 0.7 V in a few ns and the quasi-static model gave about half of each
+  20 um channel's new charge (some 10 fC) to the floating drain, whose own capacitance is about
+  1 fF. A 20 um channel fills in some 30 ns, so the real device does not do this, but the model
+  does, and the node then stopped the run.
+- Fix: each limiter now hangs from VDD with its channel on in every state, and each injector has
+  its own short enable switch below it (xsu_en, xsu_ec): PD's edge closes a 0.5 um switch only.
+
+## Benches: a 0/1 behavioural source flips at each Newton iteration
+- Seen: the step and brown-out benches integrate v(pg) < VDD/2 as a ternary 0/1 source.
+- Cause: at PG's edge such a source flips between Newton iterations. It was not what stopped the
+  step bench (that was the pivot floor), but it is the same kind of discontinuity the tool notes
+  warn of.
+- Fix: both are smooth tanh steps 5 mV (PG) and 1 mV (VOUT) wide.

@@ -22,7 +22,7 @@ xcode VDD TRIM3 TRIM2 TRIM1 TRIM0 trim_code code=8
 rload VOUT 0 120k
 xdut VDD 0 VOUT EN PD TRIM3 TRIM2 TRIM1 TRIM0 PG ldo
 .save v(vout) v(pg)
-.tran 100n 1.45m
+.tran 100n 1.45m 0 0.2u
 .meas tran pg_pre_v find v(pg) at=499u
 .meas tran t_pg1 when v(pg)=0.9 rise=1 td=501.01u
 .meas tran t_pg10 when v(pg)=0.9 rise=1 td=810.01u

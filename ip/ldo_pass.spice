@@ -39,15 +39,17 @@ xmdis VOUT OFF VSS VSS sg13_hv_nmos w=0.5u l=4u
 * Static, tt, 1.8 V (pass_edge bench, operating point, schematic): 34 nA.
 xcr A VSS cap_cmim w=25.8u l=25.8u
 * A's diode: W/L 2 at Iq = 2.3 nA sits in weak inversion, so the 10x copy matches in ratio;
-* l = 2 um for matching and output resistance of the copies.
-xma A A VDD VDD sg13_hv_pmos w=4u l=2u
+* 12u x 6u (72 um2): the two quiescent copies into GATE (about 22 nA each) cancel only as well as
+* these mirrors match, and their difference reaches the amplifier's input as I / gm (1.4 uS): at
+* 4u x 2u it doubled the amplifier's offset sigma (ota bench, tt, schematic; doc/failures.md).
+xma A A VDD VDD sg13_hv_pmos w=12u l=6u
 * Copy into GATE, N = 10 (same l, ten times w): up to 7 uA on a 1 us edge of 0.7 V.
-xmb GATE A VDD VDD sg13_hv_pmos w=40u l=2u ng=4
+xmb GATE A VDD VDD sg13_hv_pmos w=120u l=6u ng=12
 * Class-AB sink of A: source at A (own well), gate at R; W/L 8 sets Iq with the stack below.
 xms ND R A A sg13_hv_pmos w=16u l=2u ng=2
 * ND diode and its copy that pulls GATE down on a falling VDD (9x, see above).
-xmnd ND ND VSS VSS sg13_hv_nmos w=2u l=2u
-xmnn GATE ND VSS VSS sg13_hv_nmos w=18u l=2u ng=2
+xmnd ND ND VSS VSS sg13_hv_nmos w=8u l=8u        $ 64 um2, for the same reason as xma
+xmnn GATE ND VSS VSS sg13_hv_nmos w=72u l=8u ng=8
 * R = VDD - 2 VSG(I1): two pmos diodes of W/L 8 (the second in its own well, as xms) carry
 * I1 = 4.5 nA from a VBN copy of W/L 1/40 against the reference's 1/4.
 xr1 R1 R1 VDD VDD sg13_hv_pmos w=16u l=2u ng=2

@@ -20,8 +20,11 @@ from .waveform import NUMBER
 
 SETTLE_S = 0.8e-3        # transient from the supply ramp to the settled active state (DONE by about 0.35 ms at ss_cold)
 RAMP_S = 20e-6           # supply ramp of the settling run
-# Maximum time step of the settling run: only its last point is used.
-MAX_STEP = 0.5e-6
+# Maximum time steps of the settling run, tried in turn. The kit's PSP devices bring some 3400 inner
+# nodes on stiff branches, and at a logic edge a large step's Newton iterate can give NaN, after which
+# ngspice fails every smaller step at that time too (doc/failures.md). The same decks pass the edges
+# with a 0.2 us maximum step. Only the run's last point is used, so the step does not change the result.
+STEPS = (0.5e-6, 0.2e-6)
 
 
 class Env:
@@ -142,13 +145,32 @@ def run(folder, name, text, minutes=30, strict=True):
     return log
 
 
-def transient(env, name, lines, stop, save, table, start=0.0, step=MAX_STEP):
-    """Run a transient deck (its element lines given) to `stop` with maximum step `step` and write the
-    saved vectors to `table` (a wrdata file with names). One run: a stop fails the bench."""
-    deck = [*lines, ".control", "set num_threads=1", "save " + " ".join(save),
-            f"tran 100n {stop:g} {start:g} {step:g}", "set wr_singlescale", "set wr_vecnames",
-            f"wrdata {table} " + " ".join(save), ".endc", ".end"]
-    return run(env.folder, name, "\n".join(deck) + "\n")
+def tries(steps, backward_euler=True):
+    """The attempts of a run, (maximum step, option line or None): each maximum step of `steps` in
+    turn (the last 0.2 us, which passes the wake's edges where a larger step ended in NaN), then,
+    for a bench with few runs, the last with maxord = 1 (backward Euler, some three times the
+    points). A run that still stops gives no value, and its row fails."""
+    attempts = [(step, None) for step in steps]
+    if backward_euler:
+        attempts.append((steps[-1], "option maxord=1"))
+    return attempts
+
+
+def transient(env, name, lines, stop, save, table, start=0.0, steps=STEPS, backward_euler=True):
+    """Run a transient deck (its element lines given) to `stop` and write the saved vectors to
+    `table` (a wrdata file with names), through the attempts of tries(steps)."""
+    attempts = tries(steps, backward_euler)
+    for attempt, (step, option) in enumerate(attempts):
+        deck = [*lines, ".control", "set num_threads=1", *([option] if option else []),
+                "save " + " ".join(save),
+                f"tran 100n {stop:g} {start:g} {step:g}", "set wr_singlescale", "set wr_vecnames",
+                f"wrdata {table} " + " ".join(save), ".endc", ".end"]
+        try:
+            return run(env.folder, name, "\n".join(deck) + "\n")
+        except MeasureError as error:
+            if "timestep too small" not in str(error).lower() or attempt == len(attempts) - 1:
+                raise
+            print(f"* {name}: ngspice stopped at an edge; again with {attempts[attempt + 1]}")
 
 
 def settled(env, name, temp=None, **values):
@@ -157,13 +179,21 @@ def settled(env, name, temp=None, **values):
     values: vsup, iload, code, b; boost='held' holds the boost level at b as macro() does.
     """
     boost = values.pop("boost", None)
-    lines = ["* settling run: supply ramp with EN high, to the settled active state",
-             env.header(temp), f'.include "{env.netlist}"', env.top, params(**values),
-             *macro(True, "joined", boost),
-             ".control", "set num_threads=1",
-             f"tran 200n {SETTLE_S:g} {SETTLE_S - 2e-6:g} {MAX_STEP:g}",
-             "set filetype=ascii", f"write {name}.raw", ".endc", ".end"]
-    run(env.folder, name, "\n".join(lines) + "\n")
+    attempts = tries(STEPS)
+    for attempt, (step, option) in enumerate(attempts):
+        lines = ["* settling run: supply ramp with EN high, to the settled active state",
+                 env.header(temp), f'.include "{env.netlist}"', env.top, params(**values),
+                 *macro(True, "joined", boost),
+                 ".control", "set num_threads=1", *([option] if option else []),
+                 f"tran 200n {SETTLE_S:g} {SETTLE_S - 2e-6:g} {step:g}",
+                 "set filetype=ascii", f"write {name}.raw", ".endc", ".end"]
+        try:
+            run(env.folder, name, "\n".join(lines) + "\n")
+            break
+        except MeasureError as error:
+            if "timestep too small" not in str(error).lower() or attempt == len(attempts) - 1:
+                raise
+            print(f"* {name}: ngspice stopped at an edge; again with {attempts[attempt + 1]}")
     voltages = last_point(env.folder / f"{name}.raw")
     # FBD and FBO both exist in the settling run, joined by vfj: a broken loop starts from them too.
     return [f".nodeset v({node})={value:.9g}" for node, value in voltages.items()]

@@ -36,10 +36,11 @@ SETTLE_S = 0.75e-3   # power-up to the first point: past the speed-up's hold, wh
                      # on nine seeds of ten at tt); the flatness check fails a seed still moving
 RAMP_S = 100e-6      # each change of load or supply: the 100 us supply edge that the supply_step
                      # bench holds within 1.08-1.32 V, and a load ramp the loop follows
-HOLD_S = 0.25e-3     # from the end of a ramp to the next point (the loop's UGF is 8-9 kHz)
+HOLD_S = 0.2e-3      # from the end of a ramp to the next point (the loop's UGF is 8-9 kHz: 20 us a time constant)
 WINDOW_S = 50e-6     # VREF and VOUT must be flat within 0.05 % over this window before each point
-# Maximum time step: the record is mostly flat, and the DC readings come from its settled ends.
-MAX_STEP = 1e-6
+# Maximum time steps, tried in turn after a stop at an edge (pumice.spice.tries): the record is
+# mostly flat, and the DC values do not need the 0.5 us of the wake bench.
+STEPS = (1e-6, 0.2e-6)
 CHECK_TEMPS = (0.0, 70.0)
 CHECK_STEPS = ((1.5, 0.0), (1.5, 100e-6), (2.2, 100e-6), (2.2, 0.0))   # (vsup, iload) in turn
 SAVE = ["v(vout)", "v(xdut.vref)", "v(xdut.vreff)", "v(xdut.rdy)", "v(vdd)"]
@@ -117,7 +118,7 @@ def read_points(table, points):
 def simulate(env, name, temp, steps):
     """(VOUT, VOUT x VREF / VREFF) at each step (code, vsup, iload) of one transient."""
     lines, points = deck(env, temp, steps)
-    transient(env, name, lines, points[-1][0] + 1e-6, SAVE, f"{name}.dat", step=MAX_STEP)
+    transient(env, name, lines, points[-1][0] + 1e-6, SAVE, f"{name}.dat", steps=STEPS, backward_euler=False)
     return read_points(env.folder / f"{name}.dat", points)
 
 

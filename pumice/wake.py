@@ -108,7 +108,7 @@ def measure(folder, table="wake.dat", dc_window=DC_WINDOW_S):
     return figures
 
 
-def simulate(env, iload, sb, code=8, record=RECORD_S, name="wake"):
+def simulate(env, iload, sb, code=8, record=RECORD_S, name="wake", backward_euler=True):
     """The bench's transient at a trim code; leaves NAME.dat (wake.dat) in the folder."""
     setting = dict(vsup=env.vdd, iload=iload, code=code)
     t_en = 600e-6 if sb else 40e-6
@@ -118,7 +118,8 @@ def simulate(env, iload, sb, code=8, record=RECORD_S, name="wake"):
              "vpd pd_s 0 pwl(0 {vsup} 40u {vsup} 40.01u 0)", "ren en_s EN 1k", "rpd pd_s PD 1k",
              *trim_lines(), *PIN_LOADS, "rload VOUT 0 {1.2/max(iload,1e-9)}",
              "xdut VDD 0 VOUT EN PD TRIM3 TRIM2 TRIM1 TRIM0 PG ldo"]
-    transient(env, f"{name}_tran", lines, t_en + record, COLUMNS + FILTER_CAPS, f"{name}.dat")
+    transient(env, f"{name}_tran", lines, t_en + record, COLUMNS + FILTER_CAPS, f"{name}.dat",
+              backward_euler=backward_euler)
 
 
 def main(argv):

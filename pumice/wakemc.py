@@ -27,7 +27,7 @@ DC_WINDOW_S = 100e-6  # VREF and VOUT flat within 0.05 % over the record's last 
 
 
 def run_wake(env, code, which):
-    wake.simulate(env, 0.0, 0, code=code, record=RECORD_S, name=f"wake_{which}")
+    wake.simulate(env, 0.0, 0, code=code, record=RECORD_S, name=f"wake_{which}", backward_euler=False)
     return wake.measure(env.folder, table=f"wake_{which}.dat", dc_window=DC_WINDOW_S)
 
 

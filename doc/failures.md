@@ -438,9 +438,17 @@ Each failure met while designing, with its cause and fix. Newest last.
   with pivtol = 1e-20, with pivrel = 0.1 and with KLU; with the capacitors' series resistors removed
   (a hand run) it passed too. Backward Euler had passed only because its history differs.
 - Fix: pivtol = 1e-20 in the [spice] options of signoff/ldo.toml, which every bench and command
-  bench reads. The command benches' retries (other maximum steps, then backward Euler) are gone: a
-  run that stops fails. Step at tt (1.8 and 1.5 V) and the supply steps at tt now run through
-  (signoff sim ... --corner tt --samples 0: 260 s and 248 s).
+  bench reads. Step at tt (1.8 and 1.5 V), the supply steps and the PD pulses at tt now run through
+  (signoff sim ... --corner tt --samples 0: 260, 248 and 568 s).
+- Not all: the settling runs of the command benches (EN tied high from the supply ramp) still gave
+  NaN at RDY's rise at tt (loop, 3 of 8 loads; trim, seeds 1 and 2), and the NaN moved with any
+  change of the deck (rshunt, gmin, the capacitors' series resistors, KLU) rather than going away.
+  Each PSP instance of the kit adds seven inner nodes (#gp, #di, #si, #bp, #bi, #bs, #bd) tied by
+  its zero-valued series and substrate resistances: some 3400 nodes on stiff branches beside the
+  macro's fA-level ones, so the matrix stays ill-conditioned. KLU passed these edges but took four
+  times as long on the loop's settling runs, so it is not used. The command benches keep their
+  retries (two maximum steps, then backward Euler where a bench has few runs: pumice.spice.tries),
+  and a stop that remains leaves its row unmeasured (plan:numerics:edges).
 
 ## ldo_vref: the start-up limiters' drains went to -11 V at PD's falling edge
 - Seen: with the pivot floor fixed, the step at tt, 1.5 V still stopped at 40.38 us, 0.38 us after

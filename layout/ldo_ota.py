@@ -43,7 +43,8 @@ LAY = {n: ly.layer(a, b) for n, (a, b) in {
     "TGO": (44, 0)}.items()}
 
 GAP = 1.0        # between neighbouring devices' diffusions
-PITCH = 0.5      # Metal3 tracks in a channel, Metal4 lines at the right
+PITCH = 0.42     # Metal3 tracks in a channel (0.2 wide, 0.22 apart)
+SPITCH = 0.5     # Metal4 lines at the right
 STACK_GAP = 1.2  # between stacked units: room for the upper unit's gate contact
 
 
@@ -164,11 +165,12 @@ def via_m1_m4(x, y):
     pcell("via_stack", x, y, b_layer="Metal1", t_layer="Metal4", vn_columns=1, vn_rows=1,
           vt1_columns=1, vt1_rows=1, vt2_columns=1, vt2_rows=1)
     for m in ("M2", "M3", "M4"):
-        box(m, x - 0.1, y - 0.4, x + 0.1, y + 0.4)                  # 0.16 um2: Mn.d
+        box(m, x - 0.15, y - 0.25, x + 0.15, y + 0.25)              # 0.15 um2: Mn.d
 
 
 # ---- devices, by row (sizes as ip/ldo_ota.spice; ("mos", kind, w, l, left, gate, right)) ----
-P1 = [("stack", "p", 8, 16, "VDD", "CL", ["P1", "P2", "P2", "P1"]),   # xm7 (P1) / xm8 (P2), A B B A
+P1 = [("stack", "p", 8, 16, "VDD", "CL", ["P1", "P2"]),   # xm7 (P1) / xm8 (P2): A B over B A,
+      ("stack", "p", 8, 16, "VDD", "CL", ["P2", "P1"]),   # a cross-quad of 8u/16u units
       ("mos", "p", 16, 1, "P1", "VCP", "CL"),        # xm9  cascodes side by side
       ("mos", "p", 16, 1, "P2", "VCP", "OUT"),       # xm10
       ("mos", "p", 1, 6, "VDD", "VCP", "VCP"),       # xmcp
@@ -239,10 +241,10 @@ N2 = [("mos", "n", 2, 4, "VSS", "BSTN", "BSTN"),     # xbsd
 # ---- channel tracks, top first (by hand) and the Metal4 lines at the right, left to right ----
 CH_P1 = ["VDD", "CL", "P1", "P2", "VCP", "OUT", "ENA", "CNS", "ENAB", "VCN", "VBP", "NLF", "VBNL",
          "VBPL", "BOOSTE", "BOOSTEB", "BLO"]
-CH_P2 = ["VDD", "TAIL", "INP", "X1", "INN", "X2", "TS", "VBP", "ENAB", "BLI", "VBB", "VCN", "BSTN",
+CH_P2 = ["INP", "VDD", "INN", "TAIL", "X1", "TS", "X2", "VBP", "ENAB", "BLI", "VBB", "VCN", "BSTN",
          "DT", "DTB", "FU", "BOOSTE", "BLO", "ENA", "BOOST", "BOOSTB", "BG", "BOOSTEB"]
 CH_P3 = ["VDD", "VBP", "IC1", "IC2", "IC3", "BLO"]
-CH_N1 = ["VSS", "VBNL", "X1", "X2", "VBB", "CL", "VCN", "OUT", "VCP"]
+CH_N1 = ["X1", "VSS", "X2", "VBNL", "VBB", "CL", "VCN", "OUT", "VCP"]
 CH_N2 = ["VSS", "VCN", "VBN", "DT", "LF", "BOOSTE", "VBPL", "BLO", "VCP", "CPS", "ENA", "DTB", "ENAB",
          "VBB", "BSTN", "VBNL", "BOOST", "BOOSTB", "BOOSTEB"]
 SPINES = ["VSS", "BLO", "VDD", "ENA", "BOOST", "INP", "INN", "OUT", "VBN", "VBP", "BLI", "BSTN",
@@ -252,18 +254,18 @@ PORTS = ["VDD", "VSS", "ENA", "BOOST", "INP", "INN", "OUT", "VBN", "VBP", "BLO",
 
 ROWS = [("N2", "n", N2, CH_N2), ("N1", "n", N1, CH_N1), ("P3", "p", P3, CH_P3),
         ("P2", "p", P2, CH_P2), ("P1", "p", P1, CH_P1)]
-ROW_W = 112.0    # the widest row and its tap line end here; the Metal4 lines start right of it
+ROW_W = 104.0    # the widest row and its tap line end here; the Metal4 lines start right of it
 XS0 = ROW_W + 2.0
 spine_x = {}
 for i, n in enumerate(SPINES):
-    spine_x[n] = XS0 + PITCH * 1.2 * i + (2.0 if i >= 1 else 0.0)  # BLO 2 um right of VSS: the cap's top plate lands there
+    spine_x[n] = XS0 + SPITCH * i + (2.0 if i >= 1 else 0.0)  # BLO 2 um right of VSS: the cap's top plate lands there
 
 # ---- rows upwards: channel, devices, tap line ----
 y = 0.0
 spans = {n: [] for n in SPINES}
 for name, kind, items, tracks in ROWS:
-    ych = y + 1.5 + PITCH * (len(tracks) - 1)       # the channel's top track
-    yrow = ych + (1.9 if kind == "p" else 1.1)      # diffusions' bottoms (gate pads reach 0.65 below;
+    ych = y + 0.6 + PITCH * (len(tracks) - 1)       # the channel's top track
+    yrow = ych + (2.1 if kind == "p" else 1.1)      # diffusions' bottoms (gate pads reach 0.65 below;
     #                                                 a PMOS row has a second well tie under them: LU.a)
     stubs, xr, h = row(yrow, items)
     assert xr < ROW_W, (name, xr)
@@ -283,11 +285,11 @@ for name, kind, items, tracks in ROWS:
         spans["VDD"].append(ybot + 0.15)
         box("NWell", -0.8, ybot - 0.65, spine_x["VDD"] + 1.05, ytap + 0.95)  # 0.62 around the ties: NW.e1
     box("TGO", -1.0, ybot - 0.7, spine_x["VDD"] + 1.1, ytap + 1.0)  # one thick-oxide region a row: TGO.e
-    y = ytap + 0.3 + (1.2 if kind == "p" else 0.4)
+    y = ytap + 0.5
 
 # ---- ptap ring on VSS around everything ----
 X2 = spine_x[SPINES[-1]] + 2.0
-Y1, Y2 = -2.0, y + 1.5
+Y1, Y2 = -2.0, y + 2.5
 for (x1, y1, x2, y2) in [(-2.5, Y1, X2 + 0.5, Y1 + 0.5), (-2.5, Y2 - 0.5, X2 + 0.5, Y2),
                          (-2.5, Y1, -2.0, Y2), (X2, Y1, X2 + 0.5, Y2)]:
     box("Activ", x1, y1, x2, y2)

@@ -21,5 +21,6 @@ while not it.at_end():
     it.next()
 view.max_hier()
 view.zoom_fit()
-view.save_image_with_options(png, 1000, 1000, 0, 0, 0, db.DBox(), True)
+view.set_config("background-color", "#ffffff")
+view.save_image_with_options(png, 1000, 920, 0, 1, 0, db.DBox(), False)
 print(f"{png}: {os.path.getsize(png) // 1024} kB")

@@ -461,3 +461,31 @@ Each failure met while designing, with its cause and fix. Newest last.
   step bench (that was the pivot floor), but it is the same kind of discontinuity the tool notes
   warn of.
 - Fix: both are smooth tanh steps 5 mV (PG) and 1 mV (VOUT) wide.
+
+## ldo_ota layout: first cut failed DRC on thick oxide, small metal and well ties
+- Seen: `signoff run signoff/ldo_ota.toml --only drc,lvs` on the first cut of layout/ldo_ota.py:
+  LVS matched, DRC failed TGO.e (30), M1.d (81), M2.d/M3.d/M4.d (16), LU.a (16), then NW.e1 (12).
+- Cause: each PCell draws its own ThickGateOx, 0.5-0.6 um around its diffusion, so neighbours 1 um
+  apart left slivers under TGO.e's 0.86 um; a lone Via1 pad on a gate contact (0.21 x 0.29 um) is
+  under M1.d's 0.09 um2, and so were the single via stacks to the tap lines and the shortest Metal4
+  lines; the 17 um tall mirror and the 12 um boost devices stood more than 20 um (LU.a) from the only
+  well tie, above the row; the well met the tie lines by 0.25 um, not NW.e1's 0.62 um.
+- Fix: one ThickGateOx rectangle over each row with its tap lines; gate pads 0.26 x 0.36 um; via
+  stacks with 0.3 x 0.5 um pads and Metal4 lines at least 0.8 um long; a second ntap line under
+  each PMOS row's gate contacts; the well 0.62 um around each tie line. DRC clean, LVS matched.
+
+## ldo_ota layout: VDD shorted to INP after the channels were tightened
+- Seen: LVS "the ports VDD and INP are shorted" once the tracks went from 0.5 to 0.42 um pitch and
+  INP took the top track of its channel (to shield it from X1/X2 with VDD).
+- Cause: the Metal3 pad of the via stack from the lower ntap line to the VDD line (0.2 x 0.8 um)
+  reached down over the channel's top track, which the INP track crosses on its way to its line.
+- Fix: the stack's pads are 0.3 x 0.5 um and the PMOS rows stand 0.2 um higher over their channels:
+  0.35 um from the pad to the top track. LVS matched again.
+
+## ldo_ota layout: the inputs coupled to the folding nodes through the channel
+- Seen: the first extraction (`signoff extract signoff/ldo_ota.toml`) gave 18.3 fF INP-X1, 18.4 fF
+  INN-X2 and 16.6 fF INN-X1, from Metal3 tracks 0.3 um apart over some 100 um.
+- Cause: the pair's channel listed INP, X1, INN, X2 next to each other.
+- Fix: the channel's order is INP, VDD, INN, TAIL, X1: the inputs now see 27.5 / 24.7 fF to VDD and
+  at most 4.6 fF to a folding node (extracted). X1-X2 stays 18.3 fF (the sinks' drain columns side
+  by side), a differential load on nodes of some 1/gm of the cascodes.

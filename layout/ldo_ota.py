@@ -5,12 +5,14 @@ build/gds/ldo_ota.gds. Each device is one of the kit's PCells (sg13_hv_pmos / sg
 pmosHV / nmosHV, cap_cmim as cmim), placed one at a time; the wires are straight segments and vias
 drawn by coordinates.
 
-Floor plan, bottom to top: NMOS rows N2 and N1, PMOS rows P3, P2 and P1. Every device stands with
-its gate contact below it; each terminal drops a Metal2 stub into the channel under its row, where
-each net has its own Metal3 track (the lists CH_* below, written by hand). A net that two channels
-share, and every port, runs on a vertical Metal4 line at the right (SPINES, by hand). The decay
-capacitor's plates lie over the device rows: its bottom plate (Metal5) reaches the VSS line through
-a Via4 in its rim, its top plate (TopMetal1) steps down to the BLO line beside it.
+Floor plan, bottom to top: NMOS rows N2 and N1, PMOS rows P3, P2 and P1; the tall devices share
+the rows of the tall matched groups (the sinks, the mirror), so the other rows stay low. Sizes, and
+the reasons for them, are those of ip/ldo_ota.spice. Every device stands with its gate contact below
+it; each terminal drops a Metal2 stub into the channel under its row, where each net has its own
+Metal3 track (the lists CH_* below, written by hand). A net that two channels share, and every
+port, runs on a vertical Metal4 line at the right (SPINES, by hand). The decay capacitor's plates
+lie over the device rows: its bottom plate (Metal5) reaches the VSS line through a Via4 in its rim,
+its top plate (TopMetal1) steps down to the BLO line beside it.
 
 Matching (ip/ldo_ota.spice):
 - input pair xm1/xm2: four 5u/1u units each, A B B A A B B A, with a dummy at each end (gate, source
@@ -18,10 +20,10 @@ Matching (ip/ldo_ota.spice):
 - folding sinks xm3/xm4 (two 4u/64u units each) with the local diode xnld between them, stacked
   A B N B A, one source line and one gate line;
 - boost sinks xm3b/xm4b (two 3u/8u units each) stacked A B B A;
-- cascode mirror xm7/xm8 (two 8u/16u units each) stacked A B B A;
+- cascode mirror xm7/xm8 (two 8u/16u units each) as a cross-quad: A over B beside B over A;
 - cascodes xm5/xm6 and xm9/xm10 side by side.
-A ptap ring on VSS closes the block; each row has its own tap line (ntap on VDD in the PMOS rows'
-well, ptap on VSS in the NMOS rows): one substrate ground.
+A ptap ring on VSS closes the block; each NMOS row has a ptap line on VSS above it, each PMOS row
+an ntap line on VDD above and below it in its well (LU.a): one substrate ground.
 """
 import os
 import sys
@@ -184,7 +186,9 @@ P1 = [("stack", "p", 8, 16, "VDD", "CL", ["P1", "P2"]),   # xm7 (P1) / xm8 (P2):
       ("mos", "p", 16, 4, "VDD", "VBPL", "VBPL"),    # xld
       ("mos", "p", 1, 0.5, "VDD", "BOOSTE", "VBPL"),  # xldup
       ("mos", "p", 2, 0.5, "VBPL", "BOOSTEB", "BLO"),  # xlsp
-      ("mos", "p", 1, 0.5, "VDD", "ENA", "BLO")]     # xlup
+      ("mos", "p", 1, 0.5, "VDD", "ENA", "BLO"),     # xlup
+      ("mos", "p", 12, 4, "VDD", "BLI", "TAIL"),     # xbt  (tall: stands with the mirror)
+      ("mos", "p", 8, 4, "VDD", "BLI", "DT")]        # xdp
 PAIR = [("mos", "p", 5, 1, "VDD", "VDD", "VDD")]     # dummy
 for side in "ABBAABBA":
     PAIR.append(("mos", "p", 5, 1, "TAIL", "INP", "X1") if side == "A" else
@@ -193,11 +197,9 @@ PAIR.append(("mos", "p", 5, 1, "VDD", "VDD", "VDD"))  # dummy
 P2 = PAIR + [
       ("mos", "p", 4, 4, "VDD", "VBP", "TS"),        # xmt
       ("mos", "p", 2, 0.5, "TS", "ENAB", "TAIL"),    # xmte
-      ("mos", "p", 12, 4, "VDD", "BLI", "TAIL"),     # xbt
       ("mos", "p", 4, 4, "VDD", "BLI", "VBB"),       # xbb
       ("mos", "p", 6, 4, "VDD", "BLI", "VCN"),       # xbc
       ("mos", "p", 4, 4, "VDD", "BLI", "BSTN"),      # xbs
-      ("mos", "p", 8, 4, "VDD", "BLI", "DT"),        # xdp
       ("mos", "p", 0.5, 2, "VDD", "DT", "DTB"),      # xdi1
       ("mos", "p", 1, 0.5, "VDD", "DT", "FU"),       # xfu1
       ("mos", "p", 1, 0.5, "FU", "BOOSTE", "BLO"),   # xfu2
@@ -215,12 +217,12 @@ N1 = [("stack", "n", 4, 64, "VSS", "VBNL", ["X1", "X2", "VBNL", "X2", "X1"]),  #
       ("mos", "n", 8, 1, "X1", "VCN", "CL"),         # xm5  cascodes side by side
       ("mos", "n", 8, 1, "X2", "VCN", "OUT"),        # xm6
       ("mos", "n", 2, 8, "VSS", "VBB", "VBB"),       # xbbd
-      ("mos", "n", 3, 8, "VSS", "VBB", "VCP")]       # xmcpb
+      ("mos", "n", 8, 4, "VSS", "VBN", "LF"),        # xlf  (tall: stands with the sinks)
+      ("mos", "n", 2, 0.5, "LF", "BOOSTE", "VBPL")]  # xlfs
 N2 = [("mos", "n", 2, 4, "VSS", "BSTN", "BSTN"),     # xbsd
       ("mos", "n", 0.5, 30, "VSS", "VCN", "VCN"),    # xmcn
       ("mos", "n", 0.5, 8, "VSS", "VBN", "DT"),      # xdn
-      ("mos", "n", 8, 4, "VSS", "VBN", "LF"),        # xlf
-      ("mos", "n", 2, 0.5, "LF", "BOOSTE", "VBPL"),  # xlfs
+      ("mos", "n", 3, 8, "VSS", "VBB", "VCP"),       # xmcpb
       ("mos", "n", 2, 0.5, "VBPL", "BOOSTE", "BLO"),  # xlsn
       ("mos", "n", 1, 4, "CPS", "VBN", "VCP"),       # xmcpn
       ("mos", "n", 2, 0.5, "VSS", "ENA", "CPS"),     # xmcps
@@ -240,16 +242,16 @@ N2 = [("mos", "n", 2, 4, "VSS", "BSTN", "BSTN"),     # xbsd
 
 # ---- channel tracks, top first (by hand) and the Metal4 lines at the right, left to right ----
 CH_P1 = ["VDD", "CL", "P1", "P2", "VCP", "OUT", "ENA", "CNS", "ENAB", "VCN", "VBP", "NLF", "VBNL",
-         "VBPL", "BOOSTE", "BOOSTEB", "BLO"]
+         "VBPL", "BOOSTE", "BOOSTEB", "BLO", "TAIL", "BLI", "DT"]
 CH_P2 = ["INP", "VDD", "INN", "TAIL", "X1", "TS", "X2", "VBP", "ENAB", "BLI", "VBB", "VCN", "BSTN",
          "DT", "DTB", "FU", "BOOSTE", "BLO", "ENA", "BOOST", "BOOSTB", "BG", "BOOSTEB"]
 CH_P3 = ["VDD", "VBP", "IC1", "IC2", "IC3", "BLO"]
-CH_N1 = ["X1", "VSS", "X2", "VBNL", "VBB", "CL", "VCN", "OUT", "VCP"]
-CH_N2 = ["VSS", "VCN", "VBN", "DT", "LF", "BOOSTE", "VBPL", "BLO", "VCP", "CPS", "ENA", "DTB", "ENAB",
+CH_N1 = ["X1", "VSS", "X2", "VBNL", "VBB", "CL", "VCN", "OUT", "VBN", "LF", "BOOSTE", "VBPL"]
+CH_N2 = ["VSS", "VCN", "VBN", "DT", "BOOSTE", "VBPL", "BLO", "VCP", "CPS", "ENA", "DTB", "ENAB",
          "VBB", "BSTN", "VBNL", "BOOST", "BOOSTB", "BOOSTEB"]
 SPINES = ["VSS", "BLO", "VDD", "ENA", "BOOST", "INP", "INN", "OUT", "VBN", "VBP", "BLI", "BSTN",
           "CL", "VCP", "VCN", "ENAB", "VBNL", "VBPL", "BOOSTE", "BOOSTEB", "BOOSTB", "X1", "X2",
-          "VBB", "DT", "DTB"]
+          "VBB", "DT", "DTB", "TAIL"]
 PORTS = ["VDD", "VSS", "ENA", "BOOST", "INP", "INN", "OUT", "VBN", "VBP", "BLO", "BLI", "BSTN"]
 
 ROWS = [("N2", "n", N2, CH_N2), ("N1", "n", N1, CH_N1), ("P3", "p", P3, CH_P3),

@@ -145,6 +145,7 @@ def channel(ytop, tracks, stubs, spine_x):
         x1 = min(xs[n]) - 0.15
         x2 = max(xs[n]) + 0.15
         if n in spine_x:
+            x1 = min(x1, spine_x[n] - 0.15)
             x2 = max(x2, spine_x[n] + 0.15)
             box("Via3", spine_x[n] - 0.095, ty[n] - 0.095, spine_x[n] + 0.095, ty[n] + 0.095)
         box("M3", x1, ty[n] - 0.1, x2, ty[n] + 0.1)
@@ -249,18 +250,20 @@ CH_P3 = ["VDD", "VBP", "IC1", "IC2", "IC3", "BLO"]
 CH_N1 = ["X1", "VSS", "X2", "VBNL", "VBB", "CL", "VCN", "OUT", "VBN", "LF", "BOOSTE", "VBPL"]
 CH_N2 = ["VSS", "VCN", "VBN", "DT", "BOOSTE", "VBPL", "BLO", "VCP", "CPS", "ENA", "DTB", "ENAB",
          "VBB", "BSTN", "VBNL", "BOOST", "BOOSTB", "BOOSTEB"]
-SPINES = ["VSS", "BLO", "VDD", "ENA", "BOOST", "INP", "INN", "OUT", "VBN", "VBP", "BLI", "BSTN",
-          "CL", "VCP", "VCN", "ENAB", "VBNL", "VBPL", "BOOSTE", "BOOSTEB", "BOOSTB", "X1", "X2",
-          "VBB", "DT", "DTB", "TAIL"]
+SPINES = ["ENA", "BOOST", "INP", "INN", "OUT", "VBN", "VBP", "BLI", "BSTN", "CL", "VCP", "VCN",
+          "ENAB", "VBNL", "VBPL", "BOOSTE", "BOOSTEB", "BOOSTB", "X1", "X2", "VBB", "DT", "DTB",
+          "TAIL"]
 PORTS = ["VDD", "VSS", "ENA", "BOOST", "INP", "INN", "OUT", "VBN", "VBP", "BLO", "BLI", "BSTN"]
 
 ROWS = [("N2", "n", N2, CH_N2), ("N1", "n", N1, CH_N1), ("P3", "p", P3, CH_P3),
         ("P2", "p", P2, CH_P2), ("P1", "p", P1, CH_P1)]
-ROW_W = 104.0    # the widest row and its tap line end here; the Metal4 lines start right of it
-XS0 = ROW_W + 2.0
-spine_x = {}
-for i, n in enumerate(SPINES):
-    spine_x[n] = XS0 + SPITCH * i + (2.0 if i >= 1 else 0.0)  # BLO 2 um right of VSS: the cap's top plate lands there
+ROW_W = 101.6    # every row's devices end left of this
+# The signal lines run over the rows' right ends (Metal4 over Metal1-3); VSS, BLO and VDD stand right
+# of every row, where the tap lines' via stacks meet no stub; BLO 2 um right of VSS, whose line the
+# capacitor's bottom plate rim covers, so that the top plate steps down beside the plate.
+spine_x = {n: ROW_W - SPITCH * (len(SPINES) + 1) + SPITCH * i for i, n in enumerate(SPINES)}
+spine_x.update(VSS=ROW_W + 0.5, BLO=ROW_W + 2.5, VDD=ROW_W + 3.0)
+SPINES = SPINES + ["VSS", "BLO", "VDD"]
 
 # ---- rows upwards: channel, devices, tap line ----
 y = 0.0
@@ -290,7 +293,7 @@ for name, kind, items, tracks in ROWS:
     y = ytap + 0.5
 
 # ---- ptap ring on VSS around everything ----
-X2 = spine_x[SPINES[-1]] + 2.0
+X2 = max(spine_x.values()) + 2.0
 Y1, Y2 = -2.0, y + 2.5
 for (x1, y1, x2, y2) in [(-2.5, Y1, X2 + 0.5, Y1 + 0.5), (-2.5, Y2 - 0.5, X2 + 0.5, Y2),
                          (-2.5, Y1, -2.0, Y2), (X2, Y1, X2 + 0.5, Y2)]:

@@ -244,7 +244,7 @@ N2 = [("mos", "n", 2, 4, "VSS", "BSTN", "BSTN"),     # xbsd
 # ---- channel tracks, top first (by hand) and the Metal4 lines at the right, left to right ----
 CH_P1 = ["VDD", "CL", "P1", "P2", "VCP", "OUT", "ENA", "CNS", "ENAB", "VCN", "VBP", "NLF", "VBNL",
          "VBPL", "BOOSTE", "BOOSTEB", "BLO", "TAIL", "BLI", "DT"]
-CH_P2 = ["INP", "VDD", "INN", "TAIL", "X1", "TS", "X2", "VBP", "ENAB", "BLI", "VBB", "VCN", "BSTN",
+CH_P2 = ["INP", "VDD", "INN", "VBP", "X1", "TAIL", "X2", "TS", "ENAB", "BLI", "VBB", "VCN", "BSTN",
          "DT", "DTB", "FU", "BOOSTE", "BLO", "ENA", "BOOST", "BOOSTB", "BG", "BOOSTEB"]
 CH_P3 = ["VDD", "VBP", "IC1", "IC2", "IC3", "BLO"]
 CH_N1 = ["X1", "VSS", "X2", "VBNL", "VBB", "CL", "VCN", "OUT", "VBN", "LF", "BOOSTE", "VBPL"]

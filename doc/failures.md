@@ -486,6 +486,9 @@ Each failure met while designing, with its cause and fix. Newest last.
 - Seen: the first extraction (`signoff extract signoff/ldo_ota.toml`) gave 18.3 fF INP-X1, 18.4 fF
   INN-X2 and 16.6 fF INN-X1, from Metal3 tracks 0.3 um apart over some 100 um.
 - Cause: the pair's channel listed INP, X1, INN, X2 next to each other.
-- Fix: the channel's order is INP, VDD, INN, TAIL, X1: the inputs now see 27.5 / 24.7 fF to VDD and
-  at most 4.6 fF to a folding node (extracted). X1-X2 stays 18.3 fF (the sinks' drain columns side
-  by side), a differential load on nodes of some 1/gm of the cascodes.
+- Fix: the channel's order is INP, VDD, INN, VBP, X1, TAIL, X2: each input lies between quiet lines.
+  When TAIL later got its own Metal4 line (its tail devices now stand in two rows), its track beside
+  INN gave 19.4 fF INN-TAIL, the very path by which the pair's wells once kicked VREFF at EN (note
+  above); VBP now sits between them. Extracted (`signoff extract signoff/ldo_ota.toml`): INP 23.1 fF
+  and INN 20.8 fF to VDD, INN 13.0 fF to VBP, at most 1.7 fF from an input to TAIL, X1 or X2; TAIL
+  21.7 / 21.5 fF to X1 / X2, alike on both sides.

@@ -5,8 +5,9 @@
 #   make divider   regenerate ip/ldo_divider.spice from tools/gen_divider.py
 #   make crossings each block's shortest bench at the crossings of the ranges (outside CI, about
 #                  an hour on 8 cores); the table goes to doc/crossings.md
-#   make sweeps    the rows too long for CI (slow start, brown-outs, the boost decay's loop levels at
-#                  ss_cold and ff_hot, the wake on every seed); the table goes to doc/sweeps.md
+#   make sweeps    the rows too long for CI (slow start, brown-outs, the loop's light-load, boost and
+#                  decay levels, supply steps, PD pulses, the standby wake, the step at 1.5 V, the wake
+#                  on every seed); the table goes to doc/sweeps.md
 SHELL := bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VREF_NOM := $(shell sed -n 's/.*VREF_NOM = \([0-9.]*\) V.*/\1/p' ip/ldo_divider.spice)
@@ -46,12 +47,17 @@ sweeps:
 	-signoff sim tools/sweeps/sweeps.toml slowstart --samples 0 -j 3 --out build/sweeps/slowstart
 	-signoff sim tools/sweeps/sweeps.toml brownout --at tfall=1m --at iload=0,1e-4 --samples 0 -j 6 \
 	    --out build/sweeps/brownout
-	-signoff sim tools/sweeps/sweeps.toml loop --corner ss_cold,ff_hot --at iload=0 --at boost=0.1,0.3 \
-	    --samples 0 -j 4 --out build/sweeps/loop
+	-signoff sim tools/sweeps/sweeps.toml loop --samples 0 -j 8 --out build/sweeps/loop
+	-signoff sim tools/sweeps/sweeps.toml supply_step --samples 0 -j 8 --out build/sweeps/supply_step
+	-signoff sim tools/sweeps/sweeps.toml pdpulse --samples 0 -j 3 --out build/sweeps/pdpulse
+	-signoff sim tools/sweeps/sweeps.toml wake --at sb=1 --at iload=0,1e-4 --samples 0 -j 6 \
+	    --out build/sweeps/wake_standby
+	-signoff sim tools/sweeps/sweeps.toml step --corner tt --at vdd=1.5 --samples 0 --out build/sweeps/step_low
 	-signoff sim tools/sweeps/sweeps.toml brownout_slow --samples 0 -j 3 --out build/sweeps/brownout_slow
 	-signoff sim tools/sweeps/sweeps.toml brownout --at tfall=50u --at iload=0,1e-4 --samples 0 -j 6 \
 	    --out build/sweeps/brownout50
 	-signoff sim tools/sweeps/sweeps.toml wakemc --corner ss_cold --samples 10 -j 8 --out build/sweeps/wakemc
 	python3 tools/record.py "Sweeps outside CI" sweeps "$$(git rev-parse --short HEAD)" build/sweeps/slowstart \
-	    build/sweeps/brownout build/sweeps/loop build/sweeps/brownout_slow build/sweeps/brownout50 \
+	    build/sweeps/brownout build/sweeps/loop build/sweeps/supply_step build/sweeps/pdpulse \
+	    build/sweeps/wake_standby build/sweeps/step_low build/sweeps/brownout_slow build/sweeps/brownout50 \
 	    build/sweeps/wakemc > doc/sweeps.md

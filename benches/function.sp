@@ -12,7 +12,7 @@ xcode VDD TRIM3 TRIM2 TRIM1 TRIM0 trim_code code=8
 rload VOUT 0 120k
 xdut VDD 0 VOUT EN PD TRIM3 TRIM2 TRIM1 TRIM0 PG ldo
 .save v(vout) v(pg)
-.tran 100n 460u
+.tran 100n 460u 0 0.5u
 .meas tran vout_v find v(vout) at=440u
 .meas tran pg_v find v(pg) at=440u
 .end

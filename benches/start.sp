@@ -15,7 +15,7 @@ xcode VDD TRIM3 TRIM2 TRIM1 TRIM0 trim_code code=8
 rload VOUT 0 120k
 xdut VDD 0 VOUT EN PD TRIM3 TRIM2 TRIM1 TRIM0 PG ldo
 .save v(vout) v(vdd) v(pg) v(xdut.xm.arm) v(xdut.xm.vref) v(xdut.xm.vreff) v(xdut.xm.rdy)
-.tran 100n 420u
+.tran 100n 420u 0 0.5u
 .meas tran vout_v find v(vout) at=400u
 .meas tran peak_v max v(vout) from=0 to=420u
 .meas tran arm_end_v find v(xdut.xm.arm) at=400u

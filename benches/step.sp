@@ -18,7 +18,7 @@ xcode VDD TRIM3 TRIM2 TRIM1 TRIM0 trim_code code=8
 iload VOUT 0 pwl(0 0 400u 0 401u 1u 600u 1u 601u 100u 900u 100u 901u 1u 1m 1u 1.001m 0 1.3m 0 1.301m 100u 1.6m 100u 1.601m 0)
 xdut VDD 0 VOUT EN PD TRIM3 TRIM2 TRIM1 TRIM0 PG ldo
 .save v(vout) v(pg) v(pglow)
-.tran 0.2u 1.8m
+.tran 0.2u 1.8m 0 0.5u
 .meas tran vout_pre find v(vout) at=599u
 .meas tran vout_min min v(vout) from=600u to=800u
 .meas tran vout_max max v(vout) from=900u to=1.1m

@@ -2,6 +2,8 @@
 #   make typical   the whole regulator at the typical corner, printing its figures
 #   make test      the measurement tests, then every sign-off configuration in signoff/
 #   make divider   regenerate ip/ldo_divider.spice from tools/gen_divider.py
+#   make discharge the Verilog-A model alone on a 10 mF supercapacitor through sleep and wake
+#                  cycles until VOUT no longer regulates (minutes); plot to doc/discharge.png
 #   make crossings each block's shortest bench at the crossings of the ranges (outside CI, about
 #                  an hour on 8 cores); the table goes to doc/crossings.md
 #   make sweeps    the rows too long for CI (slow start, brown-outs, the boost decay's loop levels at
@@ -13,7 +15,7 @@ VREF_NOM := $(shell sed -n 's/.*VREF_NOM = \([0-9.]*\) V.*/\1/p' ip/ldo_divider.
 CROSSINGS := ss_cold,ff_lowv,ss_hot,ss_highv,ss_rc_bcs,ff_rc_wcs
 CROSSING_BENCHES := vref filter leak function loop
 
-.PHONY: typical test pytest signoff divider crossings sweeps
+.PHONY: typical test pytest signoff divider crossings sweeps discharge
 typical:
 	signoff sim signoff/ldo.toml function --corner tt --samples 0
 
@@ -29,6 +31,9 @@ signoff:
 
 divider:
 	python3 tools/gen_divider.py $(VREF_NOM) > ip/ldo_divider.spice
+
+discharge:
+	python3 model/discharge.py --out build/discharge
 
 crossings:
 	-signoff sim tools/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \

@@ -5,7 +5,7 @@ their units there. The whole macro's wake, which the model is judged on, is neve
 
   reference(...)   ldo_vref + ldo_filter + ldo_speedup (pumice.model, bench 'refpath'):
                    VREF0, KLINE, TAU_REF, T_RDY, VTRIP, SLEW, E0, VW, T_HOLD, IPD (share), ISB
-  speedup(...)     VREFF's charge after RDY, d vf/dt = SLEW lg((err - E0) / 2 VW) lg(err / 1 mV),
+  speedup(...)     VREFF's charge after RDY, d vf/dt = SLEW lg((err - E0) / 2 VW) lg(err / 0.2 mV),
                    err = vr - vf: SLEW, E0, VW, and the misfit SPEEDUP_FIT_PCT
   loop(...)        ldo_vref (bias) + ldo_ota + ldo_pass + ldo_divider + ldo_pgood (bench 'loop'):
                    BETA8, SR, KBOOST, WU, KWU, GP, VDEAD, RDIV, IBLEED, TAU_BOOST, TH_RISE, T_PGR,
@@ -83,12 +83,16 @@ def _at(t, y, when):
 
 # ---- the speed-up --------------------------------------------------------------------------------
 
+T_PULL = 5e-6      # s, the hold's pull of VREFF onto VREF within 5 mV (model constant, not fitted)
+
+
 def injection(err, slew, e0, vw):
     """VREFF's slope (V/s) at an error err = VREF - VREFF (V) while the speed-up injects: the
     comparator pair (25 units on VREF, 1 on VREFF) hands the injection mirror the share
     1 / (1 + exp(-(err - e0) / vw)) of its tail, e0 = vw ln 25 at the pair's balance; the injection
-    ends smoothly as err crosses 0 (the comparator's trip, 1 mV wide)."""
-    return slew * _lg(err - e0, 2 * vw) * _lg(err, 1e-3)
+    ends smoothly as err crosses 0 (the comparator's trip, 0.2 mV wide), and the hold then pulls VREFF
+    onto VREF both ways with T_PULL once it is within about 5 mV."""
+    return slew * _lg(err - e0, 2 * vw) * _lg(err, 2e-4) + err / T_PULL * (1 - _lg(abs(err) - 5e-3, 1e-3))
 
 
 def speedup_response(t, vr, t0, vf0, slew, e0, vw):

@@ -182,7 +182,7 @@ def compile_model():
     return target
 
 
-MODEL_SAVE = ["v(en)", "v(vout)", "v(pg)", "ndut#vr", "ndut#vf", "ndut#arm", "ndut#xr"]
+MODEL_SAVE = ["v(en)", "v(vout)", "v(pg)", "ndut#vr", "ndut#vf", "ndut#xa", "ndut#xr"]
 
 
 def model_wake(folder, osdi, card, vsup, temp, record=MODEL_RECORD):
@@ -200,7 +200,7 @@ def model_wake(folder, osdi, card, vsup, temp, record=MODEL_RECORD):
     wave = read_table(Path(folder) / "model_raw.dat", MODEL_SAVE)
     vdd = np.interp(wave["time"], [0, 20e-6], [0, vsup])
     rdy = vdd * 0.5 * (1 + np.tanh((wave["ndut#xr"] - 1) / 0.02))
-    done = vdd * (wave["ndut#arm"] < 0.5)
+    done = vdd * (wave["ndut#xa"] > 1)
     columns = [wave["v(en)"], wave["v(vout)"], wave["v(pg)"], wave["ndut#vr"], wave["ndut#vf"], done, rdy]
     rows = np.column_stack([wave["time"], *columns])
     np.savetxt(Path(folder) / "model_wake.dat", rows, fmt="%.9e", header="time " + " ".join(COLUMNS), comments="")
@@ -208,7 +208,8 @@ def model_wake(folder, osdi, card, vsup, temp, record=MODEL_RECORD):
 
 def transistor_wake(env, record=WAKE_RECORD):
     """The transistors' wake: pumice/wake.py's deck (sb = 0, iload 0, code 8), its record cut to
-    `record` after EN and its maximum step to 0.2 us (0.5 us stops at the wake's edges); wake.dat."""
+    `record` after EN and its maximum step to 0.1 us: 0.5 and 0.2 us stopped ngspice at ss_cold at
+    the wake's edges (doc/failures.md); wake.dat."""
     t_en = 40e-6
     lines = ["* transistors' wake", env.header(), f'.include "{env.netlist}"', env.top,
              params(vsup=env.vdd, iload=0, code=8), "vdd VDD 0 pwl(0 0 20u {vsup})",
@@ -216,7 +217,7 @@ def transistor_wake(env, record=WAKE_RECORD):
              "vpd pd_s 0 pwl(0 {vsup} 40u {vsup} 40.01u 0)", "ren en_s EN 1k", "rpd pd_s PD 1k",
              *trim_lines(), *PIN_LOADS, "rload VOUT 0 {1.2/max(iload,1e-9)}",
              "xdut VDD 0 VOUT EN PD TRIM3 TRIM2 TRIM1 TRIM0 PG ldo"]
-    run(env.folder, "wake_tran", "\n".join(_tran(lines, t_en + record, COLUMNS, "wake.dat", 0.2e-6)) + "\n",
+    run(env.folder, "wake_tran", "\n".join(_tran(lines, t_en + record, COLUMNS, "wake.dat", 0.1e-6)) + "\n",
         minutes=15)
 
 

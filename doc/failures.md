@@ -461,3 +461,61 @@ Each failure met while designing, with its cause and fix. Newest last.
   step bench (that was the pivot floor), but it is the same kind of discontinuity the tool notes
   warn of.
 - Fix: both are smooth tanh steps 5 mV (PG) and 1 mV (VOUT) wide.
+
+## Model bench: the transistors' wake stopped at ss_cold at the wake bench's time step
+- Seen: the model bench's transistor wake (pumice/wake.py's deck, record cut to 0.7 ms after EN)
+  stopped with 'timestep too small' at 99.0 us at ss_cold with a maximum step of 0.5 us and of
+  0.2 us; at tt the 0.5 us run stopped at 72.1 us while 0.2 us ran through (hand runs). The same
+  deck with backward Euler (maxord=1) had not finished 0.74 ms after 6 minutes, and trapezoidal
+  integration stopped at 76.8 us. A restart from the last point of a first part (every node's
+  voltage as .ic, uic) did not hold the state: the reference restarted and the macro woke again.
+- Cause: the stops at the wake's logic edges of the whole macro (signoff/pending,
+  plan:numerics:edges); the step history at the edge decides whether the run passes.
+- Fix: the model bench runs the transistors' wake with a maximum step of 0.1 us, which passes at
+  ss_cold (a 150 us hand run, then the bench at all three corners: 82.18 us at tt, as with 0.2 us).
+  The bench then takes 5.1-5.8 minutes of one core a corner.
+
+## Model bench: behavioural enables with a 10 ns ramp in time stopped the block benches
+- Seen: the refpath and loop block benches stopped with 'timestep too small' at 14.9 us, trouble
+  with node enr, when ENR came from a B source v(VDD) min(max((time - 15u)/10n, 0), 1).
+- Cause: the source's corner in time is not a breakpoint, so the step that crosses it is cut
+  again and again.
+- Fix: ENR and ENA come from pwl sources (their corners are breakpoints) that follow the supply's
+  own steps.
+
+## Model fit: the speed-up's DONE never seen in the refpath block bench
+- Seen: DONE stayed at 0.3 nA-level volts over the whole record; the hold's end could not be read.
+- Cause: the bench's ARM latch (the stand-in of ldo_ctrl's, as in speedup_wake.sp) clears ARM as
+  soon as DONE rises, and ARM's fall resets the speed-up's latch, so DONE is a pulse of a few ns
+  that the saved points miss.
+- Fix: T_HOLD is read from ARM's fall.
+
+## Model fit: the power-good threshold read 100.1 % on the boosted ramp
+- Seen: the loop bench's comparator output CMP switched with VOUT at 100.1 % of its final value.
+- Cause: on a 45 mV/us ramp the 10 nA comparator's delay (several us) lands its switching past the
+  end of the ramp; a threshold read there holds the delay too, and a model with a 100.1 % trip
+  would never raise PG.
+- Fix: TH_RISE and TH_FALL are ldo_pgood's designed 95 % and 92 % (held by its own bench), and
+  T_PGR is fitted as the time from VOUT's crossing of 95 % to PG's rise, so it holds the delay.
+
+## Model fit: the supply currents and trip read from transients too early or too fast
+- Seen: power-down current of the loop's blocks 95 nA 10 us after the supply ramp; RDY's headroom
+  trip 1.244 V at tt on a 25 mV/us fall (1.338 V in the vref_trip bench); KLINE 1 %/V read 40 us
+  after the line step; load regulation 83 Ohm read 40 us after a 1 us load step.
+- Cause: each reading still held a transient: the ramp's charging current, RDY's 3-4 us fall
+  delay (90 mV of VDD at 25 mV/us), the reference's settling after the step, the unboosted loop's
+  recovery.
+- Fix: the benches spend 35 us in power-down before ENR, fall at 2.5 mV/us (under 10 mV of delay),
+  read VREF 80 us after the step and VOUT 100 us after a 20 us load ramp (a 1 us edge stopped
+  ngspice at ss_cold at 542.8 us, trouble with node enr).
+
+## Model: the speed-up as tanh of VREFF's error fitted with 1.7 % misfit
+- Seen: the first law, d VREFF/dt = SLEW tanh(err / VW), fitted the refpath records with an rms
+  misfit of 1.70-1.76 % of VREF at the three corners, VW settling at 0.26-0.35 V (a near-linear
+  approach); the model's wake still agreed within 1-3 %.
+- Cause: the speed-up's comparator pair (25 units on VREF, 1 on VREFF) hands the injection mirror
+  a logistic share of its tail, not a tanh around the trip: full current far from VREF and a taper
+  over 3 n UT near E0 = n UT ln 25 above the trip.
+- Fix: the law is SLEW lg((err - E0) / 2 VW) lg(err / 1 mV), with a hold pulling VREFF onto VREF
+  within 5 mV (without it the model's VREFF crept 0.65 % past VREF, and 0.2 % with a 1 mV wide
+  turn-off; 0.06-0.07 % with 0.2 mV); misfit 1.30-1.35 % of VREF at the three corners.

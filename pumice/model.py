@@ -10,7 +10,7 @@ At the corner of the run ($SIGNOFF_HEADER, $SIGNOFF_NETLIST), in $SIGNOFF_DIR:
               stand-in) follows VREF at once, BOOST ends at PG, then a 0 -> 100 uA load step
      dropout  ldo_pass with its gate at VSS, 100 uA: the dropout resistance
   2. model/fit.py fits the model's parameters from those records (never from the whole macro's wake);
-  3. OpenVAF compiles model/ldo.va into build/model/ldo.osdi (once, in the project's build folder);
+  3. OpenVAF compiles model/ldo.va into ldo.osdi in the run's folder;
   4. the model's wake and the transistors' wake, with the stimulus of pumice/wake.py (sb = 0, iload 0:
      VDD ramps in 20 us with PD high, PD falls and EN rises at 40 us through 1 kOhm, 10 ns edges),
      each measured by pumice.wake.measure (EN to VOUT within 2 % of its DC value and PG high, for good).
@@ -171,14 +171,13 @@ def model_card(par):
     return ".model ldomod ldo_model " + " ".join(f"{key}={par[key]:.6g}" for key in MODEL_KEYS if key in par)
 
 
-def compile_model():
-    """build/model/ldo.osdi from model/ldo.va (OpenVAF), rebuilt when the source is newer."""
-    source, target = ROOT / "model" / "ldo.va", ROOT / "build" / "model" / "ldo.osdi"
-    if not target.is_file() or target.stat().st_mtime < source.stat().st_mtime:
-        target.parent.mkdir(parents=True, exist_ok=True)
-        done = subprocess.run(["openvaf", str(source), "-o", str(target)], capture_output=True, text=True)
-        if done.returncode != 0 or not target.is_file():
-            raise MeasureError(f"openvaf failed on model/ldo.va: {(done.stdout + done.stderr)[-400:]}")
+def compile_model(folder):
+    """ldo.osdi in the run's folder from model/ldo.va (OpenVAF): each corner's run compiles its own,
+    so runs side by side never read a file that another is writing."""
+    source, target = ROOT / "model" / "ldo.va", Path(folder).resolve() / "ldo.osdi"
+    done = subprocess.run(["openvaf", str(source), "-o", str(target)], capture_output=True, text=True)
+    if done.returncode != 0 or not target.is_file():
+        raise MeasureError(f"openvaf failed on model/ldo.va: {(done.stdout + done.stderr)[-400:]}")
     return target
 
 
@@ -228,7 +227,7 @@ def main(argv):
         with open(env.folder / "model_params.txt", "w") as out:
             for key, value in par.items():
                 out.write(f"{key} {value:.6g}\n")
-        osdi = compile_model()
+        osdi = compile_model(env.folder)
         model_wake(env.folder, osdi, model_card(par), env.vdd, env.temp)
         t_model = measure(env.folder, "model_wake.dat").get("t_wake_us")
         if t_model is None:

@@ -64,7 +64,7 @@ schematic; the values below are that run's `model_params.txt`):
 | E0 | mV | error at half injection | 137.6 | 126.9 | 150.3 | same fit |
 | VW | mV | taper's slope factor | 45.24 | 42.35 | 49.52 | same fit |
 | SPEEDUP_FIT_PCT | % of VREF | rms misfit of that fit (row model_fit) | 1.353 | 1.296 | 1.338 | same fit |
-| T_HOLD | us | ARM's time constant after RDY (the hold) | 326.9 | 347.7 | 318.8 | refpath: RDY's rise to ARM's fall (DONE) |
+| T_HOLD | us | RDY to ARM's fall (the hold's end, DONE) | 326.9 | 347.7 | 318.8 | refpath: RDY's rise to ARM's fall (DONE) |
 | BETA8 | 1 | VFB / VOUT at code 8 | 0.4499 | 0.4504 | 0.4495 | loop: VREFF / VOUT before the load |
 | SR_BOOST | V/ms | output slew in BOOST (SR x KBOOST) | 45.35 | 37.22 | 51.26 | loop: least squares on VOUT from OFF's fall to PG |
 | WU_BOOST | krad/s | integrator rate in BOOST (WU x KWU) | 411.1 | 400.9 | 346.2 | same fit |
@@ -159,17 +159,18 @@ signoff/ldo.toml model --corner tt --samples 0` (schematic) gave:
 
 | | without the fault | with the fault |
 |---|---|---|
-| SLEW fitted | 47.3 V/ms | 82.2 V/ms (a hand fit on the faulted refpath record) |
-| speedup_fit_pct (row model_fit, at most 2 %) | 1.35 %, met | FAULTFIT |
-| t_wake, transistors | 82.18 us | FAULTTR |
-| t_wake, model | 84.44 us | FAULTMODEL |
-| wake_err_pct (row model_wake, at most 15 %) | 2.75 %, met | FAULTERR |
+| SLEW fitted | 47.3 V/ms | 82.2 V/ms |
+| speedup_fit_pct (row model_fit, at most 2 %) | 1.35 %, met | 2.48 %, missed: caught |
+| t_wake, transistors | 82.18 us | 82.07 us |
+| t_wake, model | 84.44 us | 84.24 us |
+| wake_err_pct (row model_wake, at most 15 %) | 2.75 %, met | 2.65 %, met: not caught |
 
 The fitted model moves (its speed-up is 1.7 times faster), but the row model_wake can't catch this
 fault: the wake is set by the loop's start (RDY, the gate's swing, the output's slew), not by VREFF,
 so the transistors' wake does not move either, and model and transistors still agree. The fault is
 caught by the project row model_fit, which holds the speed-up's charge in the block bench to the
-model's law within 2 % of VREF rms: its [[fault]] entry names spec:model_fit. Its margin is thin
-(2.25-2.48 % against 2 %, over the two fits run on the faulted record); a planted fault that moves
+model's law within 2 % of VREF rms: its [[fault]] entry names spec:model_fit. Its margins are thin
+(1.30-1.35 % met without the fault, 2.48 % with it, against 2 %), and the fault was run at tt only
+(signoff's faults check reruns the row at every corner); a planted fault that moves
 model_wake would need a block that sets the wake (the reference's RDY timer or the amplifier's slew)
-and that the block benches see differently from the macro, which no designer's slip here does.
+and that the block benches see differently from the macro; none was found this round.

@@ -3,6 +3,8 @@
 #   make test      the measurement tests, then every sign-off configuration in signoff/
 #   make gds       the drawn core's layouts (layout/*.py) into build/gds/
 #   make divider   regenerate ip/ldo_divider.spice from tools/gen_divider.py
+#   make discharge the Verilog-A model alone on a 10 mF supercapacitor through sleep and wake
+#                  cycles until VOUT no longer regulates (minutes); plot to doc/discharge.png
 #   make crossings each block's shortest bench at the crossings of the ranges (outside CI, about
 #                  an hour on 8 cores); the table goes to doc/crossings.md
 #   make sweeps    the rows too long for CI (slow start, brown-outs, the loop's light-load, boost and
@@ -17,7 +19,7 @@ CROSSING_BENCHES := vref filter leak function loop
 
 PYTHON_EXE ?= python3
 
-.PHONY: typical test pytest signoff gds divider crossings sweeps
+.PHONY: typical test pytest signoff gds divider crossings sweeps discharge
 typical:
 	signoff sim signoff/ldo.toml function --corner tt --samples 0
 
@@ -36,6 +38,9 @@ signoff: gds
 
 divider:
 	python3 tools/gen_divider.py $(VREF_NOM) > ip/ldo_divider.spice
+
+discharge:
+	python3 model/discharge.py --out build/discharge
 
 crossings:
 	-signoff sim tools/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \

@@ -1,6 +1,7 @@
 # ldo macro: 1.2 V nanopower capacitor-less regulator on IHP SG13G2.
 #   make typical   the whole regulator at the typical corner, printing its figures
 #   make test      the measurement tests, then every sign-off configuration in signoff/
+#   make gds       the drawn core's layouts, build/gds/*.gds, from the klayout.db scripts in layout/
 #   make divider   regenerate ip/ldo_divider.spice from tools/gen_divider.py
 #   make crossings each block's shortest bench at the crossings of the ranges (outside CI, about
 #                  an hour on 8 cores); the table goes to doc/crossings.md
@@ -13,7 +14,9 @@ VREF_NOM := $(shell sed -n 's/.*VREF_NOM = \([0-9.]*\) V.*/\1/p' ip/ldo_divider.
 CROSSINGS := ss_cold,ff_lowv,ss_hot,ss_highv,ss_rc_bcs,ff_rc_wcs
 CROSSING_BENCHES := vref filter leak function loop
 
-.PHONY: typical test pytest signoff divider crossings sweeps
+PYTHON_EXE ?= python3
+
+.PHONY: typical test pytest signoff divider crossings sweeps gds
 typical:
 	signoff sim signoff/ldo.toml function --corner tt --samples 0
 
@@ -22,7 +25,10 @@ test: pytest signoff
 pytest:
 	python3 -m pytest -q tests
 
-signoff:
+gds:
+	$(PYTHON_EXE) layout/ldo_vref.py
+
+signoff: gds
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 	@echo "---- signoff/pending (open items, printed by CI) ----"
 	@cat signoff/pending

@@ -461,3 +461,47 @@ Each failure met while designing, with its cause and fix. Newest last.
   step bench (that was the pivot floor), but it is the same kind of discontinuity the tool notes
   warn of.
 - Fix: both are smooth tanh steps 5 mV (PG) and 1 mV (VOUT) wide.
+
+## ldo_vref layout: the first floorplan's wiring doubled RDY's delay
+- Seen: the first drawn cut (DRC clean, LVS matched) gave RDY 73.1 us after ENR at tt on the
+  extracted netlist against 34.9 us on the schematic (signoff sim signoff/ldo_vref.toml vref
+  --corner tt --samples 0, and the same with --schematic).
+- Cause: the nA nodes of the timer and the headroom trip carried 107-150 fF of wiring each (T 107,
+  TB 118, K 129, KB 144, S 150 fF in build/extracted/ldo_vref.spice), mostly coupling between
+  Metal3 tracks 0.25 um apart that ran from the trunks at the left edge to switches at the rows'
+  right ends. TB is pulled down by 7.5 nA (118 fF x 1.8 V / 7.5 nA = 28 us) and K is charged by the
+  replica's few nA, so KB held the timer in reset 10 us longer and TB fell 25 us late.
+- Fix: the switches and logic moved to the rows' left ends beside the trunks; 0.4 um between tracks
+  and 0.8 um between trunks; VC's trunk at the right edge, where its devices are; K, KB, TB and H on
+  short trunks over their own devices. Wiring now T 19.8, TB 12.9, K 10.5, KB 17.7, S 47.9, VC 52.8
+  fF; RDY 47.5 / 38.0 / 39.2 us at ss_cold / tt / ff_hot extracted against 41.6 / 34.9 / 36.1 us on
+  the schematic (signoff run signoff/ldo_vref.toml, and signoff sim ... vref --schematic).
+
+## ldo_vref layout: the trip's swinging nets coupled onto VREF
+- Seen: with the trip bench (benches/blocks/vref_trip.sp) on the extracted netlist at ss_cold, the
+  reference's headroom read 1.403 V, the trip itself (margin -0.04 mV; +83 mV on the schematic):
+  VREF fell 0.3 % when RDY fell, not when the headroom ran out.
+- Cause: VREF's track ran 100 um beside KH4's (11.2 fF) and near K's and H's (2.4 and 5 fF); when
+  K falls by 1.4 V, the charge moves VREF, which its 10 nA source restores only slowly.
+- Fix: VREF's track lies between VSS's and VDD's in every channel and its trunk between theirs;
+  KH4 has its trunk at the right edge. VREF now couples 0.6 fF to K and KH4 (4.1 fF to H, the
+  clamp's own source beside its gate); margin 72.9 / 34.8 / -13.9 mV at ss_cold / tt / ff_hot
+  extracted against 83.1 / 42.6 / -6.4 mV on the schematic.
+
+## ldo_vref layout: RDY's fall on a fast supply fall is 2 us slower drawn (open)
+- Seen: t_fall of the trip bench (VDD falling 25 mV/us; row vref_rdy_fall, at most 5 us) is 5.97 /
+  5.22 / 4.87 us at ss_cold / tt / ff_hot on the extracted netlist against 3.47 / 3.06 / 2.91 us on
+  the schematic (signoff sim with a vref_trip bench added to signoff/ldo_vref.toml for the run,
+  --samples 0, with and without --schematic). Unmet at ss_cold and tt once the extracted core is
+  wired into signoff/ldo.toml.
+- Cause: node K's wiring (10.5 fF) beside its ~11 fF of devices, discharged by the 7.5 nA sink:
+  the extracted netlist with K's wiring capacitors deleted gives 3.37 us at tt (a hand run).
+- Attempts: (1) K on a short trunk over its devices, tracks shortened: 129 -> 18 -> 10.5 fF, t_fall
+  at tt 7.3 -> 5.2 us (kept). (2) The whole hysteresis sink in one row beside the inverter: 9.5 fF,
+  t_fall unchanged, 800 um2 more: reverted. (3) The detector at twice its current (replica, the
+  cascode as two units, clamp and sinks at twice their W/L, the same densities): on the schematic
+  the trip rose 42 mV at ss_cold (rising 1.488 V, row 1.47 V), since the clamp's doubled gate area
+  carried K's swing onto VREF; with the clamp's gate area kept (0.8u x 14u) the trip fell 19-57 mV
+  instead (l sets the trip): both reverted, ip/ldo_vref.spice is unchanged.
+- Next: a faster K without more gate on VREF, at the schematic's owner: e.g. a second, larger sink
+  enabled only near the trip, or KB taken from a small comparator on H rather than from K.

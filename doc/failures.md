@@ -505,3 +505,15 @@ Each failure met while designing, with its cause and fix. Newest last.
   instead (l sets the trip): both reverted, ip/ldo_vref.spice is unchanged.
 - Next: a faster K without more gate on VREF, at the schematic's owner: e.g. a second, larger sink
   enabled only near the trip, or KB taken from a small comparator on H rather than from K.
+
+## ldo_vref drawn: VREF's spread over the ten seeds reads 11.8 mV (open)
+- Seen: sigma of VREF over the sign-off's 10 seeds at tt is 11.83 mV on the extracted netlist
+  against 6.45 mV on the schematic with the same seeds (signoff sim signoff/ldo_vref.toml vref
+  --corner tt --samples 10, with and without --schematic); row vref_sigma: at most 10.74 mV.
+- Cause: not the layout's physics. The kit's mismatch draws come in the order of the netlist's
+  devices, and the extracted netlist numbers them otherwise, so the same seeds give each device
+  other draws: both are ten-sample estimates of one spread. Thirty seeds on the extracted netlist
+  give 10.5 mV (signoff sim ... --samples 30 --seed 1, seeds 10001-10030), so the schematic's
+  6.45 mV was a low draw and the row's margin is not there.
+- Fix: open, for the schematic (review A13): the bias cell's current sets most of the spread
+  through VC; larger units for its 8:1 pair and mirrors, or less gain from VC to the MOS resistor.

@@ -470,7 +470,8 @@ Each failure met while designing, with its cause and fix. Newest last.
   TB 118, K 129, KB 144, S 150 fF in build/extracted/ldo_vref.spice), mostly coupling between
   Metal3 tracks 0.25 um apart that ran from the trunks at the left edge to switches at the rows'
   right ends. TB is pulled down by 7.5 nA (118 fF x 1.8 V / 7.5 nA = 28 us) and K is charged by the
-  replica's few nA, so KB held the timer in reset 10 us longer and TB fell 25 us late.
+  replica's few nA: in a hand run at tt KB held the timer in reset some 12 us longer, T rose
+  30 % slower and TB took 25 us to fall.
 - Fix: the switches and logic moved to the rows' left ends beside the trunks; 0.4 um between tracks
   and 0.8 um between trunks; VC's trunk at the right edge, where its devices are; K, KB, TB and H on
   short trunks over their own devices. Wiring now T 19.8, TB 12.9, K 10.5, KB 17.7, S 47.9, VC 52.8

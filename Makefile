@@ -1,7 +1,7 @@
 # ldo macro: 1.2 V nanopower capacitor-less regulator on IHP SG13G2.
 #   make typical   the whole regulator at the typical corner, printing its figures
 #   make test      the measurement tests, then every sign-off configuration in signoff/
-#   make gds       the drawn core's layouts (layout/*.py) into build/gds/
+#   make gds       the drawn core's layouts, build/gds/*.gds, from the klayout.db scripts in layout/
 #   make divider   regenerate ip/ldo_divider.spice from tools/gen_divider.py
 #   make discharge the Verilog-A model alone on a 10 mF supercapacitor through sleep and wake
 #                  cycles until VOUT no longer regulates (minutes); plot to doc/discharge.png
@@ -29,6 +29,7 @@ pytest:
 	python3 -m pytest -q tests
 
 gds:
+	$(PYTHON_EXE) layout/ldo_vref.py
 	$(PYTHON_EXE) layout/ldo_ota.py
 
 signoff: gds

@@ -99,7 +99,8 @@ xm2 X2 INN TAIL VDD sg13_hv_pmos w=20u l=1u ng=4
 * so its Vt mismatch reaches the input as 2 x gm/I(sink) / gm/I(pair). Long and narrow (8u x 64u,
 * 512 um2) they sit in moderate inversion (gm/I about 11 against the pair's 25) with sigma(Vt)
 * 0.3 mV: about 0.4 mV of offset, not the first cut's 5.8 mV (1u/4u). The whole amplifier: sigma
-* 1.72 mV over the ten seeds (block bench ota, tt, schematic). They hang on the local diode VBNL.
+* 1.86 mV over the ten seeds with the pass device of this round (block bench ota, tt, schematic;
+* 3.25 mV before its injector's mirrors were enlarged: doc/failures.md). They hang on the local diode VBNL.
 xm3 X1 VBNL VSS VSS sg13_hv_nmos w=8u l=64u          $ 2 IB
 xm4 X2 VBNL VSS VSS sg13_hv_nmos w=8u l=64u          $ 2 IB
 * VBNL: 1 IB from a VBP copy into a 4u/64u diode (the sinks' density); to VSS while disabled

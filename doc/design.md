@@ -136,6 +136,22 @@ need an operating point for their AC analysis.
   diverged below 27 C (doc/failures.md). No DC current flows there; the zero moves from 600 GHz to
   35 MHz, far above the loop's few-kHz crossover.
 
+## Numerics of the whole-macro runs
+
+Every run takes the options of signoff/ldo.toml's [spice]: gear, reltol 1e-4, abstol 1e-13, chgtol
+1e-15, pivtol 1e-20 and trtol 1 (doc/failures.md has each one's reason):
+- pivtol 1e-20: the macro has nodes whose whole conductance is fA/V beside the kit's 55 mOhm in each
+  cap_cmim; the default pivot floor of 1e-13 S refused such pivots and the solve gave NaN.
+- trtol 1: each PSP instance of the kit brings seven inner nodes on zero-valued series and substrate
+  resistances (some 3400 for the macro); at a logic edge of the wake a step as large as the default
+  truncation control allows could give a Newton iterate that ended in NaN, and ngspice then failed
+  every smaller step at that time as well. A seven times tighter truncation control takes the edges
+  in smaller steps; it costs about twice the points on the same record (function at tt: 246 s
+  against 131 s).
+- The command benches still retry a stopped settling run with a 0.2 us maximum step, and, where a
+  bench has few runs, with backward Euler (pumice.spice.tries); a run that still stops leaves its
+  row without a value, and the row fails.
+
 ## Figures of the amplifier, loop and BOOST (schematic, no mismatch unless said)
 
 From `signoff sim signoff/ldo.toml BENCH --corner C --samples 0 --at ...` (ota and ota_decay with
@@ -143,7 +159,7 @@ their own rows; the reference is the first cut's, RDY about 72 us after EN at ss
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| ota: offset sigma, ten seeds (`--samples 10`) | 1.64 mV | - | - |
+| ota: offset sigma, ten seeds (`--samples 10`; with this round's pass device, whose injector mirrors were enlarged for it) | 1.86 mV | - | - |
 | ota: least VDS - VDSAT, 0 / 100 uA, normal | 57.9 / 58.1 mV | 54.0 / 54.1 mV | 58.3 / 63.7 mV |
 | ota: least VDS - VDSAT, 0 / 100 uA, boosted | 109.8 / 110.0 mV | 89.3 / 89.3 mV | 43.0 / 119.2 mV |
 | ota_decay: tau of the boost's decay | 114 us | 110 us | 126 us |

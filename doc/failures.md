@@ -615,3 +615,14 @@ Each failure met while designing, with its cause and fix. Newest last.
   6.45 mV was a low draw and the row's margin is not there.
 - Fix: open, for the schematic (review A13): the bias cell's current sets most of the spread
   through VC; larger units for its 8:1 pair and mirrors, or less gain from VC to the MOS resistor.
+
+## The amplifier's offset doubled through the pass device's injector (review A4)
+- Seen: once the ota block bench ran again with the real ldo_pass (its instance had lost four ports
+  when the pass device grew them, and the bench stopped on 'too few parameters' in CI), the offset
+  sigma over ten seeds read 3.25 mV (limit 2 mV; signoff sim signoff/ldo.toml ota --corner tt).
+- Cause: the supply-edge injector puts two quiescent copies of about 22 nA into GATE, 10 x I(xma)
+  up and 9 x I(xmnd) down, that cancel only as well as their mirrors match; xma (4u x 2u) and xmnd
+  (2u x 2u) in weak inversion left a few nA of difference, which reaches the amplifier's input as
+  I / gm with gm about 1.4 uS.
+- Fix: the mirrors at the same W/L on more area: xma 12u x 6u, xmb 120u x 6u, xmnd 8u x 8u, xmnn
+  72u x 8u. 2.19 mV with half that area, 1.86 mV now (same bench, schematic).

@@ -36,7 +36,8 @@ SETTLE_S = 0.75e-3   # power-up to the first point: past the speed-up's hold, wh
                      # on nine seeds of ten at tt); the flatness check fails a seed still moving
 RAMP_S = 100e-6      # each change of load or supply: the 100 us supply edge that the supply_step
                      # bench holds within 1.08-1.32 V, and a load ramp the loop follows
-HOLD_S = 0.2e-3      # from the end of a ramp to the next point (the loop's UGF is 8-9 kHz: 20 us a time constant)
+HOLD_S = 0.25e-3     # from the end of a ramp to the next point (the loop's UGF is 8-9 kHz); 0.2 ms left VOUT
+                     # moving 0.1 % after the supply's step at tt (doc/failures.md)
 WINDOW_S = 50e-6     # VREF and VOUT must be flat within 0.05 % over this window before each point
 # Maximum time steps, tried in turn after a stop at an edge (pumice.spice.tries): the record is
 # mostly flat, and the DC values do not need the 0.5 us of the wake bench.

@@ -2,6 +2,8 @@
 #   make typical   the whole regulator at the typical corner, printing its figures
 #   make test      the measurement tests, then every sign-off configuration in signoff/
 #   make gds       the drawn core's layouts, build/gds/*.gds, from the klayout.db scripts in layout/
+#   make pins      the pin view rtl/ldo_pins.sv against its self-checking bench in Icarus; fails on any
+#                  mismatch or unknown output
 #   make divider   regenerate ip/ldo_divider.spice from tools/gen_divider.py
 #   make discharge the Verilog-A model alone on a 10 mF supercapacitor through sleep and wake
 #                  cycles until VOUT no longer regulates (minutes); plot to doc/discharge.png
@@ -19,7 +21,7 @@ CROSSING_BENCHES := vref filter leak function loop
 
 PYTHON_EXE ?= python3
 
-.PHONY: typical test pytest signoff gds divider crossings sweeps discharge
+.PHONY: typical test pytest signoff gds divider crossings sweeps discharge pins
 typical:
 	signoff sim signoff/ldo.toml function --corner tt --samples 0
 
@@ -36,6 +38,12 @@ signoff: gds
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 	@echo "---- signoff/pending (open items, printed by CI) ----"
 	@cat signoff/pending
+
+pins:
+	mkdir -p build/pins
+	iverilog -g2012 -Wall -o build/pins/tb_ldo_pins.vvp rtl/ldo_pins.sv rtl/tb_ldo_pins.sv
+	set -o pipefail; vvp -n build/pins/tb_ldo_pins.vvp | tee build/pins/tb_ldo_pins.log
+	! grep -q '^FAIL' build/pins/tb_ldo_pins.log
 
 divider:
 	python3 tools/gen_divider.py $(VREF_NOM) > ip/ldo_divider.spice

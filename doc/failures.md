@@ -615,3 +615,11 @@ Each failure met while designing, with its cause and fix. Newest last.
   6.45 mV was a low draw and the row's margin is not there.
 - Fix: open, for the schematic (review A13): the bias cell's current sets most of the spread
   through VC; larger units for its 8:1 pair and mirrors, or less gain from VC to the MOS resistor.
+
+## Pin view bench: every output read as unknown (Icarus 13)
+- Seen: `make pins`, first run: "FAIL no unknown output" at every clk edge, with PG, vout_ok and
+  trim_q printed as known 0/1 levels beside it.
+- Cause: in Icarus 13, `if ($isunknown(v))` takes its branch although $isunknown(v) prints 0 (a
+  four-line test shows it); the view was right, the check was not.
+- Fix: the bench tests for unknowns with `(^v) !== 1'bx` (a reduction XOR is X if any bit is X or
+  Z); planted X outputs (PG in reset, trim_q until PG) are caught by it.

@@ -626,3 +626,11 @@ Each failure met while designing, with its cause and fix. Newest last.
   I / gm with gm about 1.4 uS.
 - Fix: the mirrors at the same W/L on more area: xma 12u x 6u, xmb 120u x 6u, xmnd 8u x 8u, xmnn
   72u x 8u. 2.19 mV with half that area, 1.86 mV now (same bench, schematic).
+
+## Pin view bench: every output read as unknown (Icarus 13)
+- Seen: `make pins`, first run: "FAIL no unknown output" at every clk edge, with PG, vout_ok and
+  trim_q printed as known 0/1 levels beside it.
+- Cause: in Icarus 13, `if ($isunknown(v))` takes its branch although $isunknown(v) prints 0 (a
+  four-line test shows it); the view was right, the check was not.
+- Fix: the bench tests for unknowns with `(^v) !== 1'bx` (a reduction XOR is X if any bit is X or
+  Z); planted X outputs (PG in reset, trim_q until PG) are caught by it.

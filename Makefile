@@ -10,6 +10,8 @@
 #   make sweeps    the rows too long for CI (slow start, brown-outs, the loop's light-load, boost and
 #                  decay levels, supply steps, PD pulses, the standby wake, the step at 1.5 V, the wake
 #                  on every seed); the table goes to doc/sweeps.md
+#   make datasheet doc/datasheet.md from the last `signoff run signoff/ldo.toml` (build/signoff/ldo), with
+#                  the standby wake of make sweeps where that run exists
 SHELL := bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VREF_NOM := $(shell sed -n 's/.*VREF_NOM = \([0-9.]*\) V.*/\1/p' ip/ldo_divider.spice)
@@ -19,7 +21,7 @@ CROSSING_BENCHES := vref filter leak function loop
 
 PYTHON_EXE ?= python3
 
-.PHONY: typical test pytest signoff gds divider crossings sweeps discharge
+.PHONY: typical test pytest signoff gds divider crossings sweeps discharge datasheet
 typical:
 	signoff sim signoff/ldo.toml function --corner tt --samples 0
 
@@ -67,3 +69,9 @@ sweeps:
 	    build/sweeps/brownout build/sweeps/loop build/sweeps/supply_step build/sweeps/pdpulse \
 	    build/sweeps/wake_standby build/sweeps/step_low build/sweeps/brownout_slow build/sweeps/brownout50 \
 	    build/sweeps/wakemc > doc/sweeps.md
+
+datasheet:
+	python3 tools/datasheet.py --commit "$$(git rev-parse --short HEAD)" --build build/signoff/ldo \
+	    $(if $(wildcard build/sweeps/wake_standby/spec/values.csv),--extra tools/sweeps/sweeps.toml=build/sweeps/wake_standby) \
+	    > doc/datasheet.md.new || { rm -f doc/datasheet.md.new; exit 1; }
+	mv doc/datasheet.md.new doc/datasheet.md

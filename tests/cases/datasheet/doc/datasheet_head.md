@@ -1,0 +1,3 @@
+# Known-answer head
+
+The hand-written part.

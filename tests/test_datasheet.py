@@ -127,8 +127,12 @@ def test_standby_rows_of_a_longer_run_join_the_project_table(case):
     assert (row["min"], row["typ"], row["max"], row["status"]) == ("55.3", "58.1", "58.1", "met")
     assert row["corners"].endswith("(values at tt)")
     assert row["run"] == "`signoff sim signoff/sweeps.toml` at abc1234"
-    assert "standby_current" not in project  # no value in that run: not present, so not shown
-    assert "function" not in project
+    row = project["standby_current"]
+    assert (row["min"], row["typ"], row["max"], row["unit"]) == ("212.5", "212.5", "612", "nA")
+    assert row["status"] == "not met"
+    assert row["netlist"] == "extracted ldo_vref"  # its bench is the longer run's own
+    assert "startup_slow" not in project  # no value in that run: not present, so not shown
+    assert "function" not in project  # a row of the sign-off run stays the sign-off run's
 
 
 def test_figures_from_the_report_alone_when_there_is_no_values_table(case):

@@ -479,7 +479,8 @@ def write(root, commit, build, config_path, pending_path, head_path, extras):
         chosen = [row for row in extra_rows if row.name in found]
         for row in chosen:
             row.run = f"signoff sim {toml}"
-        judge_extra(root, config, chosen, found, pending)
+        benches = config.get("bench", []) + own.get("bench", [])
+        judge_extra(root, config | {"bench": benches}, chosen, found, pending)
         project += chosen
     head = root / head_path
     if not head.is_file():

@@ -53,7 +53,7 @@ value and PG is high.
    bias (and a bleeder of a few uA on VOUT) from the entry to active.
 4. The armed speed-up injects charge into the filtered reference until it is within 0.15 % of the
    raw one, then ends by itself (DONE clears the arming) and holds the filtered reference to the
-   raw one for some 380 us.
+   raw one until some 380 us after the entry to active.
 5. PG rises when VOUT passes its threshold (compared against the raw reference); the boost then
    ends as one decaying current, so that the loop's margin holds while it decays and VOUT moves by
    less than 1 % at its end.

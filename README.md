@@ -11,15 +11,13 @@ section IV of "On-Chip Solar Energy Harvester and PMU with Cold Start-Up and Reg
 for Biomedical Applications" (two-branch feedback-free reference, MOS pseudo-resistor filter,
 charge-injection speed-up, folded-cascode error amplifier, divider holding a minimum current).
 
-Every block is on transistors (schematic); nothing is drawn yet and there is no model yet. This
-round repaired the findings of the review of the first landing (doc/design_review.rst): the
-reference's RDY falls on lost headroom and the reference is matched for the trim's range, the boost
-decays instead of stopping, the pass gate follows supply edges and a released load, power-good
-drops its deglitch while the supply falls and is blanked while its comparators start, and a wake
-from standby ends with the filtered reference held to the raw one. Open items stand in
-`signoff/pending`. ngspice stops at the wake's logic edges on most runs with mismatch seeds, and each
-stop costs a retry: the brown-out rows and the wake on every seed run in `make sweeps` this round,
-outside CI, and CI still takes over an hour.
+Every block is on transistors. The core that the specification names is drawn: the reference
+(ldo_vref) and the error amplifier (ldo_ota) are klayout.db scripts (`layout/`), DRC clean and
+LVS matched, and the whole regulator's rows run with their extracted netlists; the other six blocks
+are simulated from their schematics. The macro has a Verilog-A model fitted from block benches
+(`model/`, `doc/model.md`), a pin view for digital simulation (`rtl/`, `doc/pins.md`) and a
+datasheet generated from the sign-off's tables (`tools/datasheet.py`, `doc/datasheet.md`). Open items
+stand in `signoff/pending`; the rows too long for CI run in `make sweeps`.
 
 ```
  VDD 1.5-2.2 V --+----------------+------------------+-----------------------------+
@@ -73,15 +71,20 @@ fall delay; amplifier offset sigma 1.64 mV over ten seeds; boost decay 110-126 u
 
 ## Commands
 
-The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy and scipy,
-pytest, and the sign-off command `signoff`, which judges every figure against the specification.
-Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that all that fails
-stands in `signoff/pending`.
+The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, OpenVAF, KLayout's Python module
+(`$PYTHON_EXE`), Icarus Verilog, Python 3 with numpy and scipy, pytest, and the sign-off command
+`signoff`, which judges every figure against the specification. Only a run whose last line is
+`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that all that fails stands in `signoff/pending`.
 
-- The main job, the whole regulator at the typical corner, printing its figures:
-  `make typical`
-- The tests (measurement tests, then `signoff run` on each configuration in `signoff/`, then the
-  open items): `make test`
+- The main job, the whole regulator at the typical corner, printing its figures: `make typical`
+- The tests (measurement, model, pin view and datasheet tests, then `signoff run` on each
+  configuration in `signoff/`, then the open items): `make test`; CI runs `.ci/run`, which checks
+  the tools, installs the Python packages and runs `make test`.
+- The drawn core: `make gds` (build/gds/ldo_vref.gds, ldo_ota.gds); `signoff/ldo_vref.toml` and
+  `signoff/ldo_ota.toml` judge each block alone (DRC, LVS, one row, a planted layout fault).
+- The pin view against its self-checking bench in Icarus: `make pins`
+- The model alone on a supercapacitor through sleep and wake cycles: `make discharge`
+- The datasheet from the last `signoff run`: `make datasheet`
 - Longer runs, outside CI, whose tables go to `doc/`: `make sweeps` (rows too long for CI) and
   `make crossings` (each block's shortest bench at the crossings of the ranges).
 
@@ -91,11 +94,14 @@ stands in `signoff/pending`.
 
 - `ip/`: the eight leaf blocks and the top cell `ldo.spice` (hand-written SPICE; the divider is
   generated, and says so).
+- `layout/`: the klayout.db scripts of the drawn core (ldo_vref, ldo_ota) and their PNG writers.
+- `model/`: the Verilog-A model, its fit and the supercapacitor discharge run; `rtl/`: the pin view.
 - `benches/`: ngspice decks of the whole macro; `benches/blocks/`: block benches.
 - `pumice/`: the measurement package (settling times, the trim code and its checks, the operating
-  point of the settled macro, the loop's margins and poles, supply rejection, the wake benches), with
-  tests in `tests/`.
-- `signoff/`: the configuration, the locked limits (an exact copy) and the open items;
-  `tools/sweeps/` and `tools/crossings/`: the configurations of the longer runs.
+  point of the settled macro, the loop's margins and poles, supply rejection, the wake benches, the
+  model's agreement bench), with tests in `tests/`.
+- `signoff/`: the configurations (the whole macro, and each drawn block), the locked limits (an
+  exact copy) and the open items; `tools/sweeps/` and `tools/crossings/`: the configurations of the
+  longer runs; `tools/datasheet.py`: the datasheet's generator.
 - `doc/`: design notes (`design.md`), the review table (`design_review.rst`), design failures
-  (`failures.md`).
+  (`failures.md`), the model (`model.md`), the pin view (`pins.md`), the datasheet and the plots.

@@ -146,11 +146,12 @@ def run(folder, name, text, minutes=30, strict=True):
 
 
 def tries(steps, backward_euler=True):
-    """The attempts of a run, (maximum step, option line or None): each maximum step of `steps` in
-    turn (the last 0.2 us, which passes the wake's edges where a larger step ended in NaN), then,
-    for a bench with few runs, the last with maxord = 1 (backward Euler, some three times the
-    points). A run that still stops gives no value, and its row fails."""
-    attempts = [(step, None) for step in steps]
+    """The attempts of a run, (maximum step, option line or None). First the bench's step with
+    ngspice's default truncation control (trtol = 7, half the points of the sign-off's trtol = 1);
+    after a stop at an edge, the sign-off's own options (trtol = 1) at each step of `steps` in turn,
+    and, for a bench with few runs, the last with maxord = 1 (backward Euler). A run that still
+    stops gives no value, and its row fails (doc/design.md, numerics)."""
+    attempts = [(steps[0], "option trtol=7")] + [(step, None) for step in steps]
     if backward_euler:
         attempts.append((steps[-1], "option maxord=1"))
     return attempts

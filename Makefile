@@ -23,7 +23,7 @@ CROSSING_BENCHES := vref filter leak function loop
 
 PYTHON_EXE ?= python3
 
-.PHONY: typical test pytest signoff gds divider crossings sweeps discharge pins datasheet
+.PHONY: typical test pytest signoff gds pictures divider crossings sweeps discharge pins datasheet
 typical:
 	signoff sim signoff/ldo.toml function --corner tt --samples 0
 
@@ -35,6 +35,11 @@ pytest:
 gds:
 	$(PYTHON_EXE) layout/ldo_vref.py
 	$(PYTHON_EXE) layout/ldo_ota.py
+
+# The layouts' pictures in doc/ (committed): after make gds
+pictures: gds
+	$(PYTHON_EXE) layout/png.py build/gds/ldo_vref.gds doc/ldo_vref_layout.png
+	$(PYTHON_EXE) layout/png.py build/gds/ldo_ota.gds doc/ldo_ota_layout.png
 
 signoff: gds
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done

@@ -1,5 +1,6 @@
 # ldo macro: 1.2 V nanopower capacitor-less regulator on IHP SG13G2.
-#   make typical   the whole regulator at the typical corner, printing its figures
+#   make typical   the whole regulator at the typical corner in one parallel run: VOUT, Iq, power-down
+#                  current, wake, phase margin and supply rejection
 #   make test      the measurement tests, then every sign-off configuration in signoff/
 #   make gds       the drawn core's layouts, build/gds/*.gds, from the klayout.db scripts in layout/
 #   make pins      the pin view rtl/ldo_pins.sv against its self-checking bench in Icarus; fails on any
@@ -24,8 +25,8 @@ CROSSING_BENCHES := vref filter leak function loop
 PYTHON_EXE ?= python3
 
 .PHONY: typical test pytest signoff gds pictures divider crossings sweeps discharge pins datasheet
-typical:
-	signoff sim signoff/ldo.toml function --corner tt --samples 0
+typical: gds
+	signoff sim signoff/ldo.toml function iq pd wake loop psr --corner tt --samples 0 -j 8
 
 test: pytest signoff
 

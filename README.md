@@ -43,31 +43,42 @@ plan are in `doc/design.md`; one block a file in `ip/`.
 
 ## Results
 
-Source: schematic (nothing is drawn yet). Run: `.ci/run` on a clean clone of commit a37cea6 (the
-circuits and benches of this README; later commits change only documents and `signoff/pending`),
-whose `signoff run signoff/ldo.toml` prints every row at every corner; figures read from its run
-folders while it ran. Where a figure comes from a block bench run by hand this round, the row says
-so. The complete verdict is the one that CI prints; rows not met stand in `signoff/pending`.
+Source: `.ci/run` on a clean clone of commit 5761da8, whose `signoff run signoff/ldo.toml` prints
+every row at every corner; the reference (ldo_vref) and the error amplifier (ldo_ota) simulated
+from their extracted layouts, the other six blocks from their schematics. Every row's figure is in
+`doc/datasheet.md` (written from that run by `tools/datasheet.py`); rows not met stand in
+`signoff/pending` with their figures. That run took 4092 s, not the 30 minutes CI allows
+(`plan:ci:time`), and its verdict was FAIL only because `signoff/pending` had not yet been rewritten
+for it; later commits change the open items, documents, `make typical`, and the bench of the row
+`ota_offset_sigma` (see below).
 
 | figure (row) | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
-| VOUT 400 us after enable, 10 uA (function_tt, function) | 1.1993 V | 1.2376 V | 1.1682 V | 1.164-1.236 V at tt; 1.08-1.32 V |
-| VOUT 300 us after a 100 us supply ramp (startup) | 1.1995 V | 1.2376 V | 1.1684 V | 1.08-1.32 V |
-| quiescent current, no load (iq); VOUT then (iq_regulating) | 2.25 uA; 1.1993 V | - | - | <= 3 uA at tt |
-| power-down current (pd_current) | - | - | 80.9 nA | <= 100 nA at ff_hot |
-| phase margin at 0 / 1 / 10 / 100 uA (phase_margin) | 69.8 / 76.0 / 84.0 / 86.4 deg | 70.3 / 76.5 / 84.2 / 86.4 deg | no value / no value / 84.0 / 86.5 deg (operating point not found at light load) | >= 45 deg |
-| wake-up from power-down, 0 / 100 uA (wakeup) | 84.7 / 88.6 us | 105.6 / 109.8 us | 80.4 / 84.3 us | <= 200 us (stretch 50 us) |
-| undershoot 1 -> 100 uA in 1 us (undershoot); PG low (pg_on_step) | 198 mV; 0 us | see CI | see CI | <= 300 mV; 0 |
-| VOUT peak on a 100 uA release from zero load (release_peak) | 1.326 V | see CI | see CI | <= 1.32 V |
-| supply rejection at 1 kHz, 50 uA (psr_1k, stretch) | 44.5 dB | see CI | see CI | >= 30 dB |
-| trimmed VOUT error (vout_trimmed), seeds with a value | 1.64, 1.00 % (2 of 10) | 2.11, 1.44 % (2 of 10) | 1.12-1.60 % (5 of 10) | <= 3 % |
+| VOUT 400 us after enable, 10 uA (function_tt, function) | 1.1977 V | 1.2373 V | 1.1658 V | 1.164-1.236 V at tt; 1.08-1.32 V |
+| VOUT 300 us after the supply ramp (startup) | 1.1984 V | 1.2327 V | 1.1667 V | 1.08-1.32 V |
+| quiescent current, no load (iq) | 2.216 uA | - | - | <= 3 uA at tt |
+| power-down current (pd_current) | - | - | 72.2 nA | <= 100 nA at ff_hot |
+| phase margin at 0 / 1 / 10 / 100 uA (phase_margin) | 69.3 / 75.5 / 83.6 / 86.0 deg | 69.8 / 76.1 / 83.8 / 86.1 deg | 69.0 / 75.0 / 83.5 / 86.1 deg | >= 45 deg |
+| wake-up from power-down, 0 / 100 uA (wakeup) | 89.4 / 93.8 us | 112.9 / 117.6 us | 84.0 / 88.2 us | <= 200 us (stretch 50 us) |
+| filtered reference within 1 %, 0 / 100 uA (ref_settle) | 62.8 / 62.8 us | 77.7 / 77.7 us | 82.2 / 81.3 us | <= 200 us |
+| undershoot 1 -> 100 uA in 1 us (undershoot); PG low (pg_on_step) | 199 mV; 0 us | 189 mV; 0 us | 218 mV; 0 us | <= 300 mV; 0 |
+| VOUT peak on a 100 uA release from zero load (release_peak) | 1.386 V | 1.417 V | 1.370 V | <= 1.32 V (open) |
+| supply rejection at 1 kHz, 50 uA (psr_1k, stretch) | 38.1 dB | 36.3 dB | 38.5 dB | >= 30 dB |
+| trimmed VOUT error (vout_trimmed), 10 seeds a corner | 1.05-2.09 % | 1.46-2.30 % (5 of 10 seeds; 5 give no value) | 1.00-1.76 % | <= 3 % (open) |
+| model against transistors on the wake (model_wake) | no value | no value | no value | <= 15 % (open) |
 
-Block figures, run by hand this round on the blocks as merged (schematic, `signoff sim
-signoff/ldo.toml BENCH`): ENR to RDY 43.2 / 36.4 / 37.8 us (ss_cold / tt / ff_hot; limit 30 us at
-ss_cold); sigma(VREF) 1.2 % over ten seeds at tt (limit 2 %); VREF 0.5396 V at tt, 173 ppm/C (plan
-100); RDY's headroom trip 1.415 / 1.338 / 1.253 V falling, 1.445 / 1.366 / 1.283 V rising, 3.3-3.7 us
-fall delay; amplifier offset sigma 1.64 mV over ten seeds; boost decay 110-126 us; supply steps of
-100 us within 1.148-1.286 V at every corner, 1 and 10 us not (signoff/pending).
+The trim figures are read from the trim bench's logs of that run (`vout_err_pct` of each seed);
+signoff judges the row unmet while any seed gives no value. Five ss_cold seeds, the model bench's
+reference block bench and the reference's own rows (RDY's fall 5.97 us at ss_cold, VREF's sigma
+11.8 mV, RDY 47.5 us after ENR) show the drawn reference slower and more spread than its schematic:
+its layout's wiring on the nA nodes (doc/failures.md, doc/design_review.rst P5). The amplifier's
+offset sigma, which that run could not read because its bench probed inner devices that extraction
+renames, is 1.15 mV over ten seeds at tt on the extracted amplifier with the probe-free bench
+(`signoff sim signoff/ldo.toml ota_vos --corner tt --samples 10` at commit 70aef74;
+limit 2 mV). The drawn blocks alone (`signoff run signoff/ldo_vref.toml`, `signoff/ldo_ota.toml`):
+DRC clean and LVS matched, 16 820 um2 and 11 675 um2 (the plan budgets 20 000 um2 for both);
+ldo_vref's rows met (SIGNOFF PASS); ldo_ota's systematic offset -1.27 to -1.66 mV without boost
+against its +-1 mV row (open: this round's larger injector mirrors in ldo_pass moved it).
 
 ## Commands
 

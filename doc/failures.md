@@ -634,3 +634,32 @@ Each failure met while designing, with its cause and fix. Newest last.
   four-line test shows it); the view was right, the check was not.
 - Fix: the bench tests for unknowns with `(^v) !== 1'bx` (a reduction XOR is X if any bit is X or
   Z); planted X outputs (PG in reset, trim_q until PG) are caught by it.
+
+## The drawn reference settles slower: trim and model benches refuse VREF as not settled
+- Seen: CI 5761da8 (reference and amplifier extracted): five of ten trim seeds at ss_cold stop with
+  'vref moves 0.05-0.54 % in the 50 us before 0.75 ms: not settled', and the model bench's refpath
+  block bench reads VREF moving 0.43 % in the 200 us before 0.74 ms at tt; RDY after ENR 47.5 us at
+  ss_cold (43.2 us schematic), RDY's fall 5.97 us (3.47 us schematic); VREF's sigma 11.8 mV.
+- Cause: the VC-IB loop of the reference (the MOS resistor's gate at VC) settles its last per cent
+  slowly on the schematic already; the drawn block adds 10-20 fF of wiring to each nA node (K, T,
+  TB, KB, H; doc/failures.md's layout notes of the reference), which stretches that tail past the
+  benches' first readings. On the schematic the same benches read settled values.
+- Fix: open. Either the reference's slow tail is cut in the circuit (a lower loop gain between VC
+  and the resistor, or a faster start of the VC branch), or the wiring on the nA nodes is cut
+  further; the benches' flatness checks stay as they are (a reading of a moving VREF is no DC value).
+
+## ldo_ota drawn: its systematic offset moved past +-1 mV with the pass device's new mirrors
+- Seen: signoff run signoff/ldo_ota.toml on main after the merge: ota_vos -1.51 / -1.27 / -1.66 mV
+  at tt / ss_cold / ff_hot without boost (limit +-1 mV); -0.33 / -0.51 / +0.07 mV before.
+- Cause: the injector's 10:9 copies into GATE were balanced for l = 2 um; at l = 6 and 8 um (chosen
+  this round for their matching, P4) their output conductances differ, and some 2 nA of net current
+  flows into GATE, which the amplifier's 1.4 uS turns into 1.5 mV of input offset.
+- Fix: open: re-centre the ratio (xmnn) for the longer channels; the sigma over seeds is met
+  (1.15 mV on the extracted amplifier).
+
+## The amplifier's margin bench can't read the drawn block
+- Seen: CI 5761da8: every run of the ota bench: 'RHS abs(@n.xota.xm1.nsg13_hv_pmos[vds]...) invalid'.
+- Cause: signoff simulates the drawn block from its extracted netlist, whose devices are renumbered;
+  the bench's VDS - VDSAT probes name the schematic's devices.
+- Fix: the offset sigma moved to the probe-free bench ota_vos (1.15 mV, met); the margin row stays
+  on the probing bench, open with a 'tool:' reason and its schematic figure (42.8 mV least).

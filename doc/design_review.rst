@@ -178,7 +178,7 @@ A4 Offsets put PG, BOOST and Iq at the mercy of mismatch
 :Severity: function
 :Fix: the amplifier's sinks 8u/64u and load 16u/16u; both power-good comparators' pairs and mirrors at 32-64 um2; VDD-good centred at 1.39 V.
 :Shown by: CI: ``ota`` with 10 seeds at tt (row ``ota_offset_sigma``) : 1.64 mV (by hand); PG at 1.5 V on every seed: ``wakemc`` (A15). The comparators' own offset sigma has no bench yet (``plan:review:A4_comparators``).
-:Status: fixed; the row is judged in CI
+:Status: the amplifier's sigma met: 1.15 mV over ten seeds on the extracted amplifier (bench ota_vos, P4); its systematic offset as drawn is open (``ldo_ota:spec:ota_vos``: -1.27 to -1.66 mV without boost, limit +-1 mV). Earlier status: fixed; the row is judged in CI
 
 A5 Devices at the edge of triode
 --------------------------------
@@ -186,7 +186,7 @@ A5 Devices at the edge of triode
 :Severity: budget
 :Fix: the cascode biases retuned with the new sinks.
 :Shown by: CI: ``ota`` prints the least VDS - VDSAT (row ``ota_margin``, both boost states, 0 and 100 uA) : at least 43 mV (ff_hot, boosted, 0 uA; by hand).
-:Status: fixed.
+:Status: met on the schematic (42.8 mV least, ``signoff sim signoff/ldo.toml ota --samples 0 --schematic`` at 70aef74); with the amplifier drawn the bench's device probes can't be read (``signoff/pending``: ota_margin, a 'tool:' row).
 
 A6 The loop is slower than its budget allows, and its p2 figure is misread
 --------------------------------------------------------------------------
@@ -250,7 +250,7 @@ A13 The trim range does not cover the untrimmed spread
 :Severity: binding (output accuracy)
 :Fix: the reference's matched devices as unit composites (the bias diodes 3 x 3 units, MD 2 x 2).
 :Shown by: CI: ``vref`` with 10 seeds at tt (row ``vref_sigma``) : 1.2 % of VREF (6.45 mV; limit 2 %; by hand); ``trim`` prints each seed's untrimmed error (stretch row ``vout_untrimmed``).
-:Status: fixed.
+:Status: open since the reference is drawn: CI 5761da8 gives 11.83 mV over the same ten seeds on the extracted block (limit 10.74 mV), and 30 seeds on the extracted netlist give 10.5 mV, so the schematic's 6.45 mV was a low draw (``signoff/pending``: vref_sigma).
 
 A14 Fast supply falls and load releases overstress the rail or fool PG
 ----------------------------------------------------------------------
@@ -343,7 +343,7 @@ P5 The drawn reference is slower to drop RDY (this round)
 :Case: ldo_vref extracted: RDY's fall after lost headroom 5.97 / 5.22 / 4.87 us at ss_cold / tt / ff_hot (schematic 3.47 / 3.06 / 2.91 us; row vref_rdy_fall, 5 us); ENR to RDY 47.5 / 38.0 / 39.2 us.
 :Severity: function (B1: RDY must fall within 5 us)
 :Fix: open: node K carries 10.5 fF of wiring; deleting it from the extracted netlist gives 3.37 us at tt. A faster K that puts no more gate on VREF is a circuit change of the next round (doc/failures.md).
-:Shown by: ``signoff sim signoff/ldo_vref.toml`` with a trip bench (block, extracted); rows ``vref_rdy_fall`` and ``vref_rdy`` in CI 5761da8.
+:Shown by: CI 5761da8 (extracted): ``vref_rdy_fall`` 5.97 / 5.22 / 4.87 us, ``vref_rdy`` 47.5 us at ss_cold, ``vref_sigma`` 11.83 mV; the same slow tail leaves VREF moving at 0.75 ms on five ss_cold trim seeds and at 0.74 ms in the model bench's reference block bench (rows ``vout_trimmed``, ``model_wake``, ``model_fit`` without a full set of values).
 :Status: open (``signoff/pending``).
 
 P6 CI ran past 30 minutes (this round)

@@ -335,7 +335,7 @@ P4 The amplifier's offset doubled through the pass device's injector (this round
 :Case: the ota block bench with the real ldo_pass: offset sigma 3.25 mV over ten seeds (limit 2 mV, A4); the bench had stopped in CI on the pass device's new ports.
 :Severity: budget (A4)
 :Fix: the injector's two quiescent 22 nA copies into GATE cancel through mirrors now at 72 and 64 um2 (xma, xmnd), same W/L; the bench's instance has the pass device's ports.
-:Shown by: ``sim ota tt --samples 10``: 1.86 mV (2.19 mV at half the area, 3.25 mV before); row ``ota_offset_sigma`` in CI 5761da8.
+:Shown by: ``sim ota tt --samples 10`` (schematic amplifier): 1.86 mV (2.19 mV at half the area, 3.25 mV before); ``sim ota_vos tt --samples 10`` at 70aef74 with the amplifier drawn: 1.15 mV (row ``ota_offset_sigma``, now on the probe-free bench). The systematic offset this moved is open (A4).
 :Status: fixed.
 
 P5 The drawn reference is slower to drop RDY (this round)

@@ -136,6 +136,21 @@ need an operating point for their AC analysis.
   diverged below 27 C (doc/failures.md). No DC current flows there; the zero moves from 600 GHz to
   35 MHz, far above the loop's few-kHz crossover.
 
+## The drawn core
+
+The reference (ldo_vref) and the error amplifier (ldo_ota) are drawn by klayout.db scripts
+(`layout/ldo_vref.py`, `layout/ldo_ota.py`; `make gds`), each placing the kit's PCells one at a time
+and wiring them by coordinates; the matching each needs is described in its script's header (the
+amplifier's input pair ABBA with dummies, its sinks and mirror interdigitated or cross-quad; the
+reference's ratioed units interleaved, the VC chain in its own well). Each block has its own
+sign-off (`signoff/ldo_vref.toml`, `signoff/ldo_ota.toml`: DRC, LVS, one block row on the extracted
+netlist, a planted layout fault) and both carry the layout key in `signoff/ldo.toml`, so every row of
+the whole regulator runs with their extracted netlists (capacitance only). Areas 16 820 and
+11 675 um2 (plan: 20 000 um2 for both). Pictures: `doc/ldo_vref_layout.png`,
+`doc/ldo_ota_layout.png` (`make pictures`). The inter-block nets keep their estimated wire loads in
+`ip/ldo.spice`. What the drawn blocks changed is in doc/failures.md (the reference's nA nodes and
+their wiring; the amplifier's channel order).
+
 ## Numerics of the whole-macro runs
 
 Every run takes the options of signoff/ldo.toml's [spice]: gear, reltol 1e-4, abstol 1e-13, chgtol

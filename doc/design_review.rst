@@ -33,7 +33,7 @@ R2 The speed-up races the reference and never arms at power-up
 :Case: ARM as a pulse on PD's fall starts the speed-up at VREF = VREFF = 0 V.
 :Severity: binding (wake-up)
 :Fix: ARM a level set while RDY = 0 (and, since this round, while ENA = 0); the speed-up clamps VREFF while armed, injects after RDY, ends by DONE.
-:Shown by: CI: ``wake`` prints ``injected_pc`` 4.9 pC at tt, 0 uA (wake bench before this round's merge; CI prints it at every corner); ``pdpulse``: PG back after PD pulses of 1, 10, 100 us (rows ``pd_pulse_return_1us``, ``_10us``, ``_100us``, one record of the three pulses since this round; figures in CI). Since this round the rows ``pd_pulse_return`` run in ``make sweeps``, outside CI, not run this round (``plan:sweeps``); their figures here are the last ones run.
+:Shown by: CI: ``wake`` prints ``injected_pc`` 4.9 pC at tt, 0 uA (wake bench before this round's merge; CI prints it at every corner); ``pdpulse``: PG back after PD pulses of 1, 10, 100 us (rows ``pd_pulse_return_1us``, ``_10us``, ``_100us``, one record of the three pulses since this round; figures in CI). Since this round the rows ``pd_pulse_return`` run in ``make sweeps``, outside CI, not run this round (``plan:sweeps``); their figures here are the last ones run. ``make sweeps`` in part at 45d5a51 (doc/sweeps.md): PG back 82-111 us after pulses of 1, 10 and 100 us at every corner.
 :Status: fixed; the row is judged in CI
 
 R3 Leakage into VREFF swamps the pseudo-resistor
@@ -169,7 +169,7 @@ A3 A supply step lifts the 1.2 V rail to 1.87 V
 :Case: VDD 1.5 -> 2.2 V in 1 us: the gate does not follow VDD.
 :Severity: function (the rail above 1.32 V)
 :Fix: a replica capacitor into a class-AB mirror injects 10 pF x dVDD/dt into the gate both ways (34 nA static); no capacitor on the gate.
-:Shown by: CI: ``supply_step`` with 1, 10 and 100 us edges, up and down (rows ``supply_step_peak``, ``supply_step_dip``) : 100 us edges within 1.148-1.286 V at every corner; 1 us edges 1.52-1.56 V peak, 0.98-1.06 V dip; 10 us 1.37-1.41 V, 0.93-1.02 V (by hand before the merge; CI prints them). Since this round the rows ``supply_step_peak``, ``supply_step_dip`` run in ``make sweeps``, outside CI, not run this round (``plan:sweeps``); their figures here are the last ones run.
+:Shown by: CI: ``supply_step`` with 1, 10 and 100 us edges, up and down (rows ``supply_step_peak``, ``supply_step_dip``) : 100 us edges within 1.148-1.286 V at every corner; 1 us edges 1.52-1.56 V peak, 0.98-1.06 V dip; 10 us 1.37-1.41 V, 0.93-1.02 V (by hand before the merge; CI prints them). Since this round the rows ``supply_step_peak``, ``supply_step_dip`` run in ``make sweeps``, outside CI, not run this round (``plan:sweeps``); their figures here are the last ones run. ``make sweeps`` in part at 45d5a51 (doc/sweeps.md): 100 us edges within 1.148-1.283 V at every corner; 1 us edges peak 1.62 V and dip to 0.83-0.86 V (to 0 V at ff_hot: a reset), 10 us edges 1.33-1.39 V and 0.94-1.12 V.
 :Status: open (``plan:sweeps``: the rows supply_step_peak and supply_step_dip, with their last figures)
 
 A4 Offsets put PG, BOOST and Iq at the mercy of mismatch

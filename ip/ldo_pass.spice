@@ -43,13 +43,18 @@ xcr A VSS cap_cmim w=25.8u l=25.8u
 * these mirrors match, and their difference reaches the amplifier's input as I / gm (1.4 uS): at
 * 4u x 2u it doubled the amplifier's offset sigma (ota bench, tt, schematic; doc/failures.md).
 xma A A VDD VDD sg13_hv_pmos w=12u l=6u
-* Copy into GATE, N = 10 (same l, ten times w): up to 7 uA on a 1 us edge of 0.7 V.
+* Copy into GATE, N = 10 (same l, ten times w): up to 7 uA on a 1 us edge of 0.7 V (at l = 2 um; not re-run
+* at l = 6 um, whose larger gates on A lag more: doc/sweeps.md).
 xmb GATE A VDD VDD sg13_hv_pmos w=120u l=6u ng=12
 * Class-AB sink of A: source at A (own well), gate at R; W/L 8 sets Iq with the stack below.
 xms ND R A A sg13_hv_pmos w=16u l=2u ng=2
-* ND diode and its copy that pulls GATE down on a falling VDD (9x, see above).
+* ND diode and its copy that pulls GATE down on a falling VDD (9x, see above). The 9:10 balance was
+* set at l = 2 um; at this round's l = 8 um (and 6 um for xma, xmb) it leaves some 2 nA into GATE:
+* the drawn amplifier's systematic offset reads -1.3 to -1.7 mV without boost (signoff run
+* signoff/ldo_ota.toml, open), and the larger gates on A slow the injector on 1 us supply edges
+* (peak 1.62 V against 1.53 V; doc/sweeps.md). The ratio is to be re-centred (doc/failures.md).
 xmnd ND ND VSS VSS sg13_hv_nmos w=8u l=8u        $ 64 um2, for the same reason as xma
-xmnn GATE ND VSS VSS sg13_hv_nmos w=72u l=8u ng=8
+xmnn GATE ND VSS VSS sg13_hv_nmos w=72u l=8u ng=8 $ 9 x xmnd's W at its L: see the note above
 * R = VDD - 2 VSG(I1): two pmos diodes of W/L 8 (the second in its own well, as xms) carry
 * I1 = 4.5 nA from a VBN copy of W/L 1/40 against the reference's 1/4.
 xr1 R1 R1 VDD VDD sg13_hv_pmos w=16u l=2u ng=2

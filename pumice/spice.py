@@ -22,8 +22,9 @@ SETTLE_S = 0.8e-3        # transient from the supply ramp to the settled active 
 RAMP_S = 20e-6           # supply ramp of the settling run
 # Maximum time steps of the settling run, tried in turn. The kit's PSP devices bring some 3400 inner
 # nodes on stiff branches, and at a logic edge a large step's Newton iterate can give NaN, after which
-# ngspice fails every smaller step at that time too (doc/failures.md). The same decks pass the edges
-# with a 0.2 us maximum step. Only the run's last point is used, so the step does not change the result.
+# ngspice fails every smaller step at that time too (doc/failures.md). A 0.2 us maximum step alone did
+# not cure it (two of five trim seeds at tt still stopped); the sign-off's trtol = 1 did, on every deck
+# tried (tries() below). Only the run's last point is used, so the step does not change the result.
 STEPS = (0.5e-6, 0.2e-6)
 
 

@@ -163,9 +163,12 @@ Every run takes the options of signoff/ldo.toml's [spice]: gear, reltol 1e-4, ab
   every smaller step at that time as well. A seven times tighter truncation control takes the edges
   in smaller steps; it costs about twice the points on the same record (function at tt: 246 s
   against 131 s).
-- The command benches still retry a stopped settling run with a 0.2 us maximum step, and, where a
-  bench has few runs, with backward Euler (pumice.spice.tries); a run that still stops leaves its
-  row without a value, and the row fails.
+- The command benches (trim, loop, wake, psr) first try each transient with ngspice's default
+  trtol = 7, which takes half the points, and after a stop retry with the sign-off's trtol = 1, at
+  the bench's step and then at 0.2 us, and, where a bench has few runs, with backward Euler
+  (pumice.spice.tries). In CI 5761da8 most settling runs needed the retry. A figure so comes from
+  whichever attempt ran through; a run that still stops leaves its row without a value, and the
+  row fails. The plain decks run with trtol = 1 from the start.
 
 ## Figures of the amplifier, loop and BOOST (schematic, no mismatch unless said)
 

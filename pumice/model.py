@@ -2,7 +2,8 @@
 transistors on the wake from power-down.
 
 At the corner of the run ($SIGNOFF_HEADER, $SIGNOFF_NETLIST), in $SIGNOFF_DIR:
-  1. three block benches of the transistor netlists (decks written here):
+  1. three block benches of the transistor netlists (decks written here), run side by side with the
+     transistors' wake of step 4, one thread each:
      refpath  ldo_vref + ldo_filter + ldo_speedup from power-down: VREF's start, RDY, the speed-up's
               charge of VREFF and its hold's end, a 0.1 V line step, the headroom trip on a 25 mV/us fall
      loop     ldo_vref (bias, raw reference and RDY) + ldo_ota + ldo_pass + ldo_divider + ldo_pgood with
@@ -17,11 +18,16 @@ At the corner of the run ($SIGNOFF_HEADER, $SIGNOFF_NETLIST), in $SIGNOFF_DIR:
 Prints wake_err_pct = |t_wake(model) - t_wake(transistors)| / t_wake(transistors) x 100, and
 t_wake_model_us, t_wake_transistors_us; speedup_fit_pct, the rms misfit of the model's speed-up law
 to VREFF's charge in the refpath bench (% of VREF). The fitted parameters go to model_params.txt.
+
+With --fit (the bench 'model_fit'), only the refpath block bench and its fit run, and only
+speedup_fit_pct and the reference's parameters are printed: the row model_fit and its planted fault
+need no more, and a fault run then costs one block bench rather than the whole wake.
 """
 import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -29,6 +35,7 @@ import numpy as np
 from . import MeasureError
 from .spice import PIN_LOADS, Env, params, run, trim_lines
 from .waveform import read_table
+from . import wake
 from .wake import COLUMNS, measure
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
@@ -40,7 +47,8 @@ REF_LINE, REF_FALL = 580e-6, 660e-6   # refpath: line step (+0.1 V in 20 us), th
 FALL_RATE = 2.5e3          # V/s, refpath's supply fall (2.5 mV/us: RDY's 3-4 us fall delay is then under 10 mV)
 LOOP_LOAD = 540e-6         # loop: the 100 uA load, in a 20 us ramp (a 1 us edge stopped ngspice at ss_cold)
 LOOP_STOP = 660e-6
-WAKE_RECORD = 0.7e-3       # transistors' wake: record after EN (the boost's end is about 0.45 ms after EN)
+WAKE_RECORD = 1.0e-3       # transistors' wake: record after EN (the boost ends some 0.45 ms after EN; the drawn
+                           # reference's VREF still moved 0.43 % in the 200 us before 0.7 ms at tt)
 WAKE_WINDOW = 200e-6
 MODEL_RECORD = 1.4e-3      # the model's wake: pumice/wake.py's record
 
@@ -138,19 +146,27 @@ def _record(folder, table, mapping):
     return {"time": wave["time"]} | {name: wave[column] for name, column in mapping.items()}
 
 
-def fit_blocks(env):
-    """Runs the three block benches and returns the fitted parameters of model/ldo.va."""
+def run_blocks(env):
+    """Runs the three block benches side by side (one thread each); returns the dropout bench's log."""
     folder = env.folder
-    run(folder, "refpath", "\n".join(refpath_deck(env)) + "\n", minutes=10)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        ref = pool.submit(run, folder, "refpath", "\n".join(refpath_deck(env)) + "\n", 10)
+        loop = pool.submit(run, folder, "loop", "\n".join(loop_deck(env)) + "\n", 15)
+        log = run(folder, "dropout", "\n".join(dropout_deck(env)) + "\n", minutes=5)
+        ref.result(), loop.result()
+    return log
+
+
+def fit_blocks(env, dropout_log):
+    """The fitted parameters of model/ldo.va from the block benches' records (run_blocks)."""
+    folder = env.folder
     ref = _record(folder, "refpath.dat", {"vdd": "v(vdd)", "vref": "v(vref)", "vreff": "v(vreff)",
                                           "rdy": "v(rdy)", "arm": "v(arm)", "idd": "i(vdd)"})
     ref["idd"] = -ref["idd"]
-    log = run(folder, "dropout", "\n".join(dropout_deck(env)) + "\n", minutes=5)
-    found = re.findall(r"(?m)^dropout_vout = (\S+)", log)
+    found = re.findall(r"(?m)^dropout_vout = (\S+)", dropout_log)
     if not found:
         raise MeasureError("the dropout bench printed no VOUT")
     par = fitter.dropout(env.vdd, float(found[-1]), 100e-6)
-    run(folder, "loop", "\n".join(loop_deck(env)) + "\n", minutes=15)
     lp = _record(folder, "loop.dat", {"vdd": "v(vddl)", "vref": "v(vref)", "vreff": "v(vreff)", "rdy": "v(rdy)",
                                       "vout": "v(vout)", "pg": "v(pg)", "idiv": "i(vdivm)",
                                       "iota": "i(vddo)", "iloop": "i(vddl)"})
@@ -206,24 +222,40 @@ def model_wake(folder, osdi, card, vsup, temp, record=MODEL_RECORD):
 
 
 def transistor_wake(env, record=WAKE_RECORD):
-    """The transistors' wake: pumice/wake.py's deck (sb = 0, iload 0, code 8), its record cut to
-    `record` after EN and its maximum step to 0.1 us: 0.5 and 0.2 us stopped ngspice at ss_cold at
-    the wake's edges (doc/failures.md); wake.dat."""
-    t_en = 40e-6
-    lines = ["* transistors' wake", env.header(), f'.include "{env.netlist}"', env.top,
-             params(vsup=env.vdd, iload=0, code=8), "vdd VDD 0 pwl(0 0 20u {vsup})",
-             f"ven en_s 0 pwl(0 0 {t_en:g} 0 {t_en + 10e-9:g} {{vsup}})",
-             "vpd pd_s 0 pwl(0 {vsup} 40u {vsup} 40.01u 0)", "ren en_s EN 1k", "rpd pd_s PD 1k",
-             *trim_lines(), *PIN_LOADS, "rload VOUT 0 {1.2/max(iload,1e-9)}",
-             "xdut VDD 0 VOUT EN PD TRIM3 TRIM2 TRIM1 TRIM0 PG ldo"]
-    run(env.folder, "wake_tran", "\n".join(_tran(lines, t_en + record, COLUMNS, "wake.dat", 0.1e-6)) + "\n",
-        minutes=15)
+    """The transistors' wake: the wake bench's own deck and attempts (pumice/wake.py: sb = 0, iload 0,
+    code 8), its record cut to `record` after EN; wake.dat."""
+    wake.simulate(env, 0.0, 0, record=record)
+
+
+def reference_fit(env):
+    """The bench 'model_fit': the refpath block bench alone and the fit of the reference and speed-up."""
+    run(env.folder, "refpath", "\n".join(refpath_deck(env)) + "\n", minutes=10)
+    ref = _record(env.folder, "refpath.dat", {"vdd": "v(vdd)", "vref": "v(vref)", "vreff": "v(vreff)",
+                                              "rdy": "v(rdy)", "arm": "v(arm)", "idd": "i(vdd)"})
+    ref["idd"] = -ref["idd"]
+    return fitter.reference(ref, T_ENR, REF_LINE, 0.1, REF_FALL)
 
 
 def main(argv):
+    if argv[1:] == ["--fit"]:
+        try:
+            par = reference_fit(Env())
+        except (MeasureError, fitter.FitError) as error:
+            print(f"Error: model_fit: {error}")
+            return 1
+        for key, value in par.items():
+            print(f"* fitted {key} {value:.6g}")
+        print(f"speedup_fit_pct = {par['SPEEDUP_FIT_PCT']:.6g}")
+        return 0
     try:
         env = Env()
-        par = fit_blocks(env)
+        # the transistors' wake (the longest run) beside the block benches: neither reads the other
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            wake = pool.submit(transistor_wake, env)
+            try:
+                par = fit_blocks(env, run_blocks(env))
+            finally:
+                wake.result()
         with open(env.folder / "model_params.txt", "w") as out:
             for key, value in par.items():
                 out.write(f"{key} {value:.6g}\n")
@@ -232,7 +264,6 @@ def main(argv):
         t_model = measure(env.folder, "model_wake.dat").get("t_wake_us")
         if t_model is None:
             raise MeasureError("the model's wake gives no t_wake")
-        transistor_wake(env)
         t_tr = measure(env.folder, "wake.dat", WAKE_WINDOW).get("t_wake_us")
         if t_tr is None:
             raise MeasureError("the transistors' wake gives no t_wake")

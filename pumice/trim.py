@@ -2,21 +2,25 @@
 
 Run by signoff once for each corner and mismatch seed, in $SIGNOFF_DIR, with $SIGNOFF_HEADER (models,
 seed) and $SIGNOFF_NETLIST (the leaf cells). At the corner's process and seed:
-  1. VOUT at the nominal code 8, 27 C, 1.8 V and 10 uA, as simulated, gives untrimmed_err_pct;
+  1. VOUT at the nominal code 8, 27 C, 1.8 V and 10 uA gives untrimmed_err_pct;
   2. the code is chosen from that one reading by the divider's law, VOUT(code) = VOUT(8) x
      (1 + S (code - 8)) with S = R_U / R_TOTAL = 1.43 % (tools/gen_divider.py; every segment is the
      same rhigh strip, so the law holds at every corner): the code whose VOUT lies nearest 1.2 V.
      This is a trim as a tester makes it, one measurement and a computed code;
   3. the chosen code at 0 and 100 uA x 1.5 and 2.2 V x 0 and 70 C gives vout_err_pct, the worst
-     |VOUT - 1.2 V| / 1.2 V with VOUT as simulated (review A9): the speed-up's residual on VREFF and
-     any leakage into it are part of the figure. vout_corr_err_pct is the same worst with VOUT x
-     VREF / VREFF, VREFF's residual taken out: a figure of its own, judged by no row.
-Every point is read from a transient of the whole macro: it powers up with EN high and settles, and
-each later point follows a change of the load or the supply (a ramp of RAMP_S) and HOLD_S; VREF
-and VOUT must be flat within 0.05 % over WINDOW_S before each point (pumice.settle.dc_point), and
-a point where the reference has not started (VREF below 0.3 V or RDY low) fails. Three transients a
-seed: the nominal code at 27 C, then the chosen code at 0 C and at 70 C, those two run side by side
-(one thread each), each through 1.5 V / 0 uA, 1.5 V / 100 uA, 2.2 V / 100 uA and 2.2 V / 0 uA.
+     |VOUT - 1.2 V| / 1.2 V with VOUT as simulated (review A9): any leakage into VREFF is part of the
+     figure. vout_corr_err_pct is the same worst with VOUT x VREF / VREFF, VREFF's offset from VREF
+     taken out: a figure of its own, judged by no row.
+The row asks for the regulated level, a DC figure, so every point is a DC solution of the whole macro
+point (pumice.spice): one transient powers the macro up with EN high at 27 C, 1.8 V, 10 uA and code
+8 and gives every node's voltage as .nodeset; the nominal point is the operating point from there,
+and each check point a DC sweep of the supply from there (deck()), at its temperature, load and code. A point whose
+operating point needs ngspice's fallback, or where the reference is not running, fails.
+
+Points of a transient (the former bench: three transients of 0.75-2.2 ms a seed) cost some 30 CPU
+minutes a seed; the operating points cost the one power-up transient (doc/design_review.rst, P6). A
+transient's point after a supply step also carried the filter's memory of the step, which decays
+over the pseudo-resistor's seconds: that is a figure of the supply_step bench, not of the level.
 """
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -24,122 +28,88 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from . import MeasureError
-from .settle import dc_point, worst
-from .spice import PIN_LOADS, Env, transient
-from .waveform import read_table
+from .settle import worst
+from .spice import OP_SETUP, Env, macro, params, run, running, settled, values
 
 TARGET = 1.2
 STEP = 0.0143        # VOUT's relative step a code, R_U / R_TOTAL of tools/gen_divider.py
 NOMINAL = (8, 1.8, 10e-6)
-SETTLE_S = 0.75e-3   # power-up to the first point: past the speed-up's hold, which ties VREF to the
-                     # filter until some 0.55 ms at ss_cold (at 0.5 ms VREF still moved 0.1-0.4 %
-                     # on nine seeds of ten at tt); the flatness check fails a seed still moving
-RAMP_S = 100e-6      # each change of load or supply: the 100 us supply edge that the supply_step
-                     # bench holds within 1.08-1.32 V, and a load ramp the loop follows
-HOLD_S = 0.25e-3     # from the end of a ramp to the next point (the loop's UGF is 8-9 kHz); 0.2 ms left VOUT
-                     # moving 0.1 % after the supply's step at tt (doc/failures.md)
-WINDOW_S = 50e-6     # VREF and VOUT must be flat within 0.05 % over this window before each point
-# Maximum time steps, tried in turn after a stop at an edge (pumice.spice.tries): the record is
-# mostly flat, and the DC values do not need the 0.5 us of the wake bench.
-STEPS = (1e-6, 0.2e-6)
 CHECK_TEMPS = (0.0, 70.0)
 CHECK_STEPS = ((1.5, 0.0), (1.5, 100e-6), (2.2, 100e-6), (2.2, 0.0))   # (vsup, iload) in turn
-SAVE = ["v(vout)", "v(xdut.vref)", "v(xdut.vreff)", "v(xdut.rdy)", "v(vdd)"]
+NO_LOAD = 1e-9       # macro()'s resistor load at "0 A": 1.2 V / 1 nA = 1.2 GOhm; the check load is a current beside it
+SWEEP_V = 0.025      # the supply's step in the continuation from the nominal supply to a check point's
 
 
 def choose_code(vout8):
     """The code whose VOUT by the divider's law lies nearest TARGET, from VOUT at code 8."""
     if not np.isfinite(vout8) or vout8 <= 0:
         raise MeasureError(f"no code for VOUT = {vout8!r} V at code 8")
-    candidates = range(16)
-    return min(candidates, key=lambda code: abs(vout8 * (1 + STEP * (code - 8)) - TARGET))
+    return min(range(16), key=lambda code: abs(vout8 * (1 + STEP * (code - 8)) - TARGET))
 
 
-def pwl(points):
-    """A pwl() source text from (time, value) steps, each change a ramp of RAMP_S."""
-    out = [(0.0, points[0][1])]
-    for time, value in points[1:]:
-        out += [(time, out[-1][1]), (time + RAMP_S, value)]
-    return "pwl(" + " ".join(f"{t:.9g} {v:.9g}" for t, v in out) + ")"
+def deck(env, temp, code, steps, nodesets):
+    """One deck at `temp` and `code`, from the settled state's .nodeset (27 C, NOMINAL's supply and
+    load, code 8). The nominal point (steps == [NOMINAL's supply and load]) is the operating point
+    itself. A check point is reached by continuation: its load is set, the operating point found at
+    NOMINAL's supply, then the supply swept in SWEEP_V steps to the point's (an operating point
+    straight at another supply from those .nodeset values takes ngspice minutes of gmin stepping
+    where the sweep takes seconds). Prints p<i>_vout, p<i>_vref, p<i>_vreff, p<i>_rdy, p<i>_vdd."""
+    _, vsup8, iload8 = NOMINAL
+    nominal = list(steps) == [(vsup8, iload8)]
+    lines = [f"* trim: {'the nominal point' if nominal else 'check points'} at {temp:g} C, code {code}",
+             env.header(temp), f'.include "{env.netlist}"', env.top,
+             params(vsup=vsup8, iload=iload8 if nominal else NO_LOAD, code=code), *macro(False, "joined"),
+             *([] if nominal else ["ichk VOUT 0 dc 0"]), *nodesets,
+             ".control", "set num_threads=1", OP_SETUP]
+    for index, (vsup, iload) in enumerate(steps):
+        if nominal:
+            lines.append("op")
+        else:
+            step = SWEEP_V if vsup >= vsup8 else -SWEEP_V
+            lines += [f"alter ichk dc = {iload:g}", f"dc vdd {vsup8:g} {vsup:g} {step:g}"]
+        last = "" if nominal else "[length(v(vout)) - 1]"     # an operating point's values are scalars
+        lines += [f"let p{index}_{name} = {vector}{last}" for name, vector in
+                  (("vout", "v(vout)"), ("vref", "v(xdut.vref)"), ("vreff", "v(xdut.vreff)"), ("vdd", "v(vdd)"),
+                   ("rdy", "v(xdut.rdy)"))]
+        lines.append(f"print p{index}_vout p{index}_vref p{index}_vreff p{index}_rdy p{index}_vdd")
+    return lines + [".endc", ".end"]
 
 
-def schedule(steps):
-    """The points of one transient. steps: [(code, vsup, iload), ...]; the first is the power-up
-    state, each later one a change that starts at the previous point. Returns [(time, step), ...]."""
-    times, now = [], SETTLE_S
-    for index, step in enumerate(steps):
-        if index:
-            now += RAMP_S + HOLD_S
-        times.append((now, step))
-    return times
-
-
-def deck(env, temp, steps):
-    """The element lines of one transient: the supply and load follow `steps`; the code is fixed."""
-    if len({step[0] for step in steps}) != 1:
-        raise MeasureError("one transient holds one trim code")
-    code = steps[0][0]
-    points = schedule(steps)
-    starts = [time for time, _ in points[:-1]]   # each change starts at the previous point
-    vdd = [(0.0, 0.0), (20e-6, steps[0][1])]
-    for start, (_, step) in zip(starts, points[1:]):
-        vdd += [(start, vdd[-1][1]), (start + RAMP_S, step[1])]
-    lines = ["* trim points", env.header(temp), f'.include "{env.netlist}"', env.top,
-             "vdd VDD 0 pwl(" + " ".join(f"{t:.9g} {v:.9g}" for t, v in vdd) + ")",
-             "ren VDD EN 1k", "rpd 0 PD 1k", *PIN_LOADS]
-    for bit in range(4):
-        # each TRIM pin through 1 kOhm to VDD (bit 1) or VSS (bit 0), as the macro's driver holds it
-        lines.append(f"rt{bit} {'VDD' if (code >> bit) & 1 else '0'} TRIM{bit} 1k")
-    # the 10 uA trim load is a resistor (it holds at power-up); the check loads are a current that
-    # changes only after the macro has settled, starting from none
-    if len({step[2] for step in steps}) == 1 and steps[0][2] > 0:
-        lines.append(f"rload VOUT 0 {TARGET / steps[0][2]:g}")
-    elif steps[0][2] == 0:
-        lines.append("iload VOUT 0 " + pwl([(0.0, 0.0)] + [(start, step[2]) for start, (_, step) in zip(starts, points[1:])]))
-    else:
-        raise MeasureError("a changing load must start from none")
-    lines.append("xdut VDD 0 VOUT EN PD TRIM3 TRIM2 TRIM1 TRIM0 PG FBD FBD BOOSTC BOOSTC ldo_open")
-    return lines, points
-
-
-def read_points(table, points):
-    """VOUT as simulated and VOUT x VREF / VREFF at each point of a transient's table."""
-    wave = read_table(table, SAVE)
-    t = wave["time"]
+def points(env, name, temp, code, steps, nodesets):
+    """(VOUT, VOUT x VREF / VREFF) at each (vsup, iload) of `steps`."""
+    log = run(env.folder, name, "\n".join(deck(env, temp, code, steps, nodesets)) + "\n")
     found = []
-    for time, _ in points:
-        dc = dc_point(t, wave["v(vout)"], wave["v(xdut.vref)"], wave["v(xdut.vreff)"], time, WINDOW_S)
-        rdy = float(np.interp(time, t, wave["v(xdut.rdy)"]) / np.interp(time, t, wave["v(vdd)"]))
-        if dc["vref"] < 0.3 or rdy < 0.5:
-            raise MeasureError(f"the reference has not started at {time:g} s (VREF {dc['vref']:.3f} V, RDY {rdy:.2f} of VDD)")
-        found.append((dc["vout"], dc["vout_dc"]))
+    for index, (vsup, iload) in enumerate(steps):
+        names = [f"p{index}_{what}" for what in ("vout", "vref", "vreff", "rdy", "vdd")]
+        read = values(log, names)
+        vout, vref, vreff, rdy, vdd = (read[name] for name in names)
+        rdy = rdy / vdd if vdd > 0 else 0.0
+        if abs(vdd - vsup) > 1e-6:
+            raise MeasureError(f"{name}: point {index} read at VDD = {vdd:g} V, not {vsup:g} V")
+        running({"vref": vref, "rdy": rdy}, f"{temp:g} C, {vsup:g} V, {iload:g} A")
+        found.append((vout, vout * vref / vreff))
     return found
 
 
-def simulate(env, name, temp, steps):
-    """(VOUT, VOUT x VREF / VREFF) at each step (code, vsup, iload) of one transient."""
-    lines, points = deck(env, temp, steps)
-    transient(env, name, lines, points[-1][0] + 1e-6, SAVE, f"{name}.dat", steps=STEPS, backward_euler=False)
-    return read_points(env.folder / f"{name}.dat", points)
-
-
 def plan(code):
-    """The check transients at the chosen code: [(temp, [(code, vsup, iload), ...]), ...]."""
-    return [(temp, [(code, vsup, iload) for vsup, iload in CHECK_STEPS]) for temp in CHECK_TEMPS]
+    """The check decks at the chosen code: [(temp, code, [(vsup, iload), ...]), ...]."""
+    return [(temp, code, list(CHECK_STEPS)) for temp in CHECK_TEMPS]
 
 
 def main():
     try:
         env = Env()
-        ((untrimmed, _),) = simulate(env, "trim_nominal", 27.0, [NOMINAL])
+        code8, vsup8, iload8 = NOMINAL
+        nodesets = settled(env, "trim_settle", 27.0, vsup=vsup8, iload=iload8, code=code8)
+        ((untrimmed, _),) = points(env, "trim_nominal", 27.0, code8, [(vsup8, iload8)], nodesets)
         code = choose_code(untrimmed)
         checks = plan(code)
         with ThreadPoolExecutor(max_workers=len(checks)) as pool:
-            runs = list(pool.map(lambda check: simulate(env, f"trim_check{check[0]:g}", *check), checks))
+            runs = list(pool.map(lambda check: points(env, f"trim_check{check[0]:g}", *check, nodesets), checks))
         simulated, corrected = {}, {}
-        for (temp, steps), readings in zip(checks, runs):
-            for step, (vout, vout_dc) in zip(steps, readings):
-                point = f"{temp:g}C_{step[1]:g}V_{step[2] * 1e6:g}uA"
+        for (temp, _, steps), readings in zip(checks, runs):
+            for (vsup, iload), (vout, vout_dc) in zip(steps, readings):
+                point = f"{temp:g}C_{vsup:g}V_{iload * 1e6:g}uA"
                 simulated[point] = (vout - TARGET) / TARGET * 100
                 corrected[point] = (vout_dc - TARGET) / TARGET * 100
         name, err = worst(simulated)
@@ -153,7 +123,7 @@ def main():
     print(f"vout_corr_err_pct = {abs(err_corr):.4f}")
     print(f"* worst point (VOUT as simulated): {name}")
     for point, value in simulated.items():
-        print(f"* {point}: {value:+.4f} % (with VREFF's residual taken out: {corrected[point]:+.4f} %)")
+        print(f"* {point}: {value:+.4f} % (with VREFF's offset taken out: {corrected[point]:+.4f} %)")
     return 0
 
 

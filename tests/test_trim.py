@@ -1,57 +1,89 @@
 """pumice.trim and pumice.spice: decks, raw files and the reading of results, without a simulator."""
-import numpy as np
+import re
+
 import pytest
 
-from pumice import MeasureError
+from pumice import MeasureError, trim
 from pumice.spice import last_point
-from pumice.trim import HOLD_S, RAMP_S, SAVE, SETTLE_S, STEP, choose_code, deck, plan, read_points
+from pumice.trim import CHECK_STEPS, STEP, SWEEP_V, choose_code, deck, plan, points
 
 
 class FakeEnv:
     netlist = "cells.spice"
     top = ".subckt ldo_open\n.ends ldo_open"
+    folder = None
 
     def header(self, temp=None):
-        return f".temp {temp}"
+        return f"* models\n.temp {temp}"
 
 
-CHECK_STEPS = [(9, 1.5, 0.0), (9, 1.5, 100e-6), (9, 2.2, 100e-6), (9, 2.2, 0.0)]
+NODESETS = [".nodeset v(vout)=1.2", ".nodeset v(xdut.vref)=0.54"]
 
 
-def test_check_deck_follows_the_steps():
-    lines, points = deck(FakeEnv(), 70.0, CHECK_STEPS)
-    text = "\n".join(lines)
-    assert ".temp 70.0" in text
-    times = [time for time, _ in points]
-    assert times[0] == SETTLE_S
-    assert np.allclose(np.diff(times), RAMP_S + HOLD_S)
-    # the supply ramps to 2.2 V from the second point and is there HOLD_S before the third
-    assert f"{times[1]:.9g} 1.5 {times[2] - HOLD_S:.9g} 2.2" in text
-    # code 9 = bits 0 and 3 high: those pins held to VDD, the others to VSS, through 1 kOhm
-    assert "rt0 VDD TRIM0 1k" in text and "rt1 0 TRIM1 1k" in text and "rt2 0 TRIM2 1k" in text
-    assert "rt3 VDD TRIM3 1k" in text
-    # the load is a current that starts from none
-    assert "iload VOUT 0 pwl(0 0 " in text and "rload" not in text
+def test_nominal_deck_is_the_operating_point_at_code_8():
+    text = "\n".join(deck(FakeEnv(), 27.0, 8, [(1.8, 10e-6)], NODESETS))
+    assert ".temp 27.0" in text and ".param vsup=1.8 iload=1e-05 code=8" in text
+    assert "\nop\n" in text and "\ndc " not in text and "ichk" not in text
+    # every node starts from the settled state; the values are scalars of the operating point
+    assert ".nodeset v(vout)=1.2" in text and "let p0_vout = v(vout)\n" in text
 
 
-def test_nominal_deck_holds_a_resistive_load():
-    lines, points = deck(FakeEnv(), 27.0, [(8, 1.8, 10e-6)])
-    text = "\n".join(lines)
-    assert "rload VOUT 0 120000" in text and "iload" not in text
-    assert "rt3 VDD TRIM3 1k" in text and "rt0 0 TRIM0 1k" in text
-    assert points == [(SETTLE_S, (8, 1.8, 10e-6))]
-
-
-def test_one_code_a_transient():
-    with pytest.raises(MeasureError, match="one trim code"):
-        deck(FakeEnv(), 27.0, [(7, 1.8, 10e-6), (8, 1.8, 10e-6)])
+def test_check_deck_sweeps_the_supply_from_the_nominal_one_at_each_load():
+    text = "\n".join(deck(FakeEnv(), 70.0, 9, list(CHECK_STEPS), NODESETS))
+    assert ".temp 70.0" in text and "code=9" in text and "iload=1e-09" in text
+    assert "ichk VOUT 0 dc 0" in text
+    sweeps = re.findall(r"alter ichk dc = (\S+)\ndc vdd (\S+) (\S+) (\S+)\n", text)
+    assert [(float(i), float(a), float(b), float(s)) for i, a, b, s in sweeps] == [
+        (0.0, 1.8, 1.5, -SWEEP_V), (100e-6, 1.8, 1.5, -SWEEP_V), (100e-6, 1.8, 2.2, SWEEP_V), (0.0, 1.8, 2.2, SWEEP_V)]
+    # each point is the sweep's last value
+    assert "let p3_vout = v(vout)[length(v(vout)) - 1]" in text
+    assert "\nop\n" not in text
 
 
 def test_checks_span_the_corners_of_use_at_the_chosen_code():
     checks = plan(9)
-    points = {(temp, vsup, iload) for temp, steps in checks for _, vsup, iload in steps}
+    points = {(temp, vsup, iload) for temp, _, steps in checks for vsup, iload in steps}
     assert points == {(t, v, i) for t in (0.0, 70.0) for v in (1.5, 2.2) for i in (0.0, 100e-6)}
-    assert {code for _, steps in checks for code, _, _ in steps} == {9}
+    assert {code for _, code, _ in checks} == {9}
+
+
+LOG = """p0_vout = 1.2061e+00
+p0_vref = 6.0000e-01
+p0_vreff = 6.0300e-01
+p0_rdy = 1.5000e+00
+p0_vdd = 1.5000e+00
+"""
+
+
+def fake_run(log):
+    def run(folder, name, text):
+        return log
+    return run
+
+
+def test_points_read_vout_as_simulated_and_corrected(monkeypatch):
+    monkeypatch.setattr(trim, "run", fake_run(LOG))
+    ((vout, corrected),) = points(FakeEnv(), "t", 0.0, 8, [(1.5, 0.0)], NODESETS)
+    # VOUT as simulated, and with VREFF's 0.5 % offset from VREF taken out
+    assert vout == pytest.approx(1.2061) and corrected == pytest.approx(1.2061 * 0.6 / 0.603)
+
+
+def test_a_point_at_the_wrong_supply_fails(monkeypatch):
+    monkeypatch.setattr(trim, "run", fake_run(LOG))
+    with pytest.raises(MeasureError, match="not 2.2 V"):
+        points(FakeEnv(), "t", 0.0, 8, [(2.2, 0.0)], NODESETS)
+
+
+def test_a_reference_that_has_not_started_fails(monkeypatch):
+    monkeypatch.setattr(trim, "run", fake_run(LOG.replace("p0_rdy = 1.5000e+00", "p0_rdy = 0.0")))
+    with pytest.raises(MeasureError, match="not started"):
+        points(FakeEnv(), "t", 0.0, 8, [(1.5, 0.0)], NODESETS)
+
+
+def test_a_missing_value_fails(monkeypatch):
+    monkeypatch.setattr(trim, "run", fake_run(LOG.replace("p0_vreff = 6.0300e-01\n", "")))
+    with pytest.raises(MeasureError, match="p0_vreff"):
+        points(FakeEnv(), "t", 0.0, 8, [(1.5, 0.0)], NODESETS)
 
 
 def test_code_by_the_divider_law():
@@ -74,39 +106,6 @@ def test_code_clips_at_the_ends_of_the_range():
 def test_no_code_without_a_reading(bad):
     with pytest.raises(MeasureError):
         choose_code(bad)
-
-
-def write_table(path, t, columns):
-    rows = "\n".join(" ".join(f"{v:.9e}" for v in row) for row in zip(t, *columns))
-    path.write_text(" ".join(["time", *SAVE]) + "\n" + rows + "\n")
-
-
-def test_points_read_vout_as_simulated_and_corrected(tmp_path):
-    t = np.linspace(0, 1.2e-3, 2401)
-    vref = np.full_like(t, 0.6)
-    vreff = np.full_like(t, 0.603)          # 0.5 % left by the speed-up
-    vout = np.where(t < 1.0e-3, 1.206, 1.2261)
-    rdy = vdd = np.full_like(t, 1.8)
-    write_table(tmp_path / "p.dat", t, [vout, vref, vreff, rdy, vdd])
-    found = read_points(tmp_path / "p.dat", [(0.8e-3, None), (1.15e-3, None)])
-    # VOUT as simulated, and with the 0.5 % residual of VREFF taken out
-    assert [vout for vout, _ in found] == pytest.approx([1.206, 1.2261])
-    assert [corr for _, corr in found] == pytest.approx([1.2, 1.22])
-
-
-def test_a_point_still_moving_fails(tmp_path):
-    t = np.linspace(0, 1.2e-3, 2401)
-    vout = 1.2 + 0.1 * np.exp(-t / 0.3e-3)    # 7 mV off at 0.8 ms, 1.3 mV move in the last 50 us
-    write_table(tmp_path / "p.dat", t, [vout, np.full_like(t, 0.6), np.full_like(t, 0.6), np.full_like(t, 1.8), np.full_like(t, 1.8)])
-    with pytest.raises(MeasureError, match="not settled"):
-        read_points(tmp_path / "p.dat", [(0.8e-3, None)])
-
-
-def test_a_reference_that_has_not_started_fails(tmp_path):
-    t = np.linspace(0, 1.2e-3, 2401)
-    write_table(tmp_path / "p.dat", t, [np.full_like(t, 0.01), np.full_like(t, 0.05), np.full_like(t, 0.05), np.zeros_like(t), np.full_like(t, 1.8)])
-    with pytest.raises(MeasureError, match="not started"):
-        read_points(tmp_path / "p.dat", [(0.8e-3, None)])
 
 
 RAW = """Title: test

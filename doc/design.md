@@ -113,8 +113,8 @@ no comparator or timer added.
 
 ## DC values
 
-The wake and trim benches judge VOUT and VREFF against their DC values; the loop and psr benches
-need an operating point for their AC analysis.
+The wake bench judges VOUT and VREFF against their DC values; the trim bench reads DC solutions,
+and the loop and psr benches need an operating point for their AC analysis.
 
 - DC values are read from the end of a transient of the whole macro once it has settled
   (pumice.settle.dc_point), not from an operating point. The reference filter passes DC, so VREFF's
@@ -122,13 +122,18 @@ need an operating point for their AC analysis.
   the filter removes only over tens of milliseconds. The loop holds the divider's tap at VREFF, so
   VOUT is proportional to VREFF and its DC value is VOUT x VREF / VREFF (an amplifier offset Vos
   adds Vos x VOUT / VREFF x the residual, below 0.1 mV). VREF and VOUT must be flat within 0.05 %
-  over the window before the reading (200 us in the wake record, 50 us at each trim point), or the
-  bench fails. The wake bench so measures the residual against the true DC value instead of
+  over the window before the reading (200 us in the wake record), or the bench fails. The wake bench so measures the residual against the true DC value instead of
   inheriting it (the first cut's operating point kept VREFF at the settling run's value, since the
   pseudo-resistor's femtoampere currents lie below ngspice's tolerance).
-- The trim bench runs four transients a seed: the nominal code, the predicted code and its two
-  neighbours (the code stepped in one run), and at 0 C and at 70 C the chosen code through 1.5 V /
-  0 uA, 1.5 V / 100 uA, 2.2 V / 100 uA and 2.2 V / 0 uA, each point 400 us after its change.
+- The trim bench reads DC solutions (pumice/trim.py): one settling transient a seed (27 C, 1.8 V,
+  10 uA, code 8) gives every node's voltage as .nodeset; the nominal point is the operating point
+  from there, and each check point (0 and 70 C; 1.5 and 2.2 V; 0 and 100 uA; the chosen code) a DC
+  sweep of the supply from 1.8 V in 25 mV steps at its temperature, load and code. An operating
+  point straight at 1.5 V from the 1.8 V .nodeset gave no answer in ten minutes (a change of
+  temperature or load alone converged in 3-4 s); the sweep takes some 10 s for four points. The earlier bench read each point from the end of a transient (three of 0.75-2.2 ms a
+  seed, some ten CPU minutes); its points after a supply step also carried the filter's memory of
+  the step (VREFF 0.74 % above VREF after 1.5 -> 2.2 V in 100 us, at 0 C, tt, seed 1: trim bench
+  in the CI run of 5761da8), which decays over the pseudo-resistor's seconds: a dynamic figure of the supply_step bench, not of the level.
 - Operating points (loop, psr): a settling transient gives every node's voltage as .nodeset, and
   the operating point is solved from there (pumice.spice.settled). Before it, the series resistor of
   the filter's two cap_cmim (55 mOhm in the kit) is set to 1 kOhm: beside the pseudo-resistor's

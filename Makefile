@@ -13,6 +13,7 @@
 #   make sweeps    the rows too long for CI (slow start, brown-outs, the loop's light-load, boost and
 #                  decay levels, supply steps, PD pulses, the standby wake, the step at 1.5 V, the wake
 #                  on every seed); the table goes to doc/sweeps.md
+#   make plots     the datasheet's plots (doc/plot_*.png) from the last `signoff run signoff/ldo.toml`
 #   make datasheet doc/datasheet.md from the last `signoff run signoff/ldo.toml` (build/signoff/ldo), with
 #                  the standby wake of make sweeps where that run exists
 SHELL := bash
@@ -24,7 +25,7 @@ CROSSING_BENCHES := vref filter leak function loop
 
 PYTHON_EXE ?= python3
 
-.PHONY: typical test pytest signoff gds pictures divider crossings sweeps discharge pins datasheet
+.PHONY: typical test pytest signoff gds pictures divider crossings sweeps discharge pins datasheet plots
 typical: gds
 	signoff sim signoff/ldo.toml function iq pd wake loop psr --corner tt --samples 0 -j 8
 
@@ -46,6 +47,9 @@ signoff: gds
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 	@echo "---- signoff/pending (open items, printed by CI) ----"
 	@cat signoff/pending
+
+plots:
+	python3 tools/plots.py --build build/signoff/ldo --commit "$$(git rev-parse --short HEAD)" --out doc
 
 pins:
 	mkdir -p build/pins

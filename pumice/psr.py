@@ -20,7 +20,8 @@ def main():
                  "let ref_v = v(xdut.vref)", "let rdy_v = v(xdut.rdy)/v(vdd)", "let vout_op_v = v(vout)",
                  "print ref_v rdy_v vout_op_v",
                  "ac dec 20 10 1meg", "meas ac psr_at find vdb(vout) at=1k", "let psr_db = -psr_at",
-                 "print psr_db", ".endc", ".end"]
+                 "print psr_db", "set wr_singlescale", "set wr_vecnames", "wrdata psr.dat vdb(vout)",
+                 ".endc", ".end"]
         log = run(env.folder, "psr_ac", "\n".join(lines) + "\n")
         point = values(log, ["ref_v", "rdy_v", "vout_op_v", "psr_db"])
         running({"vref": point["ref_v"], "rdy": point["rdy_v"]}, "the operating point")

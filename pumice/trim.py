@@ -37,6 +37,7 @@ NOMINAL = (8, 1.8, 10e-6)
 CHECK_TEMPS = (0.0, 70.0)
 CHECK_STEPS = ((1.5, 0.0), (1.5, 100e-6), (2.2, 100e-6), (2.2, 0.0))   # (vsup, iload) in turn
 NO_LOAD = 1e-9       # macro()'s resistor load at "0 A": 1.2 V / 1 nA = 1.2 GOhm; the check load is a current beside it
+LOAD_MAX = 100e-6   # the specification's load range, 0-100 uA
 SWEEP_V = 0.025      # the supply's step in the continuation from the nominal supply to a check point's
 
 
@@ -52,26 +53,33 @@ def deck(env, temp, code, steps, nodesets):
     load, code 8). The nominal point (steps == [NOMINAL's supply and load]) is the operating point
     itself. A check point is reached by continuation: its load is set, the operating point found at
     NOMINAL's supply, then the supply swept in SWEEP_V steps to the point's (an operating point
-    straight at another supply from those .nodeset values takes ngspice minutes of gmin stepping
-    where the sweep takes seconds). Prints p<i>_vout, p<i>_vref, p<i>_vreff, p<i>_rdy, p<i>_vdd."""
+    straight at another supply from those .nodeset values gave no answer in minutes, where the sweep
+    takes seconds). Prints p<i>_vout, p<i>_vref, p<i>_vreff, p<i>_rdy, p<i>_vdd; writes each sweep
+    and one of the load at NOMINAL's supply (trim_dc<temp>_p<i>.dat, trim_dc<temp>_load.dat) for
+    the datasheet's plot."""
     _, vsup8, iload8 = NOMINAL
     nominal = list(steps) == [(vsup8, iload8)]
     lines = [f"* trim: {'the nominal point' if nominal else 'check points'} at {temp:g} C, code {code}",
              env.header(temp), f'.include "{env.netlist}"', env.top,
              params(vsup=vsup8, iload=iload8 if nominal else NO_LOAD, code=code), *macro(False, "joined"),
              *([] if nominal else ["ichk VOUT 0 dc 0"]), *nodesets,
-             ".control", "set num_threads=1", OP_SETUP]
+             ".control", "set num_threads=1", OP_SETUP, "set wr_singlescale", "set wr_vecnames"]
     for index, (vsup, iload) in enumerate(steps):
         if nominal:
             lines.append("op")
         else:
             step = SWEEP_V if vsup >= vsup8 else -SWEEP_V
-            lines += [f"alter ichk dc = {iload:g}", f"dc vdd {vsup8:g} {vsup:g} {step:g}"]
+            lines += [f"alter ichk dc = {iload:g}", f"dc vdd {vsup8:g} {vsup:g} {step:g}",
+                      f"wrdata trim_dc{temp:g}_p{index}.dat v(vout)"]   # the sweep itself, for the datasheet's plot
         last = "" if nominal else "[length(v(vout)) - 1]"     # an operating point's values are scalars
         lines += [f"let p{index}_{name} = {vector}{last}" for name, vector in
                   (("vout", "v(vout)"), ("vref", "v(xdut.vref)"), ("vreff", "v(xdut.vreff)"), ("vdd", "v(vdd)"),
                    ("rdy", "v(xdut.rdy)"))]
         lines.append(f"print p{index}_vout p{index}_vref p{index}_vreff p{index}_rdy p{index}_vdd")
+    if not nominal:
+        # VOUT against the load at NOMINAL's supply, for the datasheet's plot only (no figure)
+        lines += [f"alter vdd dc = {vsup8:g}", "alter ichk dc = 0", f"dc ichk 0 {LOAD_MAX:g} {LOAD_MAX / 20:g}",
+                  f"wrdata trim_dc{temp:g}_load.dat v(vout)"]
     return lines + [".endc", ".end"]
 
 

@@ -10,7 +10,11 @@ seed) and $SIGNOFF_NETLIST (the leaf cells). At the corner's process and seed:
   3. the chosen code at 0 and 100 uA x 1.5 and 2.2 V x 0 and 70 C gives vout_err_pct, the worst
      |VOUT - 1.2 V| / 1.2 V with VOUT as simulated (review A9): any leakage into VREFF is part of the
      figure. vout_corr_err_pct is the same worst with VOUT x VREF / VREFF, VREFF's offset from VREF
-     taken out: a figure of its own, judged by no row.
+     taken out: a figure of its own, judged by no row;
+  4. vreff_err_pct, the worst |VREFF / VREF - 1| over the nine points: at a DC solution of the whole
+     macro, the offset that every current into VREFF besides the pseudo-resistor's leaves, with the
+     real neighbours at the real VREF (reviews R3, A8). Newton's tolerance on a node is
+     reltol x V + vntol, some 55 uV or 0.01 % at VREFF: the figure's resolution.
 The row asks for the regulated level, a DC figure, so every point is a DC solution of the whole macro
 point (pumice.spice): one transient powers the macro up with EN high at 27 C, 1.8 V, 10 uA and code
 8 and gives every node's voltage as .nodeset; the nominal point is the operating point from there,
@@ -84,7 +88,7 @@ def deck(env, temp, code, steps, nodesets):
 
 
 def points(env, name, temp, code, steps, nodesets):
-    """(VOUT, VOUT x VREF / VREFF) at each (vsup, iload) of `steps`."""
+    """(VOUT, VOUT x VREF / VREFF, VREFF's offset from VREF in %) at each (vsup, iload) of `steps`."""
     log = run(env.folder, name, "\n".join(deck(env, temp, code, steps, nodesets)) + "\n")
     found = []
     for index, (vsup, iload) in enumerate(steps):
@@ -95,7 +99,7 @@ def points(env, name, temp, code, steps, nodesets):
         if abs(vdd - vsup) > 1e-6:
             raise MeasureError(f"{name}: point {index} read at VDD = {vdd:g} V, not {vsup:g} V")
         running({"vref": vref, "rdy": rdy}, f"{temp:g} C, {vsup:g} V, {iload:g} A")
-        found.append((vout, vout * vref / vreff))
+        found.append((vout, vout * vref / vreff, (vreff / vref - 1) * 100))
     return found
 
 
@@ -109,19 +113,21 @@ def main():
         env = Env()
         code8, vsup8, iload8 = NOMINAL
         nodesets = settled(env, "trim_settle", 27.0, vsup=vsup8, iload=iload8, code=code8)
-        ((untrimmed, _),) = points(env, "trim_nominal", 27.0, code8, [(vsup8, iload8)], nodesets)
+        ((untrimmed, _, offset8),) = points(env, "trim_nominal", 27.0, code8, [(vsup8, iload8)], nodesets)
         code = choose_code(untrimmed)
         checks = plan(code)
         with ThreadPoolExecutor(max_workers=len(checks)) as pool:
             runs = list(pool.map(lambda check: points(env, f"trim_check{check[0]:g}", *check, nodesets), checks))
-        simulated, corrected = {}, {}
+        simulated, corrected, offsets = {}, {}, {"27C_1.8V_10uA_code8": offset8}
         for (temp, _, steps), readings in zip(checks, runs):
-            for (vsup, iload), (vout, vout_dc) in zip(steps, readings):
+            for (vsup, iload), (vout, vout_dc, offset) in zip(steps, readings):
                 point = f"{temp:g}C_{vsup:g}V_{iload * 1e6:g}uA"
                 simulated[point] = (vout - TARGET) / TARGET * 100
                 corrected[point] = (vout_dc - TARGET) / TARGET * 100
+                offsets[point] = offset
         name, err = worst(simulated)
         _, err_corr = worst(corrected)
+        offset_name, offset = worst(offsets)
     except MeasureError as error:
         print(f"Error: trim: {error}")
         return 1
@@ -129,7 +135,8 @@ def main():
     print(f"untrimmed_err_pct = {abs(untrimmed - TARGET) / TARGET * 100:.4f}")
     print(f"vout_err_pct = {abs(err):.4f}")
     print(f"vout_corr_err_pct = {abs(err_corr):.4f}")
-    print(f"* worst point (VOUT as simulated): {name}")
+    print(f"vreff_err_pct = {abs(offset):.5f}")
+    print(f"* worst point (VOUT as simulated): {name}; of VREFF's offset: {offset_name} ({offset:+.5f} %)")
     for point, value in simulated.items():
         print(f"* {point}: {value:+.4f} % (with VREFF's offset taken out: {corrected[point]:+.4f} %)")
     return 0

@@ -63,9 +63,10 @@ def fake_run(log):
 
 def test_points_read_vout_as_simulated_and_corrected(monkeypatch):
     monkeypatch.setattr(trim, "run", fake_run(LOG))
-    ((vout, corrected),) = points(FakeEnv(), "t", 0.0, 8, [(1.5, 0.0)], NODESETS)
-    # VOUT as simulated, and with VREFF's 0.5 % offset from VREF taken out
+    ((vout, corrected, offset),) = points(FakeEnv(), "t", 0.0, 8, [(1.5, 0.0)], NODESETS)
+    # VOUT as simulated, and with VREFF's 0.5 % offset from VREF taken out; the offset itself
     assert vout == pytest.approx(1.2061) and corrected == pytest.approx(1.2061 * 0.6 / 0.603)
+    assert offset == pytest.approx(0.5)
 
 
 def test_a_point_at_the_wrong_supply_fails(monkeypatch):

@@ -80,6 +80,7 @@ sweeps:
 	    --out build/sweeps/wake_standby
 	-signoff sim tools/sweeps/sweeps.toml step --corner tt --at vdd=1.5 --samples 0 --out build/sweeps/step_low
 	-signoff sim tools/sweeps/sweeps.toml brownout_slow --samples 0 -j 3 --out build/sweeps/brownout_slow
+	-signoff sim tools/sweeps/sweeps.toml drift --samples 0 -j 2 --out build/sweeps/drift
 	-signoff sim tools/sweeps/sweeps.toml overload --corner ss_cold --samples 0 --out build/sweeps/overload
 	-signoff sim tools/sweeps/sweeps.toml brownout --at tfall=50u --at iload=0,1e-4 --samples 0 -j 6 \
 	    --out build/sweeps/brownout50

@@ -64,6 +64,21 @@ same way. A supply brown-out that takes RDY low re-arms the speed-up and
 holds the pass device off, so the macro then wakes as from power-down, on its own, and PG reports
 the reset of the 1.2 V domain.
 
+## Plots
+
+Each names the run that made it at its foot (`make plots`, tools/plots.py, from the records of one
+`signoff run signoff/ldo.toml`: the reference and the error amplifier extracted, the other blocks
+schematic).
+
+- Wake from power-down at the three corners, no load: ![wake](plot_wake.png)
+- VOUT trimmed against the supply and the load, ten mismatch seeds at tt, 0 and 70 C (the trim
+  bench's DC solutions): ![vout](plot_vout.png)
+- Loop gain and phase at 0 and 100 uA, tt: ![loop](plot_loop.png)
+- Supply rejection against frequency, 50 uA: ![psr](plot_psr.png)
+- The drawn core (`make pictures`): ![reference](ldo_vref_layout.png) ![amplifier](ldo_ota_layout.png)
+- The supercapacitor's discharge through sleep and wake cycles, Verilog-A model alone
+  (`make discharge`, doc/model.md): ![discharge](discharge.png)
+
 ## How to read the tables
 
 The tables below are written by `tools/datasheet.py` (`make datasheet`) from the outputs of one

@@ -663,3 +663,37 @@ Each failure met while designing, with its cause and fix. Newest last.
   the bench's VDS - VDSAT probes name the schematic's devices.
 - Fix: the offset sigma moved to the probe-free bench ota_vos (1.15 mV, met); the margin row stays
   on the probing bench, open with a 'tool:' reason and its schematic figure (42.8 mV least).
+
+## The trim bench cost half of CI; an operating point at another supply did not converge
+- Seen: CI 5761da8: the trim bench took 17 158 of 26 940 CPU seconds (30 seeds, three whole-macro
+  transients of 0.75-2.2 ms each, with retries). Its points are DC figures, so this round reads them
+  from DC solutions: one settling transient a seed, then operating points from its .nodeset. At tt,
+  an operating point at 27 C with the load changed converged in 3 s, one at 0 or 70 C in 3-4 s, but
+  one at 1.5 V from the 1.8 V .nodeset gave no answer in ten minutes (killed; the same with the
+  nodes above 1.25 V shifted by the supply's step).
+- Cause: the .nodeset values of the HV nodes tied to VDD sit 0.3-0.4 V from their new solution, and
+  the Newton iteration from there does not find it (ngspice then steps gmin and the sources).
+- Fix: each check point is the end of a DC sweep of the supply from 1.8 V in 25 mV steps (some 10 s
+  for four points); a trim seed now costs 130-240 s (signoff sim signoff/ldo.toml trim --corner
+  tt,ss_cold,ff_hot --samples 0 at commit 5e03151).
+
+## The model bench refused the drawn reference's wake as not settled
+- Seen: CI 5761da8: model_wake and model_fit gave no value at any corner: 'model: vref moves 0.434 %
+  in the 200 us before 0.00074 s: not settled'. The pending note blamed the refpath block bench; the
+  message came from the transistors' wake, whose record the bench had cut to 0.7 ms after EN.
+- Cause: the drawn reference's slow tail (above) against that short record; the wake bench itself
+  records 1.4 ms and read settled values.
+- Fix: the record is 1.0 ms after EN, run through the wake bench's own deck and attempts; model_fit
+  has a bench of its own (the refpath block bench alone). At commit 5e03151, extracted core:
+  model_wake 0.61 / 4.11 / 0.38 %, model_fit 1.40 / 1.28 / 1.34 % at tt / ss_cold / ff_hot; with
+  the planted filter fault model_fit reads 2.58 / 2.30 / 2.48 % (signoff sim on a patched copy).
+
+## The power-good comparators' offsets over seeds (review A4)
+- Seen: the new bench pgood_vos (ldo_pgood alone, ten seeds at tt): sigma of the PG comparator's
+  rising trip 2.36 mV, of the VDD-good comparator's 2.41 mV referred to its input (limit 2 mV). An
+  operating point at full supply failed on one seed of the larger devices below: the bench's
+  supplies now rise from 0 V.
+- Cause: 32 um2 input pairs with 64 / 48 um2 NMOS mirrors; the HV devices' threshold mismatch gives
+  about 1.6 mV a pair, and the mirror adds as much again in weak inversion.
+- Fix (attempt 1): pairs at 64 um2 each (32u/2u, 16u/4u), mirrors at 144 / 108 um2 (6u/24u, 6u/18u,
+  the hysteresis legs at the same lengths): 1.59 and 1.73 mV (same bench).

@@ -167,7 +167,8 @@ xt_k TB VBN VSS VSS sg13_hv_nmos w=0.3u l=8u      $ ~7.5 nA pull-down: no curren
 * ---- headroom detector
 xh_p H1 VBP VDD VDD sg13_hv_pmos w=0.8u l=4u      $ replica of XMPC: same size, 0.4 IB, so the same VSD for its current
 xh_pc H VBP H1 VDD sg13_hv_pmos w=8u l=1u         $ replica of XMPCC (cascode at VBP)
-xh_k K VREF H H sg13_hv_pmos w=0.4u l=28u         $ clamp: H = VREF + VSG, about VC + 0.1 V; l sets the trip: at 34u three of eight ss_cold seeds rose above 1.47 V
+xh_k K VREF H VDD sg13_hv_pmos w=0.4u l=28u      $ clamp: trip at VDD ~ VREF + VSG(sink); l sets it (34u: ss_cold seeds rose above 1.47 V); well at VDD, not H:
+*                                                    H is within 10 mV of VDD wherever the trip can be, so the clamp sits in the logic's well beside XH_IP (K 10.1 -> 7.9 fF drawn)
 xh_n K VBN VSS VSS sg13_hv_nmos w=0.3u l=8u       $ sink ~7.5 nA (0.37 of the replica): K high while the replica can deliver it
 * hysteresis sink ~0.4 nA while KB is high: 30 mV of VDD at ss_cold, over the 10 mV that 100 Ohm x
 * 100 uA lifts. One 0.3u x 140u channel as seven 0.3u x 20u in series (one gate, bulk at VSS: the same
@@ -181,8 +182,13 @@ xh_nh5 KH5 VBN KH6 VSS sg13_hv_nmos w=0.3u l=20u $ 1/7 of the 0.3u x 140u sink
 xh_nh6 KH6 VBN KH VSS sg13_hv_nmos w=0.3u l=20u $ 1/7 of the 0.3u x 140u sink
 xh_sw KH KB VSS VSS sg13_hv_nmos w=0.5u l=0.5u    $ hysteresis switch
 xh_l K VSS VSS VSS sg13_hv_nmos w=0.5u l=0.5u     $ off-state leak: K low (headroom bad) when nothing is biased
-xh_ip KB K VDD VDD sg13_hv_pmos w=0.5u l=2u       $ KB = not K; long devices: K moves slowly near the trip
-xh_in KB K VSS VSS sg13_hv_nmos w=0.5u l=2u       $
+* KB: a PMOS on K against a ~15 nA sink, not an inverter. While the headroom is good K sits some
+* 10-60 mV below VDD at any VDD (the replica and clamp in triode), so KB rises once K is VSG(15 nA)
+* below VDD, about 0.55 V (0.65 V at ss_cold), where the old inverter waited for mid-supply; and K
+* carries 0.25 um2 of gate instead of the inverter's 2 um2.  RDY's fall on a 25 mV/us supply fall:
+* 3.4 / 1.6 / 1.5 us before 5.97 / 5.22 / 4.87 us drawn at ss_cold / tt / ff_hot (doc/failures.md)
+xh_ip KB K VDD VDD sg13_hv_pmos w=0.5u l=0.5u     $ min size: least gate on K (a wider one gained nothing drawn: its gate offset its current)
+xh_in KB VBN VSS VSS sg13_hv_nmos w=0.3u l=4u     $ KB's pull-down, ~15 nA: KB falls within ~1.5 us once K is back (l=8u: RDY 2.6 us later at ss_cold)
 * ---- RDY = NOR(TB, ENB, KB)
 xr_p1 RN TB VDD VDD sg13_hv_pmos w=1.5u l=0.5u    $ three series PMOS, wider to keep the trip central
 xr_p2 RN2 ENB RN VDD sg13_hv_pmos w=1.5u l=0.5u   $ series PMOS

@@ -16,9 +16,9 @@ hand-set rules, straight segments only:
   - each island of a row has its tap strip below the devices (ptap to VSS, ntap to the well's
     net); a source on the tap's net drops on Metal1 to the strip;
   - one ptap guard ring (VSS, the only substrate ground) around the block.
-Floorplan (bottom to top): switches + bias cell; timer/headroom sinks + core; headroom inverter,
-hysteresis sink + the VC limiter's end; logic PMOS, replica, injectors + limiters; the clamp's well
-at H + the VC chain's well at VC; PMOS mirrors.  The logic sits at the rows' left ends, beside
+Floorplan (bottom to top): switches + bias cell; timer/headroom sinks + core; K's leak, KB's sink,
+hysteresis sink + the VC limiter's end; logic PMOS, KB's PMOS and the headroom clamp beside it,
+replica, VC injector's limiters; the VBN injector + the VC chain's well at VC; PMOS mirrors.  The logic sits at the rows' left ends, beside
 the trunks, so the nA nets stay short (doc/failures.md).  The two MIM capacitors sit over the
 lower rows: their bottom plates (Metal5, VSS) shield the devices.
 Matching: the bias cell's 8:1 pair as A B A B A strings (VBN diode, 8x device: one centroid in x
@@ -101,7 +101,8 @@ ROWS = [
     ])],
     # rest of the hysteresis sink; the VC injector's last limiters and switches
     [dict(kind="n", tap="VSS", strings=[
-        s("n", 0.5, [2, 0.5], ["KB", "VSS", "K"], ["K", "VSS"]),                # xh_in xh_l
+        s("n", 0.5, [0.5], ["K", "VSS"], ["VSS"]),                              # xh_l
+        s("n", 0.3, [4], ["VSS", "KB"], ["VBN"]),                               # xh_in (KB's sink)
         s("n", 0.3, [20] * 3, ["KH", "KH6", "KH5", "KH4"], ["VBN"] * 3),        # xh_nh6..4
     ]), dict(kind="p", tap="VDD", strings=[
         s("p", 0.5, [20] * 3 + [0.5, 0.5], ["SL4", "SL5", "SL6", "SC0", "SC1", "VC"],
@@ -110,18 +111,18 @@ ROWS = [
     # logic PMOS, timer source, headroom replica; the VBN injector; the VC injector's first limiters
     [dict(kind="p", tap="VDD", strings=[
         s("p", 1.5, [0.5] * 3, ["RDY", "RN2", "RN", "VDD"], ["KB", "ENB", "TB"]),  # xr_p3..p1
-        s("p", 0.5, [2, 2], ["TB", "VDD", "KB"], ["T", "K"]),                   # xt_d xh_ip
+        s("p", 0.5, [2, 0.5], ["TB", "VDD", "KB"], ["T", "K"]),                 # xt_d xh_ip
+        s("p", 0.4, [28], ["K", "H"], ["VREF"]),                                # xh_k: K's devices in one row
         s("p", 0.4, [4], ["T", "VDD"], ["VBP"]),                                # xt_s
         s("p", 4.0, [1], ["S", "VDD"], ["VBP"]),                                # xsu_s
         s("p", 0.5, [0.5] * 2, ["ENB", "VDD", "VBP"], ["ENR", "ENR"]),          # xie_p xpd_bp
         s("p", 8.0, [1], ["H", "H1"], ["VBP"]),                                 # xh_pc
         s("p", 0.8, [4], ["H1", "VDD"], ["VBP"]),                               # xh_p
-        s("p", 0.5, [0.5, 0.5, 20], ["VBN", "SN1", "SN0", "VDD"], ["S", "ENB", "VSS"]),  # xsu_in xsu_en xsu_ln
         s("p", 0.5, [20] * 4, ["VDD", "SL1", "SL2", "SL3", "SL4"], ["VSS"] * 4),  # xsu_l00..03
     ])],
-    # the headroom clamp in its own well at H; the VC chain in its own well at VC
-    [dict(kind="p", tap="H", strings=[
-        s("p", 0.4, [28], ["K", "H"], ["VREF"]),                                # xh_k
+    # the VBN injector; the VC chain in its own well at VC
+    [dict(kind="p", tap="VDD", strings=[
+        s("p", 0.5, [0.5, 0.5, 20], ["VBN", "SN1", "SN0", "VDD"], ["S", "ENB", "VSS"]),  # xsu_in xsu_en xsu_ln
     ]), dict(kind="p", tap="VC", right=True, strings=[
         s("p", 0.5, [20] * 4, ["VSS", "C3", "C2", "C1", "VC"], ["VSS"] * 4),    # xmd3..0
     ])],
@@ -160,7 +161,7 @@ for nets in row_nets:
 LAST = ["T", "S", "VDD", "VREF", "VSS"]
 # the headroom trip's nA nets rise over their own devices (the rows' left ends) on short trunks:
 # each femtofarad on K slows RDY's fall by some 0.2 us (doc/failures.md)
-LOCAL = {"KB": 4.0, "TB": 5.0, "K": 6.0, "H": 20.0}
+LOCAL = {"KB": 4.0, "TB": 5.0, "K": 7.0}
 trunk_nets = sorted({n for n, c in count.items() if c > 1} | set(PORTS) - set(LAST) - set(LOCAL)) + LAST
 RIGHT = ["VC", "SL4", "KH4"]  # their devices sit at the rows' right ends: trunks on the right keep them short
 trunk_nets = [n for n in trunk_nets if n not in RIGHT]

@@ -663,3 +663,28 @@ Each failure met while designing, with its cause and fix. Newest last.
   the bench's VDS - VDSAT probes name the schematic's devices.
 - Fix: the offset sigma moved to the probe-free bench ota_vos (1.15 mV, met); the margin row stays
   on the probing bench, open with a 'tool:' reason and its schematic figure (42.8 mV least).
+
+## ldo_vref: RDY's fall after lost headroom, 4.9-6.0 us drawn (review P5, closed)
+- Seen: row vref_rdy_fall (at most 5 us on a 25 mV/us fall) 5.97 / 5.22 / 4.87 us at ss_cold / tt /
+  ff_hot on the extracted block (3.47 / 3.06 / 2.91 us schematic); see 'RDY's fall on a fast supply
+  fall is 2 us slower drawn' above.
+- Cause: two parts. (1) KB came from an inverter on K with its threshold near mid-supply, but while
+  the headroom is good K sits only 10-60 mV below VDD at any VDD (replica and clamp in triode, H
+  within 10 mV of VDD), so K had to fall some 0.7 V, discharged by the 7.5 nA sink less what the
+  clamp still passed; the inverter's two 0.5u x 2u gates were most of K's device capacitance.
+  (2) K's wiring: a hand run of the extracted netlist at ss_cold with K's 10.1 fF of wiring capacitors
+  deleted gave 1.86 us against 4.73 us.
+- Fix: KB is a minimum PMOS on K (source VDD) against a ~15 nA sink from VBN (xh_in 0.3u x 4u), so
+  KB rises once K is some 0.55 V (0.65 V at ss_cold) below VDD, and K carries 0.25 um2 of gate
+  instead of 2 um2: 2.00 / 1.64 / 1.46 us schematic. The clamp's well moved from H to VDD (H is
+  within 10 mV of VDD wherever the trip can be; the trip rose 7 mV) so that the clamp sits in the
+  logic's row beside KB's PMOS, and K spans two rows instead of four: K's wiring 10.1 -> 7.9 fF.
+  Drawn: 4.48 / 3.79 / 3.35 us at ss_cold / tt / ff_hot (signoff sim signoff/ldo.toml vref_trip
+  --corner C --samples 0, extracted); margin 83.0 / 47.0 / -0.1 mV, rising trip 1.459 / 1.382 /
+  1.302 V.
+- Attempts: a wider KB PMOS (1u and 2u x 0.5u) gained nothing drawn (4.79 / 4.89 us against 4.73 us,
+  hand runs): its gate offset its current. KB's sink at 0.3u x 8u (7.5 nA) made RDY 2.6 us later at
+  ss_cold (49.5 us; KB falls slowly when K returns at the start); at 0.3u x 2u RDY's fall lost
+  0.05 us more than at 4u for 0.4 us less start.
+- Left: the hysteresis is 38 mV at ss_cold (1.421 / 1.459 V), so the rising trip has 11 mV to its
+  1.47 V row at the nominal corner, and less on seeds (item vref_trip_rise_seeds, open).

@@ -18,12 +18,14 @@
 *   zero-VGS hv device conducts fA, so a self-biased feedback-free branch would settle in ms,
 *   not in the 30 us RDY budget.  The bias cell's current moves little, so VC is defined.
 * Matching (review A13): every matched device of the bias cell and the core is a composite of
-*   independent units of the old single device's W/L (3 x 3 for the VBP and VBN diodes, their 1:1
-*   copy and the chain's source, 2 x 2 for the 8x device and VREF's diode).  The VC-to-resistor
-*   feedback multiplies IB's mismatch, and VC moves 2.5 mV per per cent of the chain's current, so
-*   these devices set VREF's spread: sigma 27.8 mV with single devices, 6.45 mV (1.2 %) now
-*   (signoff sim signoff/ldo.toml vref --corner tt --samples 10, schematic).  The diodes keep the
-*   W/L that doc/design.md gives, so consumers still mirror with single l = 4u devices.
+*   independent units of the old single device's W/L (4 x 4 for the VBP diode, its 1:1 copy and
+*   the chain's source; 3 x 3 for the VBN diode; 2 x 2 for the 8x device and VREF's diode).  The
+*   VC-to-resistor feedback multiplies IB's mismatch, and VC moves 2.5 mV per per cent of the
+*   chain's current, so these devices set VREF's spread: an .op at tt with 1 mV on each unit's gate
+*   in turn put the VBP diode and the chain's source at 3/4 of it with 3 x 3 units.  Sigma over the
+*   ten seeds: 27.8 mV with single devices; 6.45 mV schematic, 11.83 mV extracted with 3 x 3 units;
+*   7.56 mV extracted now (signoff sim signoff/ldo.toml vref --corner tt --samples 10).  The diodes
+*   keep the W/L that doc/design.md gives, so consumers still mirror with single l = 4u devices.
 * Start-up: static.  Node S is held at VSS in power-down and by a cap_cmim; while S is low,
 *   two injectors (an always-on long PMOS with its gate at VSS as current limit, then a small
 *   switch gated by S) feed VBN and VC.  Once the cell runs a strong copy of IB pulls S to VDD,
@@ -32,32 +34,37 @@
 *   from the uic state).  The VC injector's strength trades VREF's settling at the corners: too
 *   strong overcharges VC at ff_hot and VREF comes down late; too weak leaves ss_cold slow from
 *   below (doc/failures.md).
-* Settling: VC and IB form a slow positive-feedback loop (the MOS resistor's gate sits at VC), so
-*   VREF's last per cent is slow: within 3 % 17.1 / 16.6 / 33.5 us after ENR at ss_cold / tt /
-*   ff_hot, within 1 % 56 / 35 / 52 us (ngspice on benches/blocks/vref_start.sp with a 400 us
-*   record, schematic).
-* Figures of the block (signoff sim signoff/ldo.toml vref --samples 0, and --at temp / vdd at tt,
-*   schematic): VREF 0.5572 / 0.5396 / 0.5252 V at ss_cold / tt / ff_hot; at tt 0.54063 / 0.53961 /
-*   0.53410 V at 0 / 27 / 70 C (173 ppm/C over 0-70 C: over the plan's 100, open), 0.53933 /
-*   0.53995 V at 1.5 / 2.2 V (0.16 %/V); 0.136 uA at tt; IB 48.2 / 50.3 / 51.7 nA.
+* Settling: VC and IB form a slow positive-feedback loop (the MOS resistor's gate sits at VC): with
+*   VC forced +-5 mV IB moves 1.4 % (an .op at tt, schematic), a loop gain of 0.70, and with some
+*   0.47 pF on VC the loop's mode has a 17 us time constant.  VREF within 0.05 % of its final value
+*   90.7 / 137.8 / 129.9 us after ENR at tt / ss_cold / ff_hot (signoff sim signoff/ldo_vref.toml
+*   vref_settle --corner C --samples 0, extracted).  The same mode carries any kick on the bias lines to VREF: 4 fC drawn from VBN move
+*   it 0.12 / 0.09 / 0.13 %, back within 0.05 % in 30 / 32 / 32 us (doc/failures.md).
+* Figures of the block (signoff sim signoff/ldo.toml vref --corner C --samples 0, extracted): VREF
+*   0.5567 / 0.5391 / 0.5245 V at ss_cold / tt / ff_hot, IB 48.0 / 50.1 / 51.4 nA, 0.136 uA at tt.
+*   With the 3 x 3 mirrors (the same bench with --at temp / vdd at tt, schematic): 0.54063 /
+*   0.53961 / 0.53410 V at 0 / 27 / 70 C (173 ppm/C over 0-70 C: over the plan's 100, open),
+*   0.53933 / 0.53995 V at 1.5 / 2.2 V (0.16 %/V); not rerun with 4 x 4.
 * RDY = NOR(TB, ENB, KB): the timer has run, the cell is enabled, and VDD leaves the core its headroom.
 *   Timer: a copy of IB (~11 nA) charges CT from 0 V once the cell runs; the PMOS XT_D holds TB
 *     high until T passes VDD - VSG.  That trip is higher at ff_hot (high VDD, low |VTP|) than at
 *     ss_cold, so the timer runs longest where VREF settles last and RDY rises after VREF is within
-*     3 % at every corner: RDY 43.2 / 36.4 / 37.8 us after ENR at ss_cold / tt / ff_hot (vref
-*     bench, schematic).  The plan's 30 us at ss_cold is not met: the cell alone takes 14 us to
-*     start there, and ff_hot's slow settling sets the timer's length.
+*     3 % at every corner: RDY 53.4 / 43.6 / 44.9 us after ENR at ss_cold / tt / ff_hot (signoff
+*     sim signoff/ldo.toml vref --corner C --samples 0, extracted).  The plan's 30 us at ss_cold is
+*     not met: the cell alone takes 15 us to start there (the 4 x 4 mirrors' gates on VBP), VC
+*     then comes up from below through the slow mode, and ff_hot's slow settling sets the timer.
 *   Headroom: a replica of the VC branch's current source and cascode (same units, same current)
 *     feeds node H, held by the clamp XH_K (gate at VREF) at VREF + VSG, about VC + 0.1 V, against
 *     a sink of 0.37 of the replica's current.  When VDD no longer leaves the source and cascode
 *     their saturation above H, the replica's current falls below the sink's, K falls and KB
-*     rises: RDY falls within 3.3-3.7 us and the timer is reset, so RDY rises again only a full
-*     timer after VDD is back (VREF again within 3 %).  The trip follows VC and |VTP|, the core's
-*     own headroom: falling 1.415 / 1.338 / 1.253 V, rising 1.445 / 1.366 / 1.283 V at ss_cold /
-*     tt / ff_hot, +82 / +41 / -8 mV from the VDD where VREF has fallen 0.3 % (signoff sim
-*     signoff/ldo.toml vref_trip --samples 0, schematic).  The trip moves about twice as much
-*     over the corners as the headroom does (the clamp's VSG): ff_hot's margin is open.  While KB
-*     is high a small second sink raises the trip: 29-30 mV of hysteresis.  With no bias (VDD
+*     rises: RDY falls 4.43 / 3.72 / 3.28 us after VDD crosses the trip on a 25 mV/us fall and the
+*     timer is reset, so RDY rises again only a full timer after VDD is back (VREF again within
+*     3 %).  The trip follows VC and |VTP|, the core's own headroom: falling 1.420 / 1.345 /
+*     1.265 V, rising 1.458 / 1.381 / 1.301 V at ss_cold / tt / ff_hot, +82 / +47 / -0.2 mV from
+*     the VDD where VREF has fallen 0.3 % (signoff sim signoff/ldo.toml vref_trip --corner C
+*     --samples 0, extracted).  The trip moves about twice as much over the corners as the
+*     headroom does (the clamp's VSG): ff_hot's margin is open.  While KB is high a small second
+*     sink raises the trip: 36-38 mV of hysteresis.  With no bias (VDD
 *     below about 0.5 V, or a cell that has not started) K leaks to VSS: RDY low.  RDY is low at
 *     power-on (T at 0, KB high).
 * Power-down (ENR = 0): VBN, VC, VREF, S, T pulled to VSS; VBP pulled to VDD; injectors gated.
@@ -68,24 +75,38 @@ xie_p ENB ENR VDD VDD sg13_hv_pmos w=0.5u l=0.5u  $ min size: drives six switch 
 xie_n ENB ENR VSS VSS sg13_hv_nmos w=0.5u l=0.5u  $ min size
 *
 * ---- bias cell (beta multiplier, weak inversion, MOS resistor)
-xmpb_00 nmpb_01 VBP VDD VDD sg13_hv_pmos w=2u l=4u $ VBP diode: 3 x 3 units of 2u/4u (W/L of the single 2u/4u that doc/design.md names), 9 draws for matching (A13)
+xmpb_00 nmpb_01 VBP VDD VDD sg13_hv_pmos w=2u l=4u $ VBP diode: 4 x 4 units of 2u/4u (W/L of the single 2u/4u that doc/design.md names), 16 draws: with the chain's source it set 3/4 of VREF's spread (A13)
 xmpb_01 nmpb_02 VBP nmpb_01 VDD sg13_hv_pmos w=2u l=4u $ unit of the same composite
-xmpb_02 VBP VBP nmpb_02 VDD sg13_hv_pmos w=2u l=4u $ unit of the same composite
+xmpb_02 nmpb_03 VBP nmpb_02 VDD sg13_hv_pmos w=2u l=4u $ unit of the same composite
+xmpb_03 VBP VBP nmpb_03 VDD sg13_hv_pmos w=2u l=4u $ unit of the same composite
 xmpb_10 nmpb_11 VBP VDD VDD sg13_hv_pmos w=2u l=4u $ unit of the same composite
 xmpb_11 nmpb_12 VBP nmpb_11 VDD sg13_hv_pmos w=2u l=4u $ unit of the same composite
-xmpb_12 VBP VBP nmpb_12 VDD sg13_hv_pmos w=2u l=4u $ unit of the same composite
+xmpb_12 nmpb_13 VBP nmpb_12 VDD sg13_hv_pmos w=2u l=4u $ unit of the same composite
+xmpb_13 VBP VBP nmpb_13 VDD sg13_hv_pmos w=2u l=4u $ unit of the same composite
 xmpb_20 nmpb_21 VBP VDD VDD sg13_hv_pmos w=2u l=4u $ unit of the same composite
 xmpb_21 nmpb_22 VBP nmpb_21 VDD sg13_hv_pmos w=2u l=4u $ unit of the same composite
-xmpb_22 VBP VBP nmpb_22 VDD sg13_hv_pmos w=2u l=4u $ unit of the same composite
-xmpl_00 nmpl_01 VBP VDD VDD sg13_hv_pmos w=2u l=4u $ 1:1 copy of IB into the VBN diode, 3 x 3 units as XMPB
+xmpb_22 nmpb_23 VBP nmpb_22 VDD sg13_hv_pmos w=2u l=4u $ unit of the same composite
+xmpb_23 VBP VBP nmpb_23 VDD sg13_hv_pmos w=2u l=4u $ unit of the same composite
+xmpb_30 nmpb_31 VBP VDD VDD sg13_hv_pmos w=2u l=4u $ unit of the same composite
+xmpb_31 nmpb_32 VBP nmpb_31 VDD sg13_hv_pmos w=2u l=4u $ unit of the same composite
+xmpb_32 nmpb_33 VBP nmpb_32 VDD sg13_hv_pmos w=2u l=4u $ unit of the same composite
+xmpb_33 VBP VBP nmpb_33 VDD sg13_hv_pmos w=2u l=4u $ unit of the same composite
+xmpl_00 nmpl_01 VBP VDD VDD sg13_hv_pmos w=2u l=4u $ 1:1 copy of IB into the VBN diode, 4 x 4 units as XMPB
 xmpl_01 nmpl_02 VBP nmpl_01 VDD sg13_hv_pmos w=2u l=4u $ unit of the same composite
-xmpl_02 PL VBP nmpl_02 VDD sg13_hv_pmos w=2u l=4u  $ unit of the same composite
+xmpl_02 nmpl_03 VBP nmpl_02 VDD sg13_hv_pmos w=2u l=4u $ unit of the same composite
+xmpl_03 PL VBP nmpl_03 VDD sg13_hv_pmos w=2u l=4u $ unit of the same composite
 xmpl_10 nmpl_11 VBP VDD VDD sg13_hv_pmos w=2u l=4u $ unit of the same composite
 xmpl_11 nmpl_12 VBP nmpl_11 VDD sg13_hv_pmos w=2u l=4u $ unit of the same composite
-xmpl_12 PL VBP nmpl_12 VDD sg13_hv_pmos w=2u l=4u  $ unit of the same composite
+xmpl_12 nmpl_13 VBP nmpl_12 VDD sg13_hv_pmos w=2u l=4u $ unit of the same composite
+xmpl_13 PL VBP nmpl_13 VDD sg13_hv_pmos w=2u l=4u $ unit of the same composite
 xmpl_20 nmpl_21 VBP VDD VDD sg13_hv_pmos w=2u l=4u $ unit of the same composite
 xmpl_21 nmpl_22 VBP nmpl_21 VDD sg13_hv_pmos w=2u l=4u $ unit of the same composite
-xmpl_22 PL VBP nmpl_22 VDD sg13_hv_pmos w=2u l=4u  $ unit of the same composite
+xmpl_22 nmpl_23 VBP nmpl_22 VDD sg13_hv_pmos w=2u l=4u $ unit of the same composite
+xmpl_23 PL VBP nmpl_23 VDD sg13_hv_pmos w=2u l=4u $ unit of the same composite
+xmpl_30 nmpl_31 VBP VDD VDD sg13_hv_pmos w=2u l=4u $ unit of the same composite
+xmpl_31 nmpl_32 VBP nmpl_31 VDD sg13_hv_pmos w=2u l=4u $ unit of the same composite
+xmpl_32 nmpl_33 VBP nmpl_32 VDD sg13_hv_pmos w=2u l=4u $ unit of the same composite
+xmpl_33 PL VBP nmpl_33 VDD sg13_hv_pmos w=2u l=4u $ unit of the same composite
 xmplc VBN VBP PL VDD sg13_hv_pmos w=8u l=1u       $ cascode, gate at VBP: wide so VSG < VSG(MPB), leaves MPL ~0.15 V; line 1.6 -> 0.3 %/V
 xmnb_00 nmnb_01 VBN VSS VSS sg13_hv_nmos w=1u l=4u $ VBN diode: 3 x 3 units of 1u/4u (W/L of the 1u/4u of doc/design.md), 9 draws for matching
 xmnb_01 nmnb_02 VBN nmnb_01 VSS sg13_hv_nmos w=1u l=4u $ unit of the same composite
@@ -105,15 +126,22 @@ xmr0 X VC R1 VSS sg13_hv_nmos w=0.5u l=20u        $ MOS resistor, triode (Vov ~0
 xmr1 R1 VC VSS VSS sg13_hv_nmos w=0.5u l=20u      $ second half of the resistor
 *
 * ---- core, left branch: control voltage VC
-xmpc_00 nmpc_01 VBP VDD VDD sg13_hv_pmos w=0.8u l=4u $ 0.4 IB (~21 nA) for the chain near its zero TC; 3 x 3 units of 0.8u/4u: its mismatch moves VC
+xmpc_00 nmpc_01 VBP VDD VDD sg13_hv_pmos w=0.8u l=4u $ 0.4 IB (~21 nA) for the chain near its zero TC; 4 x 4 units of 0.8u/4u: its mismatch against XMPB moves VC (A13)
 xmpc_01 nmpc_02 VBP nmpc_01 VDD sg13_hv_pmos w=0.8u l=4u $ unit of the same composite
-xmpc_02 PC VBP nmpc_02 VDD sg13_hv_pmos w=0.8u l=4u $ unit of the same composite
+xmpc_02 nmpc_03 VBP nmpc_02 VDD sg13_hv_pmos w=0.8u l=4u $ unit of the same composite
+xmpc_03 PC VBP nmpc_03 VDD sg13_hv_pmos w=0.8u l=4u $ unit of the same composite
 xmpc_10 nmpc_11 VBP VDD VDD sg13_hv_pmos w=0.8u l=4u $ unit of the same composite
 xmpc_11 nmpc_12 VBP nmpc_11 VDD sg13_hv_pmos w=0.8u l=4u $ unit of the same composite
-xmpc_12 PC VBP nmpc_12 VDD sg13_hv_pmos w=0.8u l=4u $ unit of the same composite
+xmpc_12 nmpc_13 VBP nmpc_12 VDD sg13_hv_pmos w=0.8u l=4u $ unit of the same composite
+xmpc_13 PC VBP nmpc_13 VDD sg13_hv_pmos w=0.8u l=4u $ unit of the same composite
 xmpc_20 nmpc_21 VBP VDD VDD sg13_hv_pmos w=0.8u l=4u $ unit of the same composite
 xmpc_21 nmpc_22 VBP nmpc_21 VDD sg13_hv_pmos w=0.8u l=4u $ unit of the same composite
-xmpc_22 PC VBP nmpc_22 VDD sg13_hv_pmos w=0.8u l=4u $ unit of the same composite
+xmpc_22 nmpc_23 VBP nmpc_22 VDD sg13_hv_pmos w=0.8u l=4u $ unit of the same composite
+xmpc_23 PC VBP nmpc_23 VDD sg13_hv_pmos w=0.8u l=4u $ unit of the same composite
+xmpc_30 nmpc_31 VBP VDD VDD sg13_hv_pmos w=0.8u l=4u $ unit of the same composite
+xmpc_31 nmpc_32 VBP nmpc_31 VDD sg13_hv_pmos w=0.8u l=4u $ unit of the same composite
+xmpc_32 nmpc_33 VBP nmpc_32 VDD sg13_hv_pmos w=0.8u l=4u $ unit of the same composite
+xmpc_33 PC VBP nmpc_33 VDD sg13_hv_pmos w=0.8u l=4u $ unit of the same composite
 xmpcc VC VBP PC VDD sg13_hv_pmos w=8u l=1u        $ cascode as MPLC; VDD - VC = 0.3 V at ss_cold is just enough
 xmd0 VC VSS C1 VC sg13_hv_pmos w=0.5u l=20u       $ diode chain (gate at VSS), l = 4 x 20u: long so VC ~1.15 V with TC ~ -0.4 mV/C
 xmd1 C1 VSS C2 VC sg13_hv_pmos w=0.5u l=20u       $ chain, one well at VC

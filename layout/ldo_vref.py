@@ -19,11 +19,11 @@ hand-set rules, straight segments only:
 Floorplan (bottom to top): switches + bias cell; timer/headroom sinks + core; K's leak, KB's sink,
 hysteresis sink + the VC limiter's end; logic PMOS, KB's PMOS and the headroom clamp beside it,
 replica, VC injector's limiters; the VBN injector + the VC chain's well at VC; PMOS mirrors.  The logic sits at the rows' left ends, beside
-the trunks, so the nA nets stay short (doc/failures.md).  The two MIM capacitors sit over the
+the trunks, so the nA nets stay short (doc/failures.md); PMOS mirrors in two rows.  The two MIM capacitors sit over the
 lower rows: their bottom plates (Metal5, VSS) shield the devices.
 Matching: the bias cell's 8:1 pair as A B A B A strings (VBN diode, 8x device: one centroid in x
-and y, rows centred on one line); VREF's diode on both sides of M1 (MD M1 MD); the 3 x 3 PMOS
-composites (VBP diode, its copy, the chain's source) as A B C C A B B C A; the VC chain one string
+and y, rows centred on one line); VREF's diode on both sides of M1 (MD M1 MD); the PMOS
+composites (VBP diode, its copy, the chain's source: 4 x 4 units) as A B C C B A over C A B B A C; the VC chain one string
 in its own well at VC.
 """
 import os
@@ -76,9 +76,9 @@ MN2 = s("n", 8.0, [4] * 2, ["X", None, "XC"], ["VBN"] * 2)                  # xm
 MN2R = s("n", 8.0, [4] * 2, ["XC", None, "X"], ["VBN"] * 2)                 # the same, mirrored
 MD = s("n", 0.5, [4] * 2, ["VSS", None, "VREF"], ["VREF"] * 2)              # xmd_k0..k1: VREF diode
 MDR = s("n", 0.5, [4] * 2, ["VREF", None, "VSS"], ["VREF"] * 2)
-MPB = s("p", 2.0, [4] * 3, ["VDD", None, None, "VBP"], ["VBP"] * 3)          # xmpb_k0..k2: VBP diode
-MPL = s("p", 2.0, [4] * 3, ["VDD", None, None, "PL"], ["VBP"] * 3)           # xmpl_k0..k2: its copy
-MPC = s("p", 0.8, [4] * 3, ["VDD", None, None, "PC"], ["VBP"] * 3)           # xmpc_k0..k2: chain source
+MPB = s("p", 2.0, [4] * 4, ["VDD", None, None, None, "VBP"], ["VBP"] * 4)    # xmpb_k0..k3: VBP diode
+MPL = s("p", 2.0, [4] * 4, ["VDD", None, None, None, "PL"], ["VBP"] * 4)     # xmpl_k0..k3: its copy
+MPC = s("p", 0.8, [4] * 4, ["VDD", None, None, None, "PC"], ["VBP"] * 4)     # xmpc_k0..k3: chain source
 ROWS = [
     # bias cell: MN2's two strings between the VBN diode's three (A B A B A: one centroid); the
     # switches of the timer, start-up and power-down first, next to the trunks (short nA nets)
@@ -126,10 +126,14 @@ ROWS = [
     ]), dict(kind="p", tap="VC", right=True, strings=[
         s("p", 0.5, [20] * 4, ["VSS", "C3", "C2", "C1", "VC"], ["VSS"] * 4),    # xmd3..0
     ])],
-    # PMOS mirrors: VBP diode (A), its copy (B), the chain's source (C) as A B C C A B B C A
+    # PMOS mirrors: VBP diode (A), its copy (B), the chain's source (C), four strings each in two
+    # rows, A B C C B A over C A B B A C: each composite has one centroid with the others
     [dict(kind="p", tap="VDD", strings=[
-        MPB, MPL, MPC, MPC, MPB, MPL, MPL, MPC, MPB,
+        MPB, MPL, MPC, MPC, MPL, MPB,
         s("p", 8.0, [1], ["PL", "VBN"], ["VBP"]),                               # xmplc
+    ])],
+    [dict(kind="p", tap="VDD", strings=[
+        MPC, MPB, MPL, MPL, MPB, MPC,
         s("p", 8.0, [1], ["PC", "VC"], ["VBP"]),                                # xmpcc
     ])],
 ]

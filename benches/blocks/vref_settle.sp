@@ -29,7 +29,7 @@ Ikick vbn 0 pwl(0 0 500u 0 500.1u 2n 502u 2n 502.1u 0)
 .control
 set num_threads=1
 save v(vdd) v(vref) v(enr)
-tran 50n 800u 0 500n
+tran 50n 800u 0 200n
 let hv = v(vdd)/2
 meas tran t_en when v(enr)=hv rise=1
 meas tran vfin avg v(vref) from=400u to=500u

@@ -688,3 +688,47 @@ Each failure met while designing, with its cause and fix. Newest last.
   0.05 us more than at 4u for 0.4 us less start.
 - Left: the hysteresis is 38 mV at ss_cold (1.421 / 1.459 V), so the rising trip has 11 mV to its
   1.47 V row at the nominal corner, and less on seeds (item vref_trip_rise_seeds, open).
+
+## ldo_vref: VREF moving at 0.54-0.74 ms in the whole macro is a kick on the bias lines, not the start (open)
+- Seen: CI 5761da8: the model bench's transistors' wake at tt reads VREF moving 0.43 % in the 200 us
+  before 0.74 ms (EN at 40 us), and five ss_cold trim seeds read 0.05-0.54 % in the 50 us before 0.75 ms.
+- Cause: the reference alone settles early: VREF within 0.05 % of its final value for good 104 / 105 /
+  121 us after ENR at tt / ss_cold / ff_hot, extracted (new bench benches/blocks/vref_settle.sp;
+  86 / 101 / 105 us on the schematic with a hand run of vref_start.sp to 1.2 ms). In the whole macro
+  at tt (signoff sim signoff/ldo.toml wake --corner tt --samples 0, and a hand run of its deck to
+  0.6 ms with VBN, VBP and VC saved) VREF is within 0.02 % by 260 us after EN, then dips 0.76 % at
+  486 us after EN and recovers with a 17 us time constant: at 474 us the amplifier's boost level
+  BLVL steps from 1.25 V to VDD (the decay's end), VBN dips 3.5 mV, VBP rises 2.8 mV and VC falls
+  8.5 mV. The model bench's window holds that dip. The kick reaches VREF through the bias cell's
+  VC-IB loop: with VC forced +-5 mV (schematic .op at tt) IB moves 1.4 %, and VC moves 0.25 V per
+  unit of ln(I) of the chain, so the loop gain is 0.70 and VC's net conductance 28 nS; with the
+  measured 17 us mode that puts 0.47 pF on VC. The ss_cold trim seeds were not rerun here.
+- Fix: open. The vref_settle bench now prints the reference's share: a 4 fC kick drawn from VBN moves
+  VREF 0.13 / 0.10 / 0.13 % and it is back within 0.05 % in 29 / 32 / 31 us (tt / ss_cold / ff_hot,
+  extracted, before the 4 x 4 composites). Ways on: the boost's end without a step on the bias lines
+  (ldo_ota); less loop gain from VC to the MOS resistor (a poly resistor in series with it, which
+  also cuts the loop's share of VREF's spread); the consumers' VBN and VBP from output branches off
+  the loop (+50 nA each against the 0.2 uA budget's 64 nA left at tt); less capacitance on VC.
+
+## ldo_vref drawn: VREF's spread over the ten seeds, 11.83 mV (A13, closed)
+- Seen: see 'VREF's spread over the ten seeds reads 11.8 mV' above (row vref_sigma, at most 10.74 mV).
+- Cause: an .op at tt (schematic) with 1 mV put on each unit's gate in turn, weighted by 1/sqrt(WL)
+  of each unit, gave the shares of VREF's spread from threshold mismatch: VBP diode (xmpb) 38 %,
+  the chain's source (xmpc) 36 %, VBN diode (xmnb) 13 %, the 1:1 copy (xmpl) 4.5 %, the 8x device
+  3.5 %, VREF's diode and the chain 2.7 %, the MOS resistor 1.6 %. The two PMOS on VBP set the
+  chain's current against IB, and the VC-IB loop (gain 0.70) multiplies it.
+- Fix: the VBP diode, its copy and the chain's source as 4 x 4 units (same unit, same W/L) in two
+  rows of A B C C B A over C A B B A C: sigma 7.56 mV extracted over the same ten seeds (signoff sim
+  signoff/ldo.toml vref --corner tt --samples 10). VREF at tt moved from 0.53962 to 0.53905 V.
+- Cost: 134 um2 more gate on VBP: the cell starts some 2 us later at ss_cold, VC then comes up from
+  further below through the slow mode, and ENR to RDY grew 46.8 -> 53.4 us at ss_cold (38.7 -> 43.6
+  at tt, 41.2 -> 44.9 at ff_hot; row vref_rdy, 30 us, missed before and after); VREF within 0.05 %
+  137.8 us after ENR at ss_cold (104.8 us before). The block grew from 168.7 x 100.3 to 170.7 x
+  115.2 um.
+
+## vref_settle bench: 'timestep too small' on the supply ramp at ff_hot
+- Seen: signoff run signoff/ldo_vref.toml with the 4 x 4 mirrors: vref_settle at ff_hot stopped at
+  6.2 us (node enr) with a maximum step of 0.5 us.
+- Cause: not isolated; the same deck ran with a maximum step of 0.2 us (the trip bench's) and with
+  none (the vref bench's), both giving 129.9 us.
+- Fix: maximum step 0.2 us.

@@ -719,7 +719,8 @@ Each failure met while designing, with its cause and fix. Newest last.
   chain's current against IB, and the VC-IB loop (gain 0.70) multiplies it.
 - Fix: the VBP diode, its copy and the chain's source as 4 x 4 units (same unit, same W/L) in two
   rows of A B C C B A over C A B B A C: sigma 7.56 mV extracted over the same ten seeds (signoff sim
-  signoff/ldo.toml vref --corner tt --samples 10). VREF at tt moved from 0.53962 to 0.53905 V.
+  signoff/ldo.toml vref --corner tt --samples 10), 7.45 mV over thirty (--samples 30 --seed 1,
+  10.5 mV before). VREF at tt moved from 0.53962 to 0.53905 V.
 - Cost: 134 um2 more gate on VBP: the cell starts some 2 us later at ss_cold, VC then comes up from
   further below through the slow mode, and ENR to RDY grew 46.8 -> 53.4 us at ss_cold (38.7 -> 43.6
   at tt, 41.2 -> 44.9 at ff_hot; row vref_rdy, 30 us, missed before and after); VREF within 0.05 %
@@ -732,3 +733,18 @@ Each failure met while designing, with its cause and fix. Newest last.
 - Cause: not isolated; the same deck ran with a maximum step of 0.2 us (the trip bench's) and with
   none (the vref bench's), both giving 129.9 us.
 - Fix: maximum step 0.2 us.
+
+## ldo_vref: ENR to RDY 53.4 us at ss_cold against 30 us (open)
+- Seen: row vref_rdy: 47.5 us drawn at 5761da8, 46.8 us with this round's KB, 53.4 us with the 4 x 4
+  mirrors (signoff sim signoff/ldo.toml vref --corner ss_cold --samples 0, extracted).
+- Cause (hand run of vref_start.sp to 120 us on the extracted block at ss_cold): the VC injector
+  lifts VC to 1.0 V in 5 us, but IB through the MOS resistor then takes until 15.4 us to pull VBP
+  (0.5 pF of consumers and some 0.5 pF of mirror gates) far enough for S to rise; K rises at 20.4
+  us, so the timer starts there. Once S has ended the injection VC drops to 1.07 V (final 1.19 V)
+  while VBP is still high, and comes up only through the 17 us mode of the VC-IB loop: VREF is
+  3.8 % low at 40 us and within 3 % for good only at 52.4 us. RDY at 53.4 us is thus only just
+  after VREF's 3 %; at ff_hot VREF's overshoot sets the timer's length the same way.
+- Fix: open. A shorter timer needs VREF within 3 % in some 20 us at ss_cold and ff_hot alike: the
+  VC-IB loop's gain (0.70) or VC's 0.47 pF must come down (both also carry the bias lines' kicks,
+  see above), and VBP must be pulled down at the start while S is low and VC is up. Not tried in
+  this round.

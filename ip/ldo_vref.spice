@@ -38,8 +38,9 @@
 *   VC forced +-5 mV IB moves 1.4 % (an .op at tt, schematic), a loop gain of 0.70, and with some
 *   0.47 pF on VC the loop's mode has a 17 us time constant.  VREF within 0.05 % of its final value
 *   90.7 / 137.8 / 129.9 us after ENR at tt / ss_cold / ff_hot (signoff sim signoff/ldo_vref.toml
-*   vref_settle --corner C --samples 0, extracted).  The same mode carries any kick on the bias lines to VREF: 4 fC drawn from VBN move
-*   it 0.12 / 0.09 / 0.13 %, back within 0.05 % in 30 / 32 / 32 us (doc/failures.md).
+*   vref_settle --corner C --samples 0, extracted).  The same mode carries any kick on the bias
+*   lines to VREF: 4 fC drawn from VBN move it 0.12 / 0.09 / 0.13 %, back within 0.05 % in
+*   30 / 32 / 32 us (same runs; doc/failures.md).
 * Figures of the block (signoff sim signoff/ldo.toml vref --corner C --samples 0, extracted): VREF
 *   0.5567 / 0.5391 / 0.5245 V at ss_cold / tt / ff_hot, IB 48.0 / 50.1 / 51.4 nA, 0.136 uA at tt.
 *   With the 3 x 3 mirrors (the same bench with --at temp / vdd at tt, schematic): 0.54063 /
@@ -214,9 +215,10 @@ xh_l K VSS VSS VSS sg13_hv_nmos w=0.5u l=0.5u     $ off-state leak: K low (headr
 * 10-60 mV below VDD at any VDD (the replica and clamp in triode), so KB rises once K is VSG(15 nA)
 * below VDD, about 0.55 V (0.65 V at ss_cold), where the old inverter waited for mid-supply; and K
 * carries 0.25 um2 of gate instead of the inverter's 2 um2.  RDY's fall on a 25 mV/us supply fall:
-* 3.4 / 1.6 / 1.5 us before 5.97 / 5.22 / 4.87 us drawn at ss_cold / tt / ff_hot (doc/failures.md)
+* 4.43 / 3.72 / 3.28 us drawn at ss_cold / tt / ff_hot, 5.97 / 5.22 / 4.87 us with the inverter
+* (signoff sim signoff/ldo.toml vref_trip --corner C --samples 0, extracted; doc/failures.md)
 xh_ip KB K VDD VDD sg13_hv_pmos w=0.5u l=0.5u     $ min size: least gate on K (a wider one gained nothing drawn: its gate offset its current)
-xh_in KB VBN VSS VSS sg13_hv_nmos w=0.3u l=4u     $ KB's pull-down, ~15 nA: KB falls within ~1.5 us once K is back (l=8u: RDY 2.6 us later at ss_cold)
+xh_in KB VBN VSS VSS sg13_hv_nmos w=0.3u l=4u     $ KB's pull-down, ~15 nA: at 7.5 nA (l=8u) KB fell slowly as K came up at the start: RDY 2.6 us later at ss_cold
 * ---- RDY = NOR(TB, ENB, KB)
 xr_p1 RN TB VDD VDD sg13_hv_pmos w=1.5u l=0.5u    $ three series PMOS, wider to keep the trip central
 xr_p2 RN2 ENB RN VDD sg13_hv_pmos w=1.5u l=0.5u   $ series PMOS

@@ -676,12 +676,13 @@ Each failure met while designing, with its cause and fix. Newest last.
   deleted gave 1.86 us against 4.73 us.
 - Fix: KB is a minimum PMOS on K (source VDD) against a ~15 nA sink from VBN (xh_in 0.3u x 4u), so
   KB rises once K is some 0.55 V (0.65 V at ss_cold) below VDD, and K carries 0.25 um2 of gate
-  instead of 2 um2: 2.00 / 1.64 / 1.46 us schematic. The clamp's well moved from H to VDD (H is
+  instead of 2 um2: 2.00 / 1.64 / 1.46 us schematic (with the sink at 0.3u x 8u). The clamp's well moved from H to VDD (H is
   within 10 mV of VDD wherever the trip can be; the trip rose 7 mV) so that the clamp sits in the
   logic's row beside KB's PMOS, and K spans two rows instead of four: K's wiring 10.1 -> 7.9 fF.
   Drawn: 4.48 / 3.79 / 3.35 us at ss_cold / tt / ff_hot (signoff sim signoff/ldo.toml vref_trip
   --corner C --samples 0, extracted); margin 83.0 / 47.0 / -0.1 mV, rising trip 1.459 / 1.382 /
-  1.302 V.
+  1.302 V. With the 4 x 4 mirrors (below): 4.43 / 3.72 / 3.28 us; on the ten ss_cold seeds the
+  margin is 71.6-101.4 mV and the rising trip 1.419-1.483 V, four seeds above 1.47 V (--samples 10).
 - Attempts: a wider KB PMOS (1u and 2u x 0.5u) gained nothing drawn (4.79 / 4.89 us against 4.73 us,
   hand runs): its gate offset its current. KB's sink at 0.3u x 8u (7.5 nA) made RDY 2.6 us later at
   ss_cold (49.5 us; KB falls slowly when K returns at the start); at 0.3u x 2u RDY's fall lost

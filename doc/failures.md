@@ -749,3 +749,14 @@ Each failure met while designing, with its cause and fix. Newest last.
   VC-IB loop's gain (0.70) or VC's 0.47 pF must come down (both also carry the bias lines' kicks,
   see above), and VBP must be pulled down at the start while S is low and VC is up. Not tried in
   this round.
+
+## ldo_vref: the headroom inverter drew some 0.1 uA in power-down at ff_hot (found, closed by the KB stage)
+- Seen: benches/blocks/vref_pd.sp at ff_hot (ff, 2.2 V, 70 C), schematic, by hand: 109.8 nA with the
+  block of f015e39, 0.94 nA with this round's KB stage; the macro's pd bench at ff_hot now reads
+  1.20 nA (signoff sim signoff/ldo.toml pd --corner ff_hot --samples 0, extracted reference), where
+  the datasheet of 5761da8 gives 72.2 nA (limit 100 nA).
+- Cause: in power-down the replica, the clamp and the sinks are all off, and K floats between the
+  replica's and the sinks' leakage; at ff_hot it sat near mid-supply, where the old CMOS inverter on
+  K conducted through both devices.
+- Fix: KB's pull-down is now a sink from VBN, which is at VSS in power-down: a K at any level draws
+  nothing.

@@ -697,3 +697,100 @@ Each failure met while designing, with its cause and fix. Newest last.
   about 1.6 mV a pair, and the mirror adds as much again in weak inversion.
 - Fix (attempt 1): pairs at 64 um2 each (32u/2u, 16u/4u), mirrors at 144 / 108 um2 (6u/24u, 6u/18u,
   the hysteresis legs at the same lengths): 1.59 and 1.73 mV (same bench).
+
+## ldo_vref: RDY's fall after lost headroom, 4.9-6.0 us drawn (review P5, closed)
+- Seen: row vref_rdy_fall (at most 5 us on a 25 mV/us fall) 5.97 / 5.22 / 4.87 us at ss_cold / tt /
+  ff_hot on the extracted block (3.47 / 3.06 / 2.91 us schematic); see 'RDY's fall on a fast supply
+  fall is 2 us slower drawn' above.
+- Cause: two parts. (1) KB came from an inverter on K with its threshold near mid-supply, but while
+  the headroom is good K sits only 10-60 mV below VDD at any VDD (replica and clamp in triode, H
+  within 10 mV of VDD), so K had to fall some 0.7 V, discharged by the 7.5 nA sink less what the
+  clamp still passed; the inverter's two 0.5u x 2u gates were most of K's device capacitance.
+  (2) K's wiring: a hand run of the extracted netlist at ss_cold with K's 10.1 fF of wiring capacitors
+  deleted gave 1.86 us against 4.73 us.
+- Fix: KB is a minimum PMOS on K (source VDD) against a ~15 nA sink from VBN (xh_in 0.3u x 4u), so
+  KB rises once K is some 0.55 V (0.65 V at ss_cold) below VDD, and K carries 0.25 um2 of gate
+  instead of 2 um2: 2.00 / 1.64 / 1.46 us schematic (with the sink at 0.3u x 8u). The clamp's well moved from H to VDD (H is
+  within 10 mV of VDD wherever the trip can be; the trip rose 7 mV) so that the clamp sits in the
+  logic's row beside KB's PMOS, and K spans two rows instead of four: K's wiring 10.1 -> 7.9 fF.
+  Drawn: 4.48 / 3.79 / 3.35 us at ss_cold / tt / ff_hot (signoff sim signoff/ldo.toml vref_trip
+  --corner C --samples 0, extracted); margin 83.0 / 47.0 / -0.1 mV, rising trip 1.459 / 1.382 /
+  1.302 V. With the 4 x 4 mirrors (below): 4.43 / 3.72 / 3.28 us; on the ten ss_cold seeds the
+  margin is 71.6-101.4 mV and the rising trip 1.419-1.483 V, four seeds above 1.47 V (--samples 10).
+- Attempts: a wider KB PMOS (1u and 2u x 0.5u) gained nothing drawn (4.79 / 4.89 us against 4.73 us,
+  hand runs): its gate offset its current. KB's sink at 0.3u x 8u (7.5 nA) made RDY 2.6 us later at
+  ss_cold (49.5 us; KB falls slowly when K returns at the start); at 0.3u x 2u RDY's fall lost
+  0.05 us more than at 4u for 0.4 us less start.
+- Left: the hysteresis is 38 mV at ss_cold (1.421 / 1.459 V), so the rising trip has 11 mV to its
+  1.47 V row at the nominal corner, and less on seeds (item vref_trip_rise_seeds, open).
+
+## ldo_vref: VREF moving at 0.54-0.74 ms in the whole macro is a kick on the bias lines, not the start (open)
+- Seen: CI 5761da8: the model bench's transistors' wake at tt reads VREF moving 0.43 % in the 200 us
+  before 0.74 ms (EN at 40 us), and five ss_cold trim seeds read 0.05-0.54 % in the 50 us before 0.75 ms.
+- Cause: the reference alone settles early: VREF within 0.05 % of its final value for good 104 / 105 /
+  121 us after ENR at tt / ss_cold / ff_hot, extracted (new bench benches/blocks/vref_settle.sp;
+  86 / 101 / 105 us on the schematic with a hand run of vref_start.sp to 1.2 ms). In the whole macro
+  at tt (signoff sim signoff/ldo.toml wake --corner tt --samples 0, and a hand run of its deck to
+  0.6 ms with VBN, VBP and VC saved) VREF is within 0.02 % by 260 us after EN, then dips 0.76 % at
+  486 us after EN and recovers with a 17 us time constant: at 474 us the amplifier's boost level
+  BLVL steps from 1.25 V to VDD (the decay's end), VBN dips 3.5 mV, VBP rises 2.8 mV and VC falls
+  8.5 mV. The model bench's window holds that dip. The kick reaches VREF through the bias cell's
+  VC-IB loop: with VC forced +-5 mV (schematic .op at tt) IB moves 1.4 %, and VC moves 0.25 V per
+  unit of ln(I) of the chain, so the loop gain is 0.70 and VC's net conductance 28 nS; with the
+  measured 17 us mode that puts 0.47 pF on VC. The ss_cold trim seeds were not rerun here.
+- Fix: open. The vref_settle bench now prints the reference's share: a 4 fC kick drawn from VBN moves
+  VREF 0.13 / 0.10 / 0.13 % and it is back within 0.05 % in 29 / 32 / 31 us (tt / ss_cold / ff_hot,
+  extracted, before the 4 x 4 composites). Ways on: the boost's end without a step on the bias lines
+  (ldo_ota); less loop gain from VC to the MOS resistor (a poly resistor in series with it, which
+  also cuts the loop's share of VREF's spread); the consumers' VBN and VBP from output branches off
+  the loop (+50 nA each against the 0.2 uA budget's 64 nA left at tt); less capacitance on VC.
+
+## ldo_vref drawn: VREF's spread over the ten seeds, 11.83 mV (A13, closed)
+- Seen: see 'VREF's spread over the ten seeds reads 11.8 mV' above (row vref_sigma, at most 10.74 mV).
+- Cause: an .op at tt (schematic) with 1 mV put on each unit's gate in turn, weighted by 1/sqrt(WL)
+  of each unit, gave the shares of VREF's spread from threshold mismatch: VBP diode (xmpb) 38 %,
+  the chain's source (xmpc) 36 %, VBN diode (xmnb) 13 %, the 1:1 copy (xmpl) 4.5 %, the 8x device
+  3.5 %, VREF's diode and the chain 2.7 %, the MOS resistor 1.6 %. The two PMOS on VBP set the
+  chain's current against IB, and the VC-IB loop (gain 0.70) multiplies it.
+- Fix: the VBP diode, its copy and the chain's source as 4 x 4 units (same unit, same W/L) in two
+  rows of A B C C B A over C A B B A C: sigma 7.56 mV extracted over the same ten seeds (signoff sim
+  signoff/ldo.toml vref --corner tt --samples 10), 7.45 mV over thirty (--samples 30 --seed 1,
+  10.5 mV before). VREF at tt moved from 0.53962 to 0.53905 V.
+- Cost: 134 um2 more gate on VBP: the cell starts some 2 us later at ss_cold, VC then comes up from
+  further below through the slow mode, and ENR to RDY grew 46.8 -> 53.4 us at ss_cold (38.7 -> 43.6
+  at tt, 41.2 -> 44.9 at ff_hot; row vref_rdy, 30 us, missed before and after); VREF within 0.05 %
+  137.8 us after ENR at ss_cold (104.8 us before). The block grew from 168.7 x 100.3 to 170.7 x
+  115.2 um.
+
+## vref_settle bench: 'timestep too small' on the supply ramp at ff_hot
+- Seen: signoff run signoff/ldo_vref.toml with the 4 x 4 mirrors: vref_settle at ff_hot stopped at
+  6.2 us (node enr) with a maximum step of 0.5 us.
+- Cause: not isolated; the same deck ran with a maximum step of 0.2 us (the trip bench's) and with
+  none (the vref bench's), both giving 129.9 us.
+- Fix: maximum step 0.2 us.
+
+## ldo_vref: ENR to RDY 53.4 us at ss_cold against 30 us (open)
+- Seen: row vref_rdy: 47.5 us drawn at 5761da8, 46.8 us with this round's KB, 53.4 us with the 4 x 4
+  mirrors (signoff sim signoff/ldo.toml vref --corner ss_cold --samples 0, extracted).
+- Cause (hand run of vref_start.sp to 120 us on the extracted block at ss_cold): the VC injector
+  lifts VC to 1.0 V in 5 us, but IB through the MOS resistor then takes until 15.4 us to pull VBP
+  (0.5 pF of consumers and some 0.5 pF of mirror gates) far enough for S to rise; K rises at 20.4
+  us, so the timer starts there. Once S has ended the injection VC drops to 1.07 V (final 1.19 V)
+  while VBP is still high, and comes up only through the 17 us mode of the VC-IB loop: VREF is
+  3.8 % low at 40 us and within 3 % for good only at 52.4 us. RDY at 53.4 us is thus only just
+  after VREF's 3 %; at ff_hot VREF's overshoot sets the timer's length the same way.
+- Fix: open. A shorter timer needs VREF within 3 % in some 20 us at ss_cold and ff_hot alike: the
+  VC-IB loop's gain (0.70) or VC's 0.47 pF must come down (both also carry the bias lines' kicks,
+  see above), and VBP must be pulled down at the start while S is low and VC is up. Not tried in
+  this round.
+
+## ldo_vref: the headroom inverter drew some 0.1 uA in power-down at ff_hot (found, closed by the KB stage)
+- Seen: benches/blocks/vref_pd.sp at ff_hot (ff, 2.2 V, 70 C), schematic, by hand: 109.8 nA with the
+  block of f015e39, 0.94 nA with this round's KB stage; the macro's pd bench at ff_hot now reads
+  1.20 nA (signoff sim signoff/ldo.toml pd --corner ff_hot --samples 0, extracted reference), where
+  the datasheet of 5761da8 gives 72.2 nA (limit 100 nA).
+- Cause: in power-down the replica, the clamp and the sinks are all off, and K floats between the
+  replica's and the sinks' leakage; at ff_hot it sat near mid-supply, where the old CMOS inverter on
+  K conducted through both devices.
+- Fix: KB's pull-down is now a sink from VBN, which is at VSS in power-down: a K at any level draws
+  nothing.

@@ -53,12 +53,13 @@ xmp_bo  VBPL ENA  VDD VDD sg13_hv_pmos w=0.5u l=0.5u ; ENA = 0: VBPL to VDD, eve
 
 * ---- CMP: INP against INN -----------------------------------------------------------------------
 xmp_mt  tm   VBPL VDD VDD sg13_hv_pmos w=4u l=4u    ; tail 20 nA (10 nA a side: weak inversion)
-xmp_m1  o1m  INP  tm  tm  sg13_hv_pmos w=16u l=2u   ; input pair, 32 um2 each (about 1 mV sigma), W/L 8
-xmp_m2  am   INN  tm  tm  sg13_hv_pmos w=16u l=2u   ; for weak inversion; bulk at the tail node
-xmn_m3  am   am   VSS VSS sg13_hv_nmos w=4u l=16u   ; mirror diode (INN side): 64 um2, so the mirror adds about
-*                                                    1 mV at the input, not the 3 mV of a 1u/4u pair (review A4)
-xmn_m4  o1m  am   VSS VSS sg13_hv_nmos w=4u l=16u   ; mirror output: 1:1 gives the 95 % trip
-xmn_m5b o1m  am   hm  VSS sg13_hv_nmos w=2u l=16u   ; +50 % mirror width: trip about 18 mV (3 %) lower
+xmp_m1  o1m  INP  tm  tm  sg13_hv_pmos w=32u l=2u   ; input pair, 64 um2 each, W/L 16 for weak inversion: at 32 um2 each
+xmp_m2  am   INN  tm  tm  sg13_hv_pmos w=32u l=2u   ; with the 64 um2 mirror the trip's sigma was 2.36 mV over ten seeds (A4: 2 mV); bulk at the tail
+xmn_m3  am   am   VSS VSS sg13_hv_nmos w=6u l=24u   ; mirror diode (INN side): 144 um2, so the mirror adds about
+*                                                    1 mV at the input, not the 3 mV of a 1u/4u pair (review A4);
+*                                                    pair and mirror at this area: 1.59 mV sigma (pgood_vos, tt)
+xmn_m4  o1m  am   VSS VSS sg13_hv_nmos w=6u l=24u   ; mirror output: 1:1 gives the 95 % trip
+xmn_m5b o1m  am   hm  VSS sg13_hv_nmos w=3u l=24u   ; +50 % mirror width: trip about 18 mV (3 %) lower
 xmn_m4b hm   CMP  VSS VSS sg13_hv_nmos w=0.5u l=0.5u ; hysteresis switch at the source, on while CMP = 1:
 *                                                    on the drain side its gate charge kicked o1m
 *                                                    against the switching and the loop ringed
@@ -163,11 +164,11 @@ xc_vt   VTAP VSS  cap_cmim w=15u l=15u              ; 0.34 pF: the 10 MOhm tap w
 *                                                    the comparator oscillated at its trip; tau 3.3 us
 * VDD comparator: same structure as CMP, VTAP on the output side, 10 nA tail.
 xmp_vt  tv   VBPL VDD VDD sg13_hv_pmos w=2u l=4u    ; tail 10 nA
-xmp_v1  o1v  VTAP tv  tv  sg13_hv_pmos w=8u l=4u    ; input pair, 32 um2 each (about 1 mV sigma, review A4)
-xmp_v2  av   INN  tv  tv  sg13_hv_pmos w=8u l=4u
-xmn_v3  av   av   VSS VSS sg13_hv_nmos w=4u l=12u   ; mirror diode, 48 um2 (was 1.5u/4u, same W/L)
-xmn_v4  o1v  av   VSS VSS sg13_hv_nmos w=4u l=12u   ; mirror output 1:1: rising trip at VTAP = VREF
-xmn_v5b o1v  av   hv  VSS sg13_hv_nmos w=0.8u l=12u ; +20 %: falling trip lower, no chatter (block bench:
+xmp_v1  o1v  VTAP tv  tv  sg13_hv_pmos w=16u l=4u    ; input pair, 64 um2 each (review A4: at 32 um2 with a 48 um2 mirror
+xmp_v2  av   INN  tv  tv  sg13_hv_pmos w=16u l=4u   ; the trip's sigma was 2.41 mV; now 1.73 mV, pgood_vos, tt)
+xmn_v3  av   av   VSS VSS sg13_hv_nmos w=6u l=18u   ; mirror diode, 108 um2 (was 1.5u/4u, then 4u/12u; same W/L)
+xmn_v4  o1v  av   VSS VSS sg13_hv_nmos w=6u l=18u   ; mirror output 1:1: rising trip at VTAP = VREF
+xmn_v5b o1v  av   hv  VSS sg13_hv_nmos w=1.2u l=18u ; +20 %: falling trip lower, no chatter (block bench:
 *                                                    1.46 V rising, 1.41 V falling, ss_cold and ff_hot)
 xmn_v4b hv   VOK  VSS VSS sg13_hv_nmos w=0.5u l=0.5u ; hysteresis switch at the source, on while VOK = 1
 xmn_v6  O2V  o1v  VSS VSS sg13_hv_nmos w=1u l=1u    ; second stage, O2V low = VDD low (bad)

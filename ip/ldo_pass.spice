@@ -28,9 +28,10 @@ xmdis VOUT OFF VSS VSS sg13_hv_nmos w=0.5u l=4u
 * VSG kept; at a supply edge only the charge (Cc + Cgate) x dVDD/dt does that, far beyond the OTA's
 * 25 nA. The replica Cr hangs from node A, which a pmos diode (xma) holds one VSG below VDD; a class-AB
 * pmos (xms, gate at R, two VSG below VDD) takes Cr's discharge when VDD falls. By KCL at A,
-* I(xma) - I(xms) = Cr dA/dt; xmb copies I(xma) x 10 into GATE and xmnn copies I(xms) x 9 out of it
-* (9, not 10: at its larger VDS the nmos copy carries as much as the pmos one, so the quiescent
-* copies, 22 nA each, cancel and VOUT stays within 2 mV of its value without the injector). Cr and
+* I(xma) - I(xms) = Cr dA/dt; xmb copies I(xma) x 10 into GATE and xmnn copies I(xms) x 10 out of
+* it. Each copy is ten fingers of its diode's own geometry, so the quiescent copies (21 nA each at
+* tt) cancel to within 0.2 nA at all three corners and the amplifier's input sees under 0.25 mV of
+* it (block bench ota_vos, extracted amplifier, schematic pass device; doc/failures.md). Cr and
 * Cc are both cap_cmim, so the ratio holds over the cap corners. Iq comes from the translinear loop
 * xr1 + xr2 = xma + xms: Iq = I1 sqrt(Sa Ss / S1 S2) = I1 / 2.
 * Limit of this circuit: A lags VDD by the rise of xma's VSG from Iq to the edge's current,
@@ -43,18 +44,16 @@ xcr A VSS cap_cmim w=25.8u l=25.8u
 * these mirrors match, and their difference reaches the amplifier's input as I / gm (1.4 uS): at
 * 4u x 2u it doubled the amplifier's offset sigma (ota bench, tt, schematic; doc/failures.md).
 xma A A VDD VDD sg13_hv_pmos w=12u l=6u
-* Copy into GATE, N = 10 (same l, ten times w): up to 7 uA on a 1 us edge of 0.7 V (at l = 2 um; not re-run
-* at l = 6 um, whose larger gates on A lag more: doc/sweeps.md).
-xmb GATE A VDD VDD sg13_hv_pmos w=120u l=6u ng=12
+* Copy into GATE, N = 10: ten fingers of xma's 12u x 6u. Up to 7 uA on a 1 us edge of 0.7 V (at
+* l = 2 um; at l = 6 um the larger gates on A lag more: doc/sweeps.md).
+xmb GATE A VDD VDD sg13_hv_pmos w=120u l=6u ng=10
 * Class-AB sink of A: source at A (own well), gate at R; W/L 8 sets Iq with the stack below.
 xms ND R A A sg13_hv_pmos w=16u l=2u ng=2
-* ND diode and its copy that pulls GATE down on a falling VDD (9x, see above). The 9:10 balance was
-* set at l = 2 um; at this round's l = 8 um (and 6 um for xma, xmb) it leaves some 2 nA into GATE:
-* the drawn amplifier's systematic offset reads -1.3 to -1.7 mV without boost (signoff run
-* signoff/ldo_ota.toml, open), and the larger gates on A slow the injector on 1 us supply edges
-* (peak 1.62 V against 1.53 V; doc/sweeps.md). The ratio is to be re-centred (doc/failures.md).
-xmnd ND ND VSS VSS sg13_hv_nmos w=8u l=8u        $ 64 um2, for the same reason as xma
-xmnn GATE ND VSS VSS sg13_hv_nmos w=72u l=8u ng=8 $ 9 x xmnd's W at its L: see the note above
+* ND diode and its copy that pulls GATE down on a falling VDD (10x, see above). A 9:10 ratio suited
+* l = 2 um, where the nmos copy's larger VDS raised its current; at l = 8 um the copy reads 9.1 x
+* and 9:10 left 2 nA into GATE, -1.3 to -1.7 mV of systematic offset (doc/failures.md).
+xmnd ND ND VSS VSS sg13_hv_nmos w=8u l=8u          $ 64 um2, for the same reason as xma
+xmnn GATE ND VSS VSS sg13_hv_nmos w=80u l=8u ng=10 $ ten fingers of xmnd's 8u x 8u
 * R = VDD - 2 VSG(I1): two pmos diodes of W/L 8 (the second in its own well, as xms) carry
 * I1 = 4.5 nA from a VBN copy of W/L 1/40 against the reference's 1/4.
 xr1 R1 R1 VDD VDD sg13_hv_pmos w=16u l=2u ng=2

@@ -66,8 +66,11 @@ xcx VDD R cap_cmim w=14u l=14u
 * ---- VFALL (B5): high while I(xms) > 2 I(xma), that is while Cr |dVDD/dt| exceeds about Iq; at tt
 * it is high for falls of 7 and 2 V/ms and stays low for 0.7 V/ms (pass_edge, schematic). F: sourced
 * by twice A's current, sunk by ND's; high (VFALL low) when idle, with no current in the inverter.
-xfp F A VDD VDD sg13_hv_pmos w=8u l=2u
-xfn F ND VSS VSS sg13_hv_nmos w=2u l=2u
+* The copies keep their diodes' channel lengths (6 um on A, 8 um on ND): at l = 2 um each carried
+* about half its W/L share, which left F2 stuck high at rest and the release boost off
+* (doc/failures.md). xfp: xma's geometry (1 x I); xfn: half of xmnd's width (I/2).
+xfp F A VDD VDD sg13_hv_pmos w=12u l=6u           $ 1 x I(xma): twice xfn's share
+xfn F ND VSS VSS sg13_hv_nmos w=4u l=8u           $ 1/2 x I(xms)
 * output inverter: minimum devices, drives ldo_pgood's gate only
 xfip VFALL F VDD VDD sg13_hv_pmos w=1u l=0.5u
 xfin VFALL F VSS VSS sg13_hv_nmos w=0.5u l=0.5u
@@ -98,7 +101,8 @@ xvp D D VDD VDD sg13_hv_pmos w=0.5u l=0.5u
 xvs V BOOST VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 xvs2 V F2 VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 xvu GATE D VDD VDD sg13_hv_pmos w=10u l=0.5u
-* F2: 1 while I(xma) > 2 I(xms), that is while the injector drives GATE up; 1x and 2x copies
-xgp F2 A VDD VDD sg13_hv_pmos w=4u l=2u
-xgn F2 ND VSS VSS sg13_hv_nmos w=4u l=2u
+* F2: 1 while I(xma) > 2 I(xms), that is while the injector drives GATE up; copies at their diodes'
+* lengths (see xfp): xgp half of xma (I/2), xgn as xmnd (1 x I(xms)), so F2 is low at rest
+xgp F2 A VDD VDD sg13_hv_pmos w=6u l=6u           $ 1/2 x I(xma)
+xgn F2 ND VSS VSS sg13_hv_nmos w=8u l=8u          $ 1 x I(xms): twice xgp's share
 .ends ldo_pass

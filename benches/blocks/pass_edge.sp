@@ -32,7 +32,8 @@ efb FB 0 VOUT 0 0.4475
 rdiv VOUT 0 2meg
 vreff VREFF 0 0.537
 venable ENA 0 {vhi}
-xota VDD 0 ENA 0 FB VREFF GATE VBN VBP ldo_ota
+* BLO and BLI joined as in the top cell; BOOST = 0, so the boost devices stay off
+xota VDD 0 ENA 0 FB VREFF GATE VBN VBP BLO BLO BSTN ldo_ota
 xpass VDD 0 GATE VOUT 0 0 VBN VBP VFALL ldo_pass
 xcout VOUT 0 cap_cmim w=25u l=25u m=212
 xcc GATE VOUT cap_cmim w=41u l=41u m=4

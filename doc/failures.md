@@ -663,3 +663,35 @@ Each failure met while designing, with its cause and fix. Newest last.
   the bench's VDS - VDSAT probes name the schematic's devices.
 - Fix: the offset sigma moved to the probe-free bench ota_vos (1.15 mV, met); the margin row stays
   on the probing bench, open with a 'tool:' reason and its schematic figure (42.8 mV least).
+
+## ldo_pass: the injector's 10:9 copies left 2 nA in GATE at the longer channels (ota_vos)
+- Seen: signoff run signoff/ldo_ota.toml: ota_vos -1.51 / -1.27 / -1.66 mV at tt / ss_cold / ff_hot
+  without boost (limit +-1 mV). The block bench's operating currents (ota_vos, hand run, schematic
+  pass device): xmb 20.86 nA up, xmnn 18.90 nA down at tt; xmb / xma = 10.0 but xmnn / xmnd = 9.1.
+- Cause: the 9:10 ratio made up for the nmos copy's larger VDS at l = 2 um; at l = 8 um its output
+  conductance is small and the copy carries its W/L share, 9 x, so about 2 nA flowed into GATE.
+- Fix: both copies are ten fingers of their diode's geometry (xmb 10 x 12u/6u, xmnn 10 x 8u/8u):
+  0.14 / 0.07 / 0.23 mV without boost and 0.03 / 0.02 / 0.05 mV boosted (signoff run
+  signoff/ldo_ota.toml, extracted amplifier); offset sigma 1.19 mV over the ten seeds at tt
+  (signoff sim signoff/ldo.toml ota_vos --corner tt --samples 10; limit 2 mV).
+
+## ldo_pass: F2 stuck high at rest, so the release boost never ran (release_peak 1.386 V)
+- Seen: pass_edge at tt (100 uA released to zero load): the boost's detector node V sat at 0 V
+  before and after the release, F2 read 1.76 V at rest (ota_vos bench, operating point at tt and
+  ff_hot), the current into GATE from the pass cell never exceeded 2 nA, and VOUT peaked at 1.40 V,
+  as with no boost at all. The release peak had moved from 1.326 to 1.386 V at tt in the same
+  round as the injector's mirrors grew.
+- Cause: F2 compares a 1 x copy of I(xma) (pmos) against a 2 x copy of I(xms) (nmos); the diodes
+  went to l = 6 and 8 um, the copies stayed at l = 2 um, and in weak inversion a copy at another
+  length does not carry its W/L share: the nmos 4u/2u copy carried 1.0 x, not 2 x, so the pmos
+  copy won and F2 (which shorts the detector's diode while the injector lifts GATE) stayed high.
+  VFALL's pair (xfp, xfn) was off by the same factor but in its safe direction (F high).
+- Fix: the four copies at their diodes' lengths (xgp 6u/6u, xgn 8u/8u, xfp 12u/6u, xfn 4u/8u; the
+  ratios 1 : 2 and 2 : 1 kept). F2 low at rest; the release peak in pass_edge at tt 1.332 V.
+  Tried after it, pass_edge at tt: a replica limiter of the pull-up (a 1/10 copy of the pass device
+  with its gate at GATE) in series with a 2 to 5 x stronger pull-up: 1.34-1.36 V, as the limiter's
+  drop cuts the pull-up's VSG; a 5 x stronger pull-up alone: 1.346 V and VOUT sagging to 1.05 V
+  after it; Cv 1 pF with x40 and the limiter: 1.362 V; a matched-width diode (1 um, x20 of
+  1 um fingers): 1.328 V, with a deeper sag (1.145 V). The detector's diode must rise
+  n UT ln(Cv dVOUT/dt / Id), some 0.1 V of VOUT's rise, before the boost is at full current; that
+  floor, not the pull-up's strength, sets the peak.

@@ -76,28 +76,39 @@ xfip VFALL F VDD VDD sg13_hv_pmos w=1u l=0.5u
 xfin VFALL F VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 *
 * ---- Load-release pull-up (A14, B3): a one-way Miller boost. Only Cc lifts the gate otherwise, so
-* a 100 uA release needs VOUT to rise as far as the gate must (about 0.25 V at tt). Cv feeds the nmos
-* diode xvd (biased at Id = 21 nA by xvb); its copy xvc, less xvl's threshold current (2 Id),
-* flows through the pmos diode xvp, and xvu copies that x 20 into GATE. While VOUT rises faster than
-* about Id / Cv = 10 mV/us, the gate gets 20 x (Cv dVOUT/dt - Id) more; falling VOUT gives nothing
-* (one way), so its charge is bounded by VOUT's rise and the gate is not lifted far past its new
-* point. Off while BOOST (the wake's own ramp is a rise) and while VDD rises (F2 high: the injector
-* is still delivering its charge, and both together would lift the gate too far).
-* Limit: xvd must rise n UT ln(I / Id) before the boost reaches I, so VOUT climbs some 60 mV before it
-* acts; a release still peaks 0.13 V above the set point at tt (1.42 V without it; doc/failures.md).
-* Static, tt, 1.8 V (pass_edge, operating point, schematic): 43 nA (xvp and xvu carry none).
-xcv VOUT V cap_cmim w=36.5u l=36.5u
-* diode and its 1:1 copy: the unit mirror's l = 4 um; Id from W/L 1/5 on VBP (2/4 at IB)
-xvd V V VSS VSS sg13_hv_nmos w=1u l=4u
-xvb V VBP VDD VDD sg13_hv_pmos w=1u l=5u
-xvc D V VSS VSS sg13_hv_nmos w=1u l=4u
-* threshold 2 Id (W/L 0.4): the dead zone keeps the loop's small signals and slow recoveries out
-xvl D VBP VDD VDD sg13_hv_pmos w=1.6u l=4u
+* a 100 uA release needs VOUT to rise as far as the gate must (about 0.25 V at tt). Cv feeds node V,
+* held nearly still by a flipped voltage follower: xvf (gate at VBN, source at V) carries Id = 21 nA
+* from xvb, and the shunt xvd (gate at Y, xvf's drain) takes Id plus all of Cv's current, Y moving by
+* n UT ln(I / Id) on a few fF instead of V on Cv. xvd's copy xvc, less xvl's threshold (6 Id),
+* flows through the pmos diode xvp, and xvu copies that x 20 (by W/L) into GATE. While VOUT rises
+* faster than 5 Id / Cv, about 50 mV/us, the gate gets 20 x (Cv dVOUT/dt - 5 Id) more; falling VOUT
+* gives nothing (one way), so its charge is bounded by VOUT's rise. Off while BOOST (the wake's own
+* ramp is a rise) and while VDD rises (F2 high: the injector is still delivering its charge, and both
+* together would lift the gate too far).
+* A first cut took Cv's current in a plain diode at V, which had to rise n UT ln(I / Id), some 0.1 V
+* of VOUT's rise, before the boost reached I: 1.33 V at tt. With the follower the detector is fast,
+* and the threshold rose from 2 Id to 6 Id, so that VOUT's climb back after a load step's undershoot
+* does not fire it (at 2 Id it did, and the gate was lifted while the load still needed it; hand runs
+* of pass_edge, tt, schematic; doc/failures.md).
+* Static, tt, 1.8 V: 43 nA, xvb's and xvc's Id (xvp and xvu carry none).
+xcv VOUT V cap_cmim w=36.5u l=36.5u             $ Cv = 2 pF: with x20, 40 pF of Miller boost beside Cc
+* follower: xvf wide and short (W/L 4 against VBN's 1/4) so that V sits some 0.13 V above VSS, enough
+* VDS for xvd; xvd and its 1:1 copy at the unit mirror's l = 4 um; Id from W/L 1/5 on VBP (2/4 at IB)
+xvd V Y VSS VSS sg13_hv_nmos w=1u l=4u
+xvf Y VBN V VSS sg13_hv_nmos w=4u l=1u
+xvb Y VBP YS VDD sg13_hv_pmos w=1u l=5u
+xvc D Y VSS VSS sg13_hv_nmos w=1u l=4u
+* while OFF (power-down, standby, wake before RDY): xvb's supply cut and Y held at VSS, so Y does not
+* float up with VBN at VSS and turn xvc on against the gate pull-up; minimum devices
+xvbs YS OFF VDD VDD sg13_hv_pmos w=0.5u l=0.5u
+xvy Y OFF VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+* threshold 6 Id (W/L 1.2): the dead zone keeps the loop's small signals and its recoveries out
+xvl D VBP VDD VDD sg13_hv_pmos w=4.8u l=4u
 * pmos diode and its x20 copy at l = 0.5 um: small gates, so D moves within a microsecond from
 * zero current; their ratio needs no precision (the dead zone sets the static current, zero)
 xvp D D VDD VDD sg13_hv_pmos w=0.5u l=0.5u
-* off while BOOST = 1 or F2 = 1: the detector's diode is shorted, so D stays at VDD; minimum devices
-* (no floating node in either state, so the operating point is defined)
+* off while BOOST = 1 or F2 = 1: V is shorted to VSS, xvf then pulls Y low and D stays at VDD;
+* minimum devices (no floating node in either state, so the operating point is defined)
 xvs V BOOST VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 xvs2 V F2 VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 xvu GATE D VDD VDD sg13_hv_pmos w=10u l=0.5u

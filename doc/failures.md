@@ -695,3 +695,25 @@ Each failure met while designing, with its cause and fix. Newest last.
   1 um fingers): 1.328 V, with a deeper sag (1.145 V). The detector's diode must rise
   n UT ln(Cv dVOUT/dt / Id), some 0.1 V of VOUT's rise, before the boost is at full current; that
   floor, not the pull-up's strength, sets the peak.
+
+## ldo_pass: the release boost acted only after VOUT had risen 0.1 V (release_peak 1.327-1.358 V)
+- Seen: with F2 fixed, signoff sim signoff/ldo.toml step (schematic): release peak 1.327 / 1.358 /
+  1.310 V at tt / ss_cold / ff_hot (limit 1.32 V). In pass_edge at tt the boost's current into GATE
+  peaked at 0.85 uA, 1.5 us after the release, when VOUT was already 0.12 V up.
+- Cause: Cv's current went into a plain nmos diode at V, whose voltage must rise n UT ln(I / Id)
+  before it carries I; V follows VOUT through Cv, so VOUT had to climb that far (about 0.1 V for
+  1 uA from 21 nA) before the boost was at full current. A stronger pull-up (x100) did not lower the
+  peak (1.346 V) and lifted the gate to VDD after it (VOUT sagged to 1.05 V).
+- Fix: a flipped voltage follower holds V: xvf (gate at VBN) carries Id, and the shunt xvd takes Cv's
+  current with its gate Y, a node of a few fF, moving the log step instead of V. First try, threshold
+  2 Id: pass_edge at tt, the 100 uA load step pulled VOUT to 0.19 V (0.95 V before), at ss_cold to
+  0.005 V, and the boost's current reached 9-16 uA: the fast detector fired while the loop was
+  still recovering, and lifted the gate while the load needed it. Threshold 6 Id (xvl x3):
+  pass_edge at tt, step 0.946 V as before, release peak 1.276 V and no sag below 1.185 V; 12 Id:
+  1.298 V. In the macro (signoff sim signoff/ldo.toml step, schematic): release peak 1.263 / 1.286 V
+  at tt / ss_cold, VOUT's lowest after it 1.200 / 1.239 V (its set point), overshoot after the
+  1 -> 100 -> 1 uA step 53 / 44 mV (was 122 / 115 mV), undershoot 199 / 189 mV unchanged.
+  Supply steps at tt (signoff sim tools/sweeps/sweeps.toml supply_step --corner tt, schematic):
+  the 1 us edge peaks at 1.369 V (1.618 V before), the 10 us edge at 1.283 V (1.359 V); dips
+  0.859 / 1.011 / 1.194 V at 1 / 10 / 100 us (0.857 / 1.030 / 1.194 V before): the 1 us dip and the
+  10 us dip stay under 1.08 V.

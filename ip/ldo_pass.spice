@@ -87,13 +87,15 @@ xfin VFALL F VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 * together would lift the gate too far).
 * A first cut took Cv's current in a plain diode at V, which had to rise n UT ln(I / Id), some 0.1 V
 * of VOUT's rise, before the boost reached I: 1.33 V at tt. With the follower the detector is fast,
-* and the threshold rose from 2 Id to 6 Id, so that VOUT's climb back after a load step's undershoot
-* does not fire it (at 2 Id it did, and the gate was lifted while the load still needed it; hand runs
-* of pass_edge, tt, schematic; doc/failures.md).
-* Static, tt, 1.8 V: 43 nA, xvb's and xvc's Id (xvp and xvu carry none).
+* and the threshold rose from 2 Id to 6 Id: at 2 Id a 100 uA load step pulled VOUT to 0.19 V, the
+* boost firing, it seems, on VOUT's climb back while the load still needed the gate low (pass_edge,
+* tt, schematic; doc/failures.md).
+* Static, tt, 1.8 V: 45 nA, xvb 20.9 nA and xvc 23.9 nA (xvd at 84 mV of VDS copies 14 % high; the
+* 6 Id threshold covers it); xvp and xvu carry none (ota_vos bench, end of its 1 ms, schematic).
 xcv VOUT V cap_cmim w=36.5u l=36.5u             $ Cv = 2 pF: with x20, 40 pF of Miller boost beside Cc
-* follower: xvf wide and short (W/L 4 against VBN's 1/4) so that V sits some 0.13 V above VSS, enough
-* VDS for xvd; xvd and its 1:1 copy at the unit mirror's l = 4 um; Id from W/L 1/5 on VBP (2/4 at IB)
+* follower: xvf wide and short (W/L 4 against VBN's 1/4) so that V sits above VSS by the difference
+* of their VGS: 84 / 93 mV at tt / ff_hot (ota_vos bench, schematic), about 3 UT of VDS for xvd;
+* xvd and its 1:1 copy at the unit mirror's l = 4 um; Id from W/L 1/5 on VBP (2/4 at IB)
 xvd V Y VSS VSS sg13_hv_nmos w=1u l=4u
 xvf Y VBN V VSS sg13_hv_nmos w=4u l=1u
 xvb Y VBP YS VDD sg13_hv_pmos w=1u l=5u

@@ -707,8 +707,9 @@ Each failure met while designing, with its cause and fix. Newest last.
 - Fix: a flipped voltage follower holds V: xvf (gate at VBN) carries Id, and the shunt xvd takes Cv's
   current with its gate Y, a node of a few fF, moving the log step instead of V. First try, threshold
   2 Id: pass_edge at tt, the 100 uA load step pulled VOUT to 0.19 V (0.95 V before), at ss_cold to
-  0.005 V, and the boost's current reached 9-16 uA: the fast detector fired while the loop was
-  still recovering, and lifted the gate while the load needed it. Threshold 6 Id (xvl x3):
+  0.005 V, and the boost's current reached 9-16 uA: the fast detector seemingly fired on VOUT's
+  climb back while the loop was still recovering, and lifted the gate while the load needed it
+  (not traced node by node). Threshold 6 Id (xvl x3):
   pass_edge at tt, step 0.946 V as before, release peak 1.276 V and no sag below 1.185 V; 12 Id:
   1.298 V. In the macro (signoff sim signoff/ldo.toml step, schematic): release peak 1.263 / 1.286 V
   at tt / ss_cold, VOUT's lowest after it 1.200 / 1.239 V (its set point), overshoot after the

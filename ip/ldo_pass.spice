@@ -107,7 +107,9 @@ xvy Y OFF VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 * threshold 6 Id (W/L 1.2): the dead zone keeps the loop's small signals and its recoveries out
 xvl D VBP VDD VDD sg13_hv_pmos w=4.8u l=4u
 * pmos diode and its x20 copy at l = 0.5 um: small gates, so D moves within a microsecond from
-* zero current; their ratio needs no precision (the dead zone sets the static current, zero)
+* zero current; their ratio needs no precision (the dead zone sets the static current, zero): x20 by
+* W/L, x11 to x15 in the kit's model from 20 nA to 1 uA (the 0.5 um wide diode's narrow-width Vt;
+* hand run of the pair alone, tt)
 xvp D D VDD VDD sg13_hv_pmos w=0.5u l=0.5u
 * off while BOOST = 1 or F2 = 1: V is shorted to VSS, xvf then pulls Y low and D stays at VDD;
 * minimum devices (no floating node in either state, so the operating point is defined)

@@ -718,3 +718,25 @@ Each failure met while designing, with its cause and fix. Newest last.
   the 1 us edge peaks at 1.369 V (1.618 V before), the 10 us edge at 1.283 V (1.359 V); dips
   0.859 / 1.011 / 1.194 V at 1 / 10 / 100 us (0.857 / 1.030 / 1.194 V before): the 1 us dip and the
   10 us dip stay under 1.08 V.
+
+## Power-down current 72 nA at ff_hot: the reference's headroom node K floats at mid-rail
+- Seen: signoff sim signoff/ldo.toml pd --corner ff_hot: 72.2 nA (limit 100 nA; 1.06 nA two rounds
+  before). A hand copy of the deck with a 0 V source in each block's VDD: ldo_vref 71.0 nA
+  (extracted), every other block under 1 nA (ldo_pass 0.84 nA). With the schematic reference:
+  ldo_vref 79.7 nA, of which 73.2 nA in xh_ip, the pmos of the inverter K -> KB, with K at 0.523 V
+  (H at 0.523 V, VBN at VSS, ENB high).
+- Cause: in power-down nothing holds K (xh_n is off with VBN at VSS; xh_k and its source H float),
+  so K settles near mid-rail and the inverter xh_ip / xh_in conducts.
+- Fix: open, in ldo_vref (not in this change): a power-down clamp of K to VSS. A hand run of the
+  same deck with `xh_pdk K ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u` added to the schematic reference
+  read 1.21 nA in all at ff_hot (ldo_vref 0.03 nA).
+
+## A 1 us supply rise at ff_hot drops RDY, and the macro restarts (supply_step dip 0 V)
+- Seen: signoff sim tools/sweeps/sweeps.toml supply_step --corner ff_hot --at tedge=1e-6: VOUT dips
+  to -0.002 V. A hand copy that saves the control nets: VREF kicks from 0.525 to 0.607 V on the
+  1.5 -> 2.2 V edge, RDY falls within 0.5 us of the top, OFF rises, VOUT is discharged, and the
+  wake starts over (BOOST high 5 us later).
+- Cause: the reference's RDY (its headroom trip) falls on the fast rise; the regulator follows
+  RDY as review R11 asks.
+- Fix: open: in ldo_vref (RDY must not fall on a rising supply), or a deglitch of RDY in ldo_ctrl
+  that still meets vref_rdy_fall (5 us); neither tried.

@@ -28,9 +28,10 @@ xmdis VOUT OFF VSS VSS sg13_hv_nmos w=0.5u l=4u
 * VSG kept; at a supply edge only the charge (Cc + Cgate) x dVDD/dt does that, far beyond the OTA's
 * 25 nA. The replica Cr hangs from node A, which a pmos diode (xma) holds one VSG below VDD; a class-AB
 * pmos (xms, gate at R, two VSG below VDD) takes Cr's discharge when VDD falls. By KCL at A,
-* I(xma) - I(xms) = Cr dA/dt; xmb copies I(xma) x 10 into GATE and xmnn copies I(xms) x 9 out of it
-* (9, not 10: at its larger VDS the nmos copy carries as much as the pmos one, so the quiescent
-* copies, 22 nA each, cancel and VOUT stays within 2 mV of its value without the injector). Cr and
+* I(xma) - I(xms) = Cr dA/dt; xmb copies I(xma) x 10 into GATE and xmnn copies I(xms) x 10 out of
+* it. Each copy is ten fingers of its diode's own geometry, so the quiescent copies (21 nA each at
+* tt) cancel to within 0.2 nA at all three corners and the amplifier's input sees under 0.25 mV of
+* it (block bench ota_vos, extracted amplifier, schematic pass device; doc/failures.md). Cr and
 * Cc are both cap_cmim, so the ratio holds over the cap corners. Iq comes from the translinear loop
 * xr1 + xr2 = xma + xms: Iq = I1 sqrt(Sa Ss / S1 S2) = I1 / 2.
 * Limit of this circuit: A lags VDD by the rise of xma's VSG from Iq to the edge's current,
@@ -43,18 +44,16 @@ xcr A VSS cap_cmim w=25.8u l=25.8u
 * these mirrors match, and their difference reaches the amplifier's input as I / gm (1.4 uS): at
 * 4u x 2u it doubled the amplifier's offset sigma (ota bench, tt, schematic; doc/failures.md).
 xma A A VDD VDD sg13_hv_pmos w=12u l=6u
-* Copy into GATE, N = 10 (same l, ten times w): up to 7 uA on a 1 us edge of 0.7 V (at l = 2 um; not re-run
-* at l = 6 um, whose larger gates on A lag more: doc/sweeps.md).
-xmb GATE A VDD VDD sg13_hv_pmos w=120u l=6u ng=12
+* Copy into GATE, N = 10: ten fingers of xma's 12u x 6u. Up to 7 uA on a 1 us edge of 0.7 V (at
+* l = 2 um; at l = 6 um the larger gates on A lag more: doc/sweeps.md).
+xmb GATE A VDD VDD sg13_hv_pmos w=120u l=6u ng=10
 * Class-AB sink of A: source at A (own well), gate at R; W/L 8 sets Iq with the stack below.
 xms ND R A A sg13_hv_pmos w=16u l=2u ng=2
-* ND diode and its copy that pulls GATE down on a falling VDD (9x, see above). The 9:10 balance was
-* set at l = 2 um; at this round's l = 8 um (and 6 um for xma, xmb) it leaves some 2 nA into GATE:
-* the drawn amplifier's systematic offset reads -1.3 to -1.7 mV without boost (signoff run
-* signoff/ldo_ota.toml, open), and the larger gates on A slow the injector on 1 us supply edges
-* (peak 1.62 V against 1.53 V; doc/sweeps.md). The ratio is to be re-centred (doc/failures.md).
-xmnd ND ND VSS VSS sg13_hv_nmos w=8u l=8u        $ 64 um2, for the same reason as xma
-xmnn GATE ND VSS VSS sg13_hv_nmos w=72u l=8u ng=8 $ 9 x xmnd's W at its L: see the note above
+* ND diode and its copy that pulls GATE down on a falling VDD (10x, see above). A 9:10 ratio suited
+* l = 2 um, where the nmos copy's larger VDS raised its current; at l = 8 um the copy reads 9.1 x
+* and 9:10 left 2 nA into GATE, -1.3 to -1.7 mV of systematic offset (doc/failures.md).
+xmnd ND ND VSS VSS sg13_hv_nmos w=8u l=8u          $ 64 um2, for the same reason as xma
+xmnn GATE ND VSS VSS sg13_hv_nmos w=80u l=8u ng=10 $ ten fingers of xmnd's 8u x 8u
 * R = VDD - 2 VSG(I1): two pmos diodes of W/L 8 (the second in its own well, as xms) carry
 * I1 = 4.5 nA from a VBN copy of W/L 1/40 against the reference's 1/4.
 xr1 R1 R1 VDD VDD sg13_hv_pmos w=16u l=2u ng=2
@@ -67,39 +66,58 @@ xcx VDD R cap_cmim w=14u l=14u
 * ---- VFALL (B5): high while I(xms) > 2 I(xma), that is while Cr |dVDD/dt| exceeds about Iq; at tt
 * it is high for falls of 7 and 2 V/ms and stays low for 0.7 V/ms (pass_edge, schematic). F: sourced
 * by twice A's current, sunk by ND's; high (VFALL low) when idle, with no current in the inverter.
-xfp F A VDD VDD sg13_hv_pmos w=8u l=2u
-xfn F ND VSS VSS sg13_hv_nmos w=2u l=2u
+* The copies keep their diodes' channel lengths (6 um on A, 8 um on ND): at l = 2 um each carried
+* about half its W/L share, which left F2 stuck high at rest and the release boost off
+* (doc/failures.md). xfp: xma's geometry (1 x I); xfn: half of xmnd's width (I/2).
+xfp F A VDD VDD sg13_hv_pmos w=12u l=6u           $ 1 x I(xma): twice xfn's share
+xfn F ND VSS VSS sg13_hv_nmos w=4u l=8u           $ 1/2 x I(xms)
 * output inverter: minimum devices, drives ldo_pgood's gate only
 xfip VFALL F VDD VDD sg13_hv_pmos w=1u l=0.5u
 xfin VFALL F VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 *
 * ---- Load-release pull-up (A14, B3): a one-way Miller boost. Only Cc lifts the gate otherwise, so
-* a 100 uA release needs VOUT to rise as far as the gate must (about 0.25 V at tt). Cv feeds the nmos
-* diode xvd (biased at Id = 21 nA by xvb); its copy xvc, less xvl's threshold current (2 Id),
-* flows through the pmos diode xvp, and xvu copies that x 20 into GATE. While VOUT rises faster than
-* about Id / Cv = 10 mV/us, the gate gets 20 x (Cv dVOUT/dt - Id) more; falling VOUT gives nothing
-* (one way), so its charge is bounded by VOUT's rise and the gate is not lifted far past its new
-* point. Off while BOOST (the wake's own ramp is a rise) and while VDD rises (F2 high: the injector
-* is still delivering its charge, and both together would lift the gate too far).
-* Limit: xvd must rise n UT ln(I / Id) before the boost reaches I, so VOUT climbs some 60 mV before it
-* acts; a release still peaks 0.13 V above the set point at tt (1.42 V without it; doc/failures.md).
-* Static, tt, 1.8 V (pass_edge, operating point, schematic): 43 nA (xvp and xvu carry none).
-xcv VOUT V cap_cmim w=36.5u l=36.5u
-* diode and its 1:1 copy: the unit mirror's l = 4 um; Id from W/L 1/5 on VBP (2/4 at IB)
-xvd V V VSS VSS sg13_hv_nmos w=1u l=4u
-xvb V VBP VDD VDD sg13_hv_pmos w=1u l=5u
-xvc D V VSS VSS sg13_hv_nmos w=1u l=4u
-* threshold 2 Id (W/L 0.4): the dead zone keeps the loop's small signals and slow recoveries out
-xvl D VBP VDD VDD sg13_hv_pmos w=1.6u l=4u
+* a 100 uA release needs VOUT to rise as far as the gate must (about 0.25 V at tt). Cv feeds node V,
+* held nearly still by a flipped voltage follower: xvf (gate at VBN, source at V) carries Id = 21 nA
+* from xvb, and the shunt xvd (gate at Y, xvf's drain) takes Id plus all of Cv's current, Y moving by
+* n UT ln(I / Id) on a few fF instead of V on Cv. xvd's copy xvc, less xvl's threshold (6 Id),
+* flows through the pmos diode xvp, and xvu copies that x 20 (by W/L) into GATE. While VOUT rises
+* faster than 5 Id / Cv, about 50 mV/us, the gate gets 20 x (Cv dVOUT/dt - 5 Id) more; falling VOUT
+* gives nothing (one way), so its charge is bounded by VOUT's rise. Off while BOOST (the wake's own
+* ramp is a rise) and while VDD rises (F2 high: the injector is still delivering its charge, and both
+* together would lift the gate too far).
+* A first cut took Cv's current in a plain diode at V, which had to rise n UT ln(I / Id), some 0.1 V
+* of VOUT's rise, before the boost reached I: 1.33 V at tt. With the follower the detector is fast,
+* and the threshold rose from 2 Id to 6 Id: at 2 Id a 100 uA load step pulled VOUT to 0.19 V, the
+* boost firing, it seems, on VOUT's climb back while the load still needed the gate low (pass_edge,
+* tt, schematic; doc/failures.md).
+* Static, tt, 1.8 V: 45 nA, xvb 20.9 nA and xvc 23.9 nA (xvd at 84 mV of VDS copies 14 % high; the
+* 6 Id threshold covers it); xvp and xvu carry none (ota_vos bench, end of its 1 ms, schematic).
+xcv VOUT V cap_cmim w=36.5u l=36.5u             $ Cv = 2 pF: with x20, 40 pF of Miller boost beside Cc
+* follower: xvf wide and short (W/L 4 against VBN's 1/4) so that V sits above VSS by the difference
+* of their VGS: 84 / 93 mV at tt / ff_hot (ota_vos bench, schematic), about 3 UT of VDS for xvd;
+* xvd and its 1:1 copy at the unit mirror's l = 4 um; Id from W/L 1/5 on VBP (2/4 at IB)
+xvd V Y VSS VSS sg13_hv_nmos w=1u l=4u
+xvf Y VBN V VSS sg13_hv_nmos w=4u l=1u
+xvb Y VBP YS VDD sg13_hv_pmos w=1u l=5u
+xvc D Y VSS VSS sg13_hv_nmos w=1u l=4u
+* while OFF (power-down, standby, wake before RDY): xvb's supply cut and Y held at VSS, so Y does not
+* float up with VBN at VSS and turn xvc on against the gate pull-up; minimum devices
+xvbs YS OFF VDD VDD sg13_hv_pmos w=0.5u l=0.5u
+xvy Y OFF VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+* threshold 6 Id (W/L 1.2): the dead zone keeps the loop's small signals and its recoveries out
+xvl D VBP VDD VDD sg13_hv_pmos w=4.8u l=4u
 * pmos diode and its x20 copy at l = 0.5 um: small gates, so D moves within a microsecond from
-* zero current; their ratio needs no precision (the dead zone sets the static current, zero)
+* zero current; their ratio needs no precision (the dead zone sets the static current, zero): x20 by
+* W/L, x11 to x15 in the kit's model from 20 nA to 1 uA (the 0.5 um wide diode's narrow-width Vt;
+* hand run of the pair alone, tt)
 xvp D D VDD VDD sg13_hv_pmos w=0.5u l=0.5u
-* off while BOOST = 1 or F2 = 1: the detector's diode is shorted, so D stays at VDD; minimum devices
-* (no floating node in either state, so the operating point is defined)
+* off while BOOST = 1 or F2 = 1: V is shorted to VSS, xvf then pulls Y low and D stays at VDD;
+* minimum devices (no floating node in either state, so the operating point is defined)
 xvs V BOOST VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 xvs2 V F2 VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 xvu GATE D VDD VDD sg13_hv_pmos w=10u l=0.5u
-* F2: 1 while I(xma) > 2 I(xms), that is while the injector drives GATE up; 1x and 2x copies
-xgp F2 A VDD VDD sg13_hv_pmos w=4u l=2u
-xgn F2 ND VSS VSS sg13_hv_nmos w=4u l=2u
+* F2: 1 while I(xma) > 2 I(xms), that is while the injector drives GATE up; copies at their diodes'
+* lengths (see xfp): xgp half of xma (I/2), xgn as xmnd (1 x I(xms)), so F2 is low at rest
+xgp F2 A VDD VDD sg13_hv_pmos w=6u l=6u           $ 1/2 x I(xma)
+xgn F2 ND VSS VSS sg13_hv_nmos w=8u l=8u          $ 1 x I(xms): twice xgp's share
 .ends ldo_pass

@@ -794,3 +794,80 @@ Each failure met while designing, with its cause and fix. Newest last.
   K conducted through both devices.
 - Fix: KB's pull-down is now a sink from VBN, which is at VSS in power-down: a K at any level draws
   nothing.
+
+## ldo_pass: the injector's 10:9 copies left 2 nA in GATE at the longer channels (ota_vos)
+- Seen: signoff run signoff/ldo_ota.toml: ota_vos -1.51 / -1.27 / -1.66 mV at tt / ss_cold / ff_hot
+  without boost (limit +-1 mV). The block bench's operating currents (ota_vos, hand run, schematic
+  pass device): xmb 20.86 nA up, xmnn 18.90 nA down at tt; xmb / xma = 10.0 but xmnn / xmnd = 9.1.
+- Cause: the 9:10 ratio made up for the nmos copy's larger VDS at l = 2 um; at l = 8 um its output
+  conductance is small and the copy carries its W/L share, 9 x, so about 2 nA flowed into GATE.
+- Fix: both copies are ten fingers of their diode's geometry (xmb 10 x 12u/6u, xmnn 10 x 8u/8u):
+  0.14 / 0.07 / 0.23 mV without boost and 0.03 / 0.02 / 0.05 mV boosted (signoff run
+  signoff/ldo_ota.toml, extracted amplifier); offset sigma 1.19 mV over the ten seeds at tt
+  (signoff sim signoff/ldo.toml ota_vos --corner tt --samples 10; limit 2 mV).
+
+## ldo_pass: F2 stuck high at rest, so the release boost never ran (release_peak 1.386 V)
+- Seen: pass_edge at tt (100 uA released to zero load): the boost's detector node V sat at 0 V
+  before and after the release, F2 read 1.76 V at rest (ota_vos bench, operating point at tt and
+  ff_hot), the current into GATE from the pass cell never exceeded 2 nA, and VOUT peaked at 1.40 V,
+  as with no boost at all. The release peak had moved from 1.326 to 1.386 V at tt in the same
+  round as the injector's mirrors grew.
+- Cause: F2 compares a 1 x copy of I(xma) (pmos) against a 2 x copy of I(xms) (nmos); the diodes
+  went to l = 6 and 8 um, the copies stayed at l = 2 um, and in weak inversion a copy at another
+  length does not carry its W/L share: the nmos 4u/2u copy carried 1.0 x, not 2 x, so the pmos
+  copy won and F2 (which shorts the detector's diode while the injector lifts GATE) stayed high.
+  VFALL's pair (xfp, xfn) was off by the same factor but in its safe direction (F high).
+- Fix: the four copies at their diodes' lengths (xgp 6u/6u, xgn 8u/8u, xfp 12u/6u, xfn 4u/8u; the
+  ratios 1 : 2 and 2 : 1 kept). F2 low at rest; the release peak in pass_edge at tt 1.332 V.
+  Tried after it, pass_edge at tt: a replica limiter of the pull-up (a 1/10 copy of the pass device
+  with its gate at GATE) in series with a 2 to 5 x stronger pull-up: 1.34-1.36 V, as the limiter's
+  drop cuts the pull-up's VSG; a 5 x stronger pull-up alone: 1.346 V and VOUT sagging to 1.05 V
+  after it; Cv 1 pF with x40 and the limiter: 1.362 V; a matched-width diode (1 um, x20 of
+  1 um fingers): 1.328 V, with a deeper sag (1.145 V). The detector's diode must rise
+  n UT ln(Cv dVOUT/dt / Id), some 0.1 V of VOUT's rise, before the boost is at full current; that
+  floor, not the pull-up's strength, sets the peak.
+
+## ldo_pass: the release boost acted only after VOUT had risen 0.1 V (release_peak 1.327-1.358 V)
+- Seen: with F2 fixed, signoff sim signoff/ldo.toml step (schematic): release peak 1.327 / 1.358 /
+  1.310 V at tt / ss_cold / ff_hot (limit 1.32 V). In pass_edge at tt the boost's current into GATE
+  peaked at 0.85 uA, 1.5 us after the release, when VOUT was already 0.12 V up.
+- Cause: Cv's current went into a plain nmos diode at V, whose voltage must rise n UT ln(I / Id)
+  before it carries I; V follows VOUT through Cv, so VOUT had to climb that far (about 0.1 V for
+  1 uA from 21 nA) before the boost was at full current. A stronger pull-up (x100) did not lower the
+  peak (1.346 V) and lifted the gate to VDD after it (VOUT sagged to 1.05 V).
+- Fix: a flipped voltage follower holds V: xvf (gate at VBN) carries Id, and the shunt xvd takes Cv's
+  current with its gate Y, a node of a few fF, moving the log step instead of V. First try, threshold
+  2 Id: pass_edge at tt, the 100 uA load step pulled VOUT to 0.19 V (0.95 V before), at ss_cold to
+  0.005 V, and the boost's current reached 9-16 uA: the fast detector seemingly fired on VOUT's
+  climb back while the loop was still recovering, and lifted the gate while the load needed it
+  (not traced node by node). Threshold 6 Id (xvl x3):
+  pass_edge at tt, step 0.946 V as before, release peak 1.276 V and no sag below 1.185 V; 12 Id:
+  1.298 V. In the macro (signoff sim signoff/ldo.toml step, schematic): release peak 1.263 / 1.286 V
+  at tt / ss_cold, VOUT's lowest after it 1.200 / 1.239 V (its set point), overshoot after the
+  1 -> 100 -> 1 uA step 53 / 44 mV (was 122 / 115 mV), undershoot 199 / 189 mV unchanged.
+  Supply steps at tt (signoff sim tools/sweeps/sweeps.toml supply_step --corner tt, schematic):
+  the 1 us edge peaks at 1.369 V (1.618 V before), the 10 us edge at 1.283 V (1.359 V); dips
+  0.859 / 1.011 / 1.194 V at 1 / 10 / 100 us (0.857 / 1.030 / 1.194 V before): the 1 us dip and the
+  10 us dip stay under 1.08 V.
+
+## Power-down current 72 nA at ff_hot: the reference's headroom node K floats at mid-rail
+- Seen: signoff sim signoff/ldo.toml pd --corner ff_hot: 72.2 nA (limit 100 nA; 1.06 nA two rounds
+  before). A hand copy of the deck with a 0 V source in each block's VDD: ldo_vref 71.0 nA
+  (extracted), every other block under 1 nA (ldo_pass 0.84 nA). With the schematic reference:
+  ldo_vref 79.7 nA, of which 73.2 nA in xh_ip, the pmos of the inverter K -> KB, with K at 0.523 V
+  (H at 0.523 V, VBN at VSS, ENB high).
+- Cause: in power-down nothing holds K (xh_n is off with VBN at VSS; xh_k and its source H float),
+  so K settles near mid-rail and the inverter xh_ip / xh_in conducts.
+- Fix: open, in ldo_vref (not in this change): a power-down clamp of K to VSS. A hand run of the
+  same deck with `xh_pdk K ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u` added to the schematic reference
+  read 1.21 nA in all at ff_hot (ldo_vref 0.03 nA).
+
+## A 1 us supply rise at ff_hot drops RDY, and the macro restarts (supply_step dip 0 V)
+- Seen: signoff sim tools/sweeps/sweeps.toml supply_step --corner ff_hot --at tedge=1e-6: VOUT dips
+  to -0.002 V. A hand copy that saves the control nets: VREF kicks from 0.525 to 0.607 V on the
+  1.5 -> 2.2 V edge, RDY falls within 0.5 us of the top, OFF rises, VOUT is discharged, and the
+  wake starts over (BOOST high 5 us later).
+- Cause: the reference's RDY (its headroom trip) falls on the fast rise; the regulator follows
+  RDY as review R11 asks.
+- Fix: open: in ldo_vref (RDY must not fall on a rising supply), or a deglitch of RDY in ldo_ctrl
+  that still meets vref_rdy_fall (5 us); neither tried.

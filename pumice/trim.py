@@ -15,11 +15,14 @@ seed) and $SIGNOFF_NETLIST (the leaf cells). At the corner's process and seed:
      macro, the offset that every current into VREFF besides the pseudo-resistor's leaves, with the
      real neighbours at the real VREF (reviews R3, A8). Newton's tolerance on a node is
      reltol x V + vntol, some 55 uV or 0.01 % at VREFF: the figure's resolution.
-The row asks for the regulated level, a DC figure, so every point is a DC solution of the whole macro
-point (pumice.spice): one transient powers the macro up with EN high at 27 C, 1.8 V, 10 uA and code
+The row asks for the regulated level, a DC figure, so every point is a DC solution of the whole
+macro (pumice.spice): one transient powers the macro up with EN high at 27 C, 1.8 V, 10 uA and code
 8 and gives every node's voltage as .nodeset; the nominal point is the operating point from there,
-and each check point a DC sweep of the supply from there (deck()), at its temperature, load and code. A point whose
-operating point needs ngspice's fallback, or where the reference is not running, fails.
+and each check point a DC sweep of the supply from there (deck()), at its temperature, load and
+code. A point whose operating point needs ngspice's fallback, or where the reference is not running, fails; where
+ngspice finds no DC solution from the .nodeset (on a few seeds its Newton iteration does not
+converge; doc/failures.md), that deck's points come from transients instead, as the bench read all
+its points before (pumice.trim_transient), and the log says so.
 
 Points of a transient (the former bench: three transients of 0.75-2.2 ms a seed) cost some 30 CPU
 minutes a seed; the operating points cost the one power-up transient (doc/design_review.rst, P6). A
@@ -31,7 +34,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import MeasureError
+from . import MeasureError, trim_transient
 from .settle import worst
 from .spice import OP_SETUP, Env, macro, params, run, running, settled, values
 
@@ -42,6 +45,7 @@ CHECK_TEMPS = (0.0, 70.0)
 CHECK_STEPS = ((1.5, 0.0), (1.5, 100e-6), (2.2, 100e-6), (2.2, 0.0))   # (vsup, iload) in turn
 NO_LOAD = 1e-9       # macro()'s resistor load at "0 A": 1.2 V / 1 nA = 1.2 GOhm; the check load is a current beside it
 LOAD_MAX = 100e-6   # the specification's load range, 0-100 uA
+DC_MINUTES = 4       # a deck's DC solutions take 4-60 s; one still iterating after this falls back
 SWEEP_V = 0.025      # the supply's step in the continuation from the nominal supply to a check point's
 
 
@@ -88,8 +92,18 @@ def deck(env, temp, code, steps, nodesets):
 
 
 def points(env, name, temp, code, steps, nodesets):
-    """(VOUT, VOUT x VREF / VREFF, VREFF's offset from VREF in %) at each (vsup, iload) of `steps`."""
-    log = run(env.folder, name, "\n".join(deck(env, temp, code, steps, nodesets)) + "\n")
+    """(VOUT, VOUT x VREF / VREFF, VREFF's offset from VREF in %) at each (vsup, iload) of `steps`,
+    from DC solutions; where ngspice finds none, from a transient (pumice.trim_transient)."""
+    try:
+        return dc_points(env, name, temp, code, steps, nodesets)
+    except MeasureError as error:
+        print(f"* {name}: no DC solution ({str(error)[:160]}); the points from a transient instead")
+        return trim_transient.points(env, f"{name}_tran", temp, code, steps)
+
+
+def dc_points(env, name, temp, code, steps, nodesets):
+    """points() from the DC solutions of deck(); fails on any ngspice error, fallback or time-out."""
+    log = run(env.folder, name, "\n".join(deck(env, temp, code, steps, nodesets)) + "\n", minutes=DC_MINUTES)
     found = []
     for index, (vsup, iload) in enumerate(steps):
         names = [f"p{index}_{what}" for what in ("vout", "vref", "vreff", "rdy", "vdd")]

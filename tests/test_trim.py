@@ -5,7 +5,7 @@ import pytest
 
 from pumice import MeasureError, trim
 from pumice.spice import last_point
-from pumice.trim import CHECK_STEPS, STEP, SWEEP_V, choose_code, deck, plan, points
+from pumice.trim import CHECK_STEPS, STEP, SWEEP_V, choose_code, dc_points, deck, plan, points
 
 
 class FakeEnv:
@@ -56,7 +56,7 @@ p0_vdd = 1.5000e+00
 
 
 def fake_run(log):
-    def run(folder, name, text):
+    def run(folder, name, text, minutes=30):
         return log
     return run
 
@@ -72,19 +72,19 @@ def test_points_read_vout_as_simulated_and_corrected(monkeypatch):
 def test_a_point_at_the_wrong_supply_fails(monkeypatch):
     monkeypatch.setattr(trim, "run", fake_run(LOG))
     with pytest.raises(MeasureError, match="not 2.2 V"):
-        points(FakeEnv(), "t", 0.0, 8, [(2.2, 0.0)], NODESETS)
+        dc_points(FakeEnv(), "t", 0.0, 8, [(2.2, 0.0)], NODESETS)
 
 
 def test_a_reference_that_has_not_started_fails(monkeypatch):
     monkeypatch.setattr(trim, "run", fake_run(LOG.replace("p0_rdy = 1.5000e+00", "p0_rdy = 0.0")))
     with pytest.raises(MeasureError, match="not started"):
-        points(FakeEnv(), "t", 0.0, 8, [(1.5, 0.0)], NODESETS)
+        dc_points(FakeEnv(), "t", 0.0, 8, [(1.5, 0.0)], NODESETS)
 
 
 def test_a_missing_value_fails(monkeypatch):
     monkeypatch.setattr(trim, "run", fake_run(LOG.replace("p0_vreff = 6.0300e-01\n", "")))
     with pytest.raises(MeasureError, match="p0_vreff"):
-        points(FakeEnv(), "t", 0.0, 8, [(1.5, 0.0)], NODESETS)
+        dc_points(FakeEnv(), "t", 0.0, 8, [(1.5, 0.0)], NODESETS)
 
 
 def test_code_by_the_divider_law():
@@ -138,3 +138,14 @@ def test_a_cut_raw_file_fails(tmp_path):
         last_point(tmp_path / "r.raw")
     with pytest.raises(MeasureError):
         last_point(tmp_path / "missing.raw")
+
+
+def test_a_deck_without_dc_solution_falls_back_to_a_transient(monkeypatch):
+    def no_dc(folder, name, text, minutes=30):
+        raise MeasureError("ngspice failed on t: Note: Transient op started; see t.log")
+    taken = []
+    monkeypatch.setattr(trim, "run", no_dc)
+    monkeypatch.setattr(trim.trim_transient, "points",
+                        lambda env, name, temp, code, steps: taken.append((name, temp, code, steps)) or [(1.2, 1.2, 0.0)])
+    assert points(FakeEnv(), "t", 70.0, 9, [(1.5, 0.0)], NODESETS) == [(1.2, 1.2, 0.0)]
+    assert taken == [("t_tran", 70.0, 9, [(1.5, 0.0)])]

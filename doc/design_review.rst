@@ -41,7 +41,7 @@ R3 Leakage into VREFF swamps the pseudo-resistor
 :Case: fA currents into VREFF against the pseudo-resistor's 0.2 pS.
 :Severity: binding (accuracy)
 :Fix: T-switches on VREFF whose inner node sits at VREF; every current into VREFF budgeted at 0.1 % of VREF x g.
-:Shown by: CI: ``leak`` (row ``vreff_leakage``, ss_cold and ff_hot) 0.110 % at ss_cold (limit 0.1 %), 0.0002 % at ff_hot, on the stand-ins. The 20 ms drift transient is not built (``plan:review:R3_drift``); the bench still loads VREFF with stand-ins (A8).
+:Shown by: CI: ``leak`` (row ``vreff_leakage``, ss_cold and ff_hot) 0.110 % at ss_cold (limit 0.1 %), 0.0002 % at ff_hot, on the stand-ins (A8). The drift: ``benches/drift.sp`` (the wake run to 20 ms, row ``vreff_drift`` in ``make sweeps``, doc/sweeps.md, at 75df040): VREFF against VREF moves 0.0013 / 0.0021 % from 1 to 20 ms after EN at ss_cold / ff_hot (limit 0.01 %). With the real neighbours: the trim bench's DC solutions of the whole macro give VREFF's offset from VREF on every seed (row ``vreff_offset_dc``, A8).
 :Status: open (``signoff/pending``: vreff_leakage)
 
 R4 Zero-load phase margin collapses at ss_cold
@@ -81,7 +81,7 @@ R8 Power-good drops on every in-spec load step
 :Case: the 92 % trip meets the 220 mV undershoot.
 :Severity: function
 :Fix: a slow falling edge (about 150 us at tt), dropped only while the supply falls fast (B5).
-:Shown by: CI: ``step`` (rows ``pg_on_step``, ``pg_on_step_low`` at 1.5 V) : 0 us at tt; CI prints ss_cold and ff_hot and the 1.5 V case. The 150 uA overload that must pull PG low is not built (``plan:review:R8_overload``). Since this round the rows ``pg_on_step_low`` run in ``make sweeps``, outside CI, not run this round (``plan:sweeps``); their figures here are the last ones run.
+:Shown by: CI: ``step`` (rows ``pg_on_step``, ``pg_on_step_low`` at 1.5 V) : 0 us at tt; CI prints ss_cold and ff_hot and the 1.5 V case. The overload: ``signoff sim tools/sweeps/sweeps.toml overload --corner ss_cold --samples 0`` at 6cb22f1 (``make sweeps``, doc/sweeps.md; reference and amplifier extracted): at 150 uA the pass device still regulates (VOUT 1.236 V) and PG stays high, rightly, so the review's 150 uA case does not take VOUT down on this design; a 60 Ohm short (20 mA) takes VOUT to 0.237 V and PG is low 450 us into it (rows ``pg_overload_150``, ``pg_overload``, met). Since this round the rows ``pg_on_step_low`` run in ``make sweeps``, outside CI, not run this round (``plan:sweeps``); their figures here are the last ones run.
 :Status: fixed; the row is judged in CI
 
 R9 The wake's output settling can't fit with the UGF below p2
@@ -176,8 +176,8 @@ A4 Offsets put PG, BOOST and Iq at the mercy of mismatch
 --------------------------------------------------------
 :Case: the amplifier's 1u/4u sinks gave sigma(Vos) 5.8 mV; the VDD-good trip rose above 1.5 V on some parts.
 :Severity: function
-:Fix: the amplifier's sinks 8u/64u and load 16u/16u; both power-good comparators' pairs and mirrors at 32-64 um2; VDD-good centred at 1.39 V.
-:Shown by: CI: ``ota`` with 10 seeds at tt (row ``ota_offset_sigma``) : 1.64 mV (by hand); PG at 1.5 V on every seed: ``wakemc`` (A15). The comparators' own offset sigma has no bench yet (``plan:review:A4_comparators``).
+:Fix: the amplifier's sinks 8u/64u and load 16u/16u; both power-good comparators' pairs at 64 um2 and their mirrors at 144 / 108 um2 (this round; they were 32 um2 and 64 / 48 um2); VDD-good centred at 1.39 V.
+:Shown by: CI: ``ota`` with 10 seeds at tt (row ``ota_offset_sigma``) : 1.64 mV (by hand); PG at 1.5 V on every seed: ``wakemc`` (A15). The comparators: bench ``pgood_vos`` (ldo_pgood alone, ten seeds at tt; rows ``pg_offset_sigma``, ``vok_offset_sigma``, limit 2 mV): 2.36 / 2.41 mV with the earlier devices, 1.59 / 1.73 mV with this round's (``signoff sim signoff/ldo.toml pgood_vos --corner tt --samples 10``, schematic; the CI figures are in doc/datasheet.md).
 :Status: the amplifier's sigma met: 1.15 mV over ten seeds on the extracted amplifier (bench ota_vos, P4); its systematic offset as drawn is open (``ldo_ota:spec:ota_vos``: -1.27 to -1.66 mV without boost, limit +-1 mV). Earlier status: fixed; the row is judged in CI
 
 A5 Devices at the edge of triode
@@ -208,9 +208,9 @@ A8 The leakage bench measures stand-ins
 ---------------------------------------
 :Case: VREF at 0.6 V, a PMOS with its well at 1.3 V for the amplifier's input, an ideal 1e18 H in the filter bench.
 :Severity: measurement
-:Fix: not done this round.
-:Shown by: ``leak`` and ``filter`` still use the stand-ins 0.110 % at ss_cold (limit 0.1 %), 0.0002 % at ff_hot, on the stand-ins.
-:Status: open (``plan:review:A8_neighbours``).
+:Fix: the trim bench now reads the whole macro's DC solutions (P7), where every block on VREFF is real and VREF is the reference's own: it prints VREFF's offset from VREF at its nine points on every seed (row ``vreff_offset_dc``, at most 0.1 % at the three corners). The stand-in benches stay, with their rows: a failing case is kept, not swapped.
+:Shown by: ``signoff sim signoff/ldo.toml trim --corner ss_cold --samples 0`` at 5e03151-era code: worst offset -0.029 % (0 C, 1.5 V); the CI figures over the seeds are in doc/datasheet.md. ``leak`` and ``filter`` still use the stand-ins: 0.110 % at ss_cold (limit 0.1 %), 0.0002 % at ff_hot.
+:Status: the real-neighbour figure is a row; the stand-in benches are open (``plan:review:A8_neighbours``, ``vreff_leakage``).
 
 A9 The accuracy row judges a computed output
 --------------------------------------------

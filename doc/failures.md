@@ -871,3 +871,19 @@ Each failure met while designing, with its cause and fix. Newest last.
   RDY as review R11 asks.
 - Fix: open: in ldo_vref (RDY must not fall on a rising supply), or a deglitch of RDY in ldo_ctrl
   that still meets vref_rdy_fall (5 us); neither tried.
+
+## The trim's operating points did not converge on some mismatch seeds
+- Seen: `.ci/run` of bcdc359 (stopped before its end): seven of the first 25 trim seeds failed with
+  'ngspice failed on trim_nominal / trim_check0 / trim_check70: Transient op started': the operating
+  point from the settling run's .nodeset, at the settled conditions themselves on two seeds, ended
+  with every node at NaN after ngspice's gmin and source stepping. The runs without mismatch had
+  converged in 3-10 s.
+- Cause: the direct Newton iteration from the .nodeset needs more than ngspice's 100 iterations on
+  those seeds (the PSP devices' inner nodes start from their own initial values, not from the
+  .nodeset, which can name only circuit nodes); the stepping methods that ngspice falls back to then
+  diverge. With `option itl1=1000 itl2=500` the same decks converged in 3-16 s on six of the eight
+  failed decks; two (ss_cold seed 1's nominal point, tt seed 4's 0 C checks) still did not within
+  some minutes.
+- Fix: the higher limits in OP_SETUP (pumice/spice.py, also for loop and psr), and a deck that still
+  finds no DC solution within 4 minutes takes its points from transients as before
+  (pumice/trim_transient.py; the log names each such deck).

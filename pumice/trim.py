@@ -11,8 +11,9 @@ seed) and $SIGNOFF_NETLIST (the leaf cells). At the corner's process and seed:
      |VOUT - 1.2 V| / 1.2 V with VOUT as simulated (review A9): any leakage into VREFF is part of the
      figure. vout_corr_err_pct is the same worst with VOUT x VREF / VREFF, VREFF's offset from VREF
      taken out: a figure of its own, judged by no row;
-  4. vreff_err_pct, the worst |VREFF / VREF - 1| over the nine points: at a DC solution of the whole
-     macro, the offset that every current into VREFF besides the pseudo-resistor's leaves, with the
+  4. vreff_err_pct, the worst |VREFF / VREF - 1| over the nine points (over those that are DC
+     solutions where a deck fell back to a transient; not printed if none is): at a DC solution of
+     the whole macro, the offset that every current into VREFF besides the pseudo-resistor's leaves, with the
      real neighbours at the real VREF (reviews R3, A8). Newton's tolerance on a node is
      reltol x V + vntol, some 55 uV or 0.01 % at VREFF: the figure's resolution.
 The row asks for the regulated level, a DC figure, so every point is a DC solution of the whole
@@ -20,8 +21,8 @@ macro (pumice.spice): one transient powers the macro up with EN high at 27 C, 1.
 8 and gives every node's voltage as .nodeset; the nominal point is the operating point from there,
 and each check point a DC sweep of the supply from there (deck()), at its temperature, load and
 code. A point whose operating point needs ngspice's fallback, or where the reference is not running, fails; where
-ngspice finds no DC solution from the .nodeset (on a few seeds its Newton iteration does not
-converge; doc/failures.md), that deck's points come from transients instead, as the bench read all
+ngspice finds no DC solution from the .nodeset within the iterations allowed (on a few seeds its
+Newton iteration does not converge; doc/failures.md), that deck's points come from transients instead, as the bench read all
 its points before (pumice.trim_transient), and the log says so.
 
 Points of a transient (the former bench: three transients of 0.75-2.2 ms a seed) cost some 30 CPU
@@ -45,7 +46,11 @@ CHECK_TEMPS = (0.0, 70.0)
 CHECK_STEPS = ((1.5, 0.0), (1.5, 100e-6), (2.2, 100e-6), (2.2, 0.0))   # (vsup, iload) in turn
 NO_LOAD = 1e-9       # macro()'s resistor load at "0 A": 1.2 V / 1 nA = 1.2 GOhm; the check load is a current beside it
 LOAD_MAX = 100e-6   # the specification's load range, 0-100 uA
-DC_MINUTES = 4       # a deck's DC solutions take 4-60 s; one still iterating after this falls back
+# The DC solutions are bounded by count: the direct Newton iteration's limits (OP_SETUP: 1000 at an
+# operating point, 500 at each further point of a sweep), and no gmin or source stepping after them
+# (no deck that converged took either; on the seeds where the direct iteration failed, both ended in
+# NaN after minutes). A deck that fails so takes its points from transients (points()).
+NO_STEPPING = "option gminsteps=0 srcsteps=0"
 SWEEP_V = 0.025      # the supply's step in the continuation from the nominal supply to a check point's
 
 
@@ -71,7 +76,7 @@ def deck(env, temp, code, steps, nodesets):
              env.header(temp), f'.include "{env.netlist}"', env.top,
              params(vsup=vsup8, iload=iload8 if nominal else NO_LOAD, code=code), *macro(False, "joined"),
              *([] if nominal else ["ichk VOUT 0 dc 0"]), *nodesets,
-             ".control", "set num_threads=1", OP_SETUP, "set wr_singlescale", "set wr_vecnames"]
+             ".control", "set num_threads=1", OP_SETUP, NO_STEPPING, "set wr_singlescale", "set wr_vecnames"]
     for index, (vsup, iload) in enumerate(steps):
         if nominal:
             lines.append("op")
@@ -98,12 +103,14 @@ def points(env, name, temp, code, steps, nodesets):
         return dc_points(env, name, temp, code, steps, nodesets)
     except MeasureError as error:
         print(f"* {name}: no DC solution ({str(error)[:160]}); the points from a transient instead")
-        return trim_transient.points(env, f"{name}_tran", temp, code, steps)
+        # a transient's VREFF offset is the speed-up's residual and the filter's memory of each
+        # supply step, not the DC offset that vreff_err_pct stands for: none is taken from there
+        return [(vout, vout_dc, None) for vout, vout_dc, _ in trim_transient.points(env, f"{name}_tran", temp, code, steps)]
 
 
 def dc_points(env, name, temp, code, steps, nodesets):
-    """points() from the DC solutions of deck(); fails on any ngspice error, fallback or time-out."""
-    log = run(env.folder, name, "\n".join(deck(env, temp, code, steps, nodesets)) + "\n", minutes=DC_MINUTES)
+    """points() from the DC solutions of deck(); fails on any ngspice error or fallback."""
+    log = run(env.folder, name, "\n".join(deck(env, temp, code, steps, nodesets)) + "\n")
     found = []
     for index, (vsup, iload) in enumerate(steps):
         names = [f"p{index}_{what}" for what in ("vout", "vref", "vreff", "rdy", "vdd")]
@@ -132,16 +139,17 @@ def main():
         checks = plan(code)
         with ThreadPoolExecutor(max_workers=len(checks)) as pool:
             runs = list(pool.map(lambda check: points(env, f"trim_check{check[0]:g}", *check, nodesets), checks))
-        simulated, corrected, offsets = {}, {}, {"27C_1.8V_10uA_code8": offset8}
+        simulated, corrected, offsets = {}, {}, {"27C_1.8V_10uA_code8": offset8} if offset8 is not None else {}
         for (temp, _, steps), readings in zip(checks, runs):
             for (vsup, iload), (vout, vout_dc, offset) in zip(steps, readings):
                 point = f"{temp:g}C_{vsup:g}V_{iload * 1e6:g}uA"
                 simulated[point] = (vout - TARGET) / TARGET * 100
                 corrected[point] = (vout_dc - TARGET) / TARGET * 100
-                offsets[point] = offset
+                if offset is not None:
+                    offsets[point] = offset
         name, err = worst(simulated)
         _, err_corr = worst(corrected)
-        offset_name, offset = worst(offsets)
+        offset_name, offset = worst(offsets) if offsets else (None, None)
     except MeasureError as error:
         print(f"Error: trim: {error}")
         return 1
@@ -149,8 +157,12 @@ def main():
     print(f"untrimmed_err_pct = {abs(untrimmed - TARGET) / TARGET * 100:.4f}")
     print(f"vout_err_pct = {abs(err):.4f}")
     print(f"vout_corr_err_pct = {abs(err_corr):.4f}")
-    print(f"vreff_err_pct = {abs(offset):.5f}")
-    print(f"* worst point (VOUT as simulated): {name}; of VREFF's offset: {offset_name} ({offset:+.5f} %)")
+    if offsets:
+        print(f"vreff_err_pct = {abs(offset):.5f}")
+        print(f"* worst point (VOUT as simulated): {name}; of VREFF's DC offset: {offset_name} ({offset:+.5f} %),"
+              f" over {len(offsets)} DC points")
+    else:
+        print(f"* worst point (VOUT as simulated): {name}; vreff_err_pct not measured: no DC point on this seed")
     for point, value in simulated.items():
         print(f"* {point}: {value:+.4f} % (with VREFF's offset taken out: {corrected[point]:+.4f} %)")
     return 0

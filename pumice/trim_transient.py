@@ -18,9 +18,11 @@ from .spice import PIN_LOADS, transient
 from .waveform import read_table
 
 TARGET = 1.2
-SETTLE_S = 0.75e-3   # power-up to the first point: past the speed-up's hold, which ties VREF to the
+SETTLE_S = 1.2e-3    # power-up to the first point: past the speed-up's hold, which ties VREF to the
                      # filter until some 0.55 ms at ss_cold (at 0.5 ms VREF still moved 0.1-0.4 %
-                     # on nine seeds of ten at tt); the flatness check fails a seed still moving
+                     # on nine seeds of ten at tt), and past the reference's dip when the
+                     # amplifier's boost ends (at 0.75 ms VREF still moved 0.067 % in 50 us on
+                     # ss_cold seed 1, CI of 49fab6a); the flatness check fails a seed still moving
 RAMP_S = 100e-6      # each change of load or supply: the 100 us supply edge that the supply_step
                      # bench holds within 1.08-1.32 V, and a load ramp the loop follows
 HOLD_S = 0.25e-3     # from the end of a ramp to the next point (the loop's UGF is 8-9 kHz); 0.2 ms left VOUT

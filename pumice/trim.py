@@ -47,7 +47,7 @@ CHECK_STEPS = ((1.5, 0.0), (1.5, 100e-6), (2.2, 100e-6), (2.2, 0.0))   # (vsup, 
 NO_LOAD = 1e-9       # macro()'s resistor load at "0 A": 1.2 V / 1 nA = 1.2 GOhm; the check load is a current beside it
 LOAD_MAX = 100e-6   # the specification's load range, 0-100 uA
 # The DC solutions are bounded by count: the direct Newton iteration's limits (OP_SETUP: 1000 at an
-# operating point, 500 at each further point of a sweep), and no gmin or source stepping after them
+# operating point, 100 at each further point of a sweep), and no gmin or source stepping after them
 # (no deck that converged took either; on the seeds where the direct iteration failed, both ended in
 # NaN after minutes). A deck that fails so takes its points from transients (points()).
 NO_STEPPING = "option gminsteps=0 srcsteps=0"

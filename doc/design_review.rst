@@ -15,10 +15,10 @@ locked row), *measurement* (a figure computed wrongly, or a test that a broken m
 Runs. ``sim BENCH C`` is ``signoff sim signoff/ldo.toml BENCH --corner C --samples 0`` (``--samples
 10`` where a row has seeds). ``CI`` without a commit is the whole ``signoff run signoff/ldo.toml``
 of commit ``a37cea6`` (the previous round), whose figures the entries quote from the schematic;
-``CI 5761da8`` is this round's run, by ``.ci/run`` on a clean clone, with the reference and the
-amplifier simulated from their extracted layouts and the other blocks from their schematics. Every
-row's figure of this round's run stands in ``doc/datasheet.md`` (``make datasheet``), with its
-source. *Open* means that the item stands in ``signoff/pending`` with its best figure.
+``CI 5761da8`` is the previous round's run and ``CI 49fab6a`` this round's, each by ``.ci/run`` on a
+clean clone, with the reference and the amplifier simulated from their extracted layouts and the
+other blocks from their schematics. Every row's figure of CI 49fab6a stands in ``doc/datasheet.md``
+(``make datasheet``), with its source. *Open* means that the item stands in ``signoff/pending`` with its best figure.
 
 R1 Error-amplifier inputs wired for positive feedback
 -----------------------------------------------------
@@ -328,29 +328,61 @@ P3 Power-down current rose to 81 nA at ff_hot (this round)
 :Severity: binding (power-down current) at risk
 :Fix: not found yet: one of this round's additions draws current with PD high at 2.2 V, 70 C (candidates: the pass device's injector and release detector, whose biases should be off with VBN and VBP).
 :Shown by: CI: row ``pd_current`` : 80.9 nA at ff_hot in CI.
-:Status: met; the cause is open (``plan:review:pd_current``).
+:Status: fixed this round: in power-down the reference's node K floated near mid-supply and the headroom inverter on it conducted (71 nA of the 72.2 nA, found with a 0 V source in each block's supply); the KB stage that replaced that inverter (P9) has no such path: 1.21 nA at ff_hot (CI 49fab6a, row ``pd_current``).
 
 P4 The amplifier's offset doubled through the pass device's injector (this round)
 --------------------------------------------------------------------------------
 :Case: the ota block bench with the real ldo_pass: offset sigma 3.25 mV over ten seeds (limit 2 mV, A4); the bench had stopped in CI on the pass device's new ports.
 :Severity: budget (A4)
 :Fix: the injector's two quiescent 22 nA copies into GATE cancel through mirrors now at 72 and 64 um2 (xma, xmnd), same W/L; the bench's instance has the pass device's ports.
-:Shown by: ``sim ota tt --samples 10`` (schematic amplifier): 1.86 mV (2.19 mV at half the area, 3.25 mV before); ``sim ota_vos tt --samples 10`` at 70aef74 with the amplifier drawn: 1.15 mV (row ``ota_offset_sigma``, now on the probe-free bench). The systematic offset this moved is open (A4).
+:Shown by: ``sim ota tt --samples 10`` (schematic amplifier): 1.86 mV (2.19 mV at half the area, 3.25 mV before); ``sim ota_vos tt --samples 10`` at 70aef74 with the amplifier drawn: 1.15 mV (row ``ota_offset_sigma``, now on the probe-free bench). The systematic offset this moved (-1.27 to -1.66 mV): this round the up copy was found exactly 10 x its diode and the down copy 9.1 x; both are now ten fingers of their diodes' own geometry, and the release detector's comparison devices took their mirrors' lengths (at 2 um they had held the release boost off). ``signoff run signoff/ldo_ota.toml`` at 9024bc1: 0.023 / 0.065 / 0.221 mV without boost (limit +-1 mV); CI 49fab6a: sigma 1.20 mV (row ``ota_offset_sigma``).
 :Status: fixed.
 
 P5 The drawn reference is slower to drop RDY (this round)
 --------------------------------------------------------
 :Case: ldo_vref extracted: RDY's fall after lost headroom 5.97 / 5.22 / 4.87 us at ss_cold / tt / ff_hot (schematic 3.47 / 3.06 / 2.91 us; row vref_rdy_fall, 5 us); ENR to RDY 47.5 / 38.0 / 39.2 us.
 :Severity: function (B1: RDY must fall within 5 us)
-:Fix: open: node K carries 10.5 fF of wiring; deleting it from the extracted netlist gives 3.37 us at tt. A faster K that puts no more gate on VREF is a circuit change of the next round (doc/failures.md).
-:Shown by: CI 5761da8 (extracted): ``vref_rdy_fall`` 5.97 / 5.22 / 4.87 us, ``vref_rdy`` 47.5 us at ss_cold, ``vref_sigma`` 11.83 mV; the same slow tail leaves VREF moving at 0.75 ms on five ss_cold trim seeds and at 0.74 ms in the model bench's reference block bench (rows ``vout_trimmed``, ``model_wake``, ``model_fit`` without a full set of values).
-:Status: open (``signoff/pending``).
+:Fix: this round KB is a minimum PMOS on K against a 15 nA sink (it switches once K is some 0.55 V below VDD, where the old mid-supply inverter needed a 0.7 V swing), with the clamp beside it; K's wiring 7.9 fF. VREF's spread: the VBP diode, its copy and the chain's source, which set 74 % of it, as 4 x 4 units (doc/failures.md).
+:Shown by: CI 5761da8 (extracted): ``vref_rdy_fall`` 5.97 / 5.22 / 4.87 us, ``vref_rdy`` 47.5 us at ss_cold, ``vref_sigma`` 11.83 mV. CI 49fab6a: ``vref_rdy_fall`` 4.43 / 3.72 / 3.28 us at ss_cold / tt / ff_hot, ``vref_sigma`` 7.56 mV (met); ``vref_rdy`` 53.4 us at ss_cold (worse: the larger VBP mirrors slow the start). The VREF still moving late in the wake was not the reference's start (its settling bench alone: within 0.05 % by 91-138 us, row ``vref_settle`` of signoff/ldo_vref.toml) but the boost's end stepping the bias lines (``plan:review:boost_end``).
+:Status: RDY's fall and VREF's spread fixed; ENR to RDY open (``signoff/pending``: vref_rdy).
 
 P6 CI ran past 30 minutes (this round)
 --------------------------------------
 :Case: the whole macro's transient costs 20-40 ms a time point (some 450 PSP devices with seven inner nodes each), and trim needs three transients of 0.75-2.2 ms on each of 30 seeds; with trtol 1 the whole sign-off took longer than the 30 minutes allowed.
 :Severity: documents (process)
-:Fix: this round moved the project's longer rows (light-load, boost and decay margins, supply steps, PD pulses, the standby wake, the step at 1.5 V) to ``make sweeps`` and lets the command benches try the default truncation control first; the trim's transients are next (its checks from the settled state's operating points, or shorter records).
-:Shown by: the duration that ``.ci/run`` prints.
-:Status: open (``plan:ci:time``).
+:Fix: the previous round moved the project's longer rows (light-load, boost and decay margins, supply steps, PD pulses, the standby wake, the step at 1.5 V) to ``make sweeps`` and lets the command benches try the default truncation control first; this round the trim reads DC solutions (P7) and the model bench runs its block benches beside the transistors' wake (P8).
+:Shown by: the duration that ``.ci/run`` prints: 4092 s at 5761da8, 2075 s at 49fab6a (spec 1917 s on 15 117 CPU seconds: trim 5 917, loop 2 172, wake 1 262, step 1 071, model 786, psr 775, vref 609, vref_trip 604, function 534, pgood_vos 412; faults 123 s).
+:Status: open (``plan:ci:time``): 2075 s against 1800 s after three attempts; what is left is some 75 whole-macro transients, each with the power-up's edges.
+
+P7 The trim bench's transient points (this round)
+-------------------------------------------------
+:Case: CI 5761da8: trim took 17 158 of 26 940 CPU seconds (three transients of 0.75-2.2 ms a seed), and five ss_cold seeds gave no value (VREF still moving at the first point); a point after a supply step also carried the filter's memory of that step (VREFF 0.74 % above VREF at 0 C, 2.2 V, tt seed 1).
+:Severity: process (CI time), measurement
+:Fix: the row is a DC figure, so its points are DC solutions: one settling run a seed gives the .nodeset; the nominal point is the operating point and each check point the end of a DC sweep of the supply from 1.8 V (an operating point straight at 1.5 V gave no answer in ten minutes). Newton's limits raised to 1000 / 100 iterations, no gmin or source stepping; a deck that still finds no solution takes its points from transients (pumice/trim_transient.py), which settle 1.2 ms. The DC solutions also give VREFF's offset from VREF with every real neighbour (row ``vreff_offset_dc``, A8).
+:Shown by: CI 49fab6a: 29 of 30 seeds: 0.69-1.91 % at tt, 0.99-1.90 % at ss_cold (9 seeds), 0.57-1.37 % at ff_hot (row ``vout_trimmed``, 3 %); ss_cold seed 1's nominal point, whose DC iteration failed, fell back to a 0.75 ms transient and VREF was still moving there. After the changes above: ``signoff sim signoff/ldo.toml trim --corner tt,ss_cold,ff_hot --samples 10`` at 2a30baf (see ``signoff/pending`` and README for its figures).
+:Status: see ``signoff/pending``.
+
+P8 The model bench cut the transistors' wake short (this round)
+---------------------------------------------------------------
+:Case: CI 5761da8: model_wake and model_fit without a value at any corner: the transistors' wake, recorded 0.7 ms after EN, still had VREF moving (the boost's end, ``plan:review:boost_end``); the pending note had blamed the refpath block bench.
+:Severity: binding (model_wake)
+:Fix: the record is 1.0 ms, through the wake bench's own deck and attempts; the block benches run beside it (3-4 minutes a corner instead of 7-8); model_fit has a bench of its own (the refpath block bench alone), which its planted fault reruns.
+:Shown by: CI 49fab6a: model_wake 1.46 / 3.07 / 0.05 % at tt / ss_cold / ff_hot (limit 15 %), model_fit 1.41 / 1.29 / 1.34 % (limit 2 %); the fault model_filter_cap_halved caught (2.30-2.58 % on a patched copy at 5e03151).
+:Status: fixed.
+
+P9 ldo_pgood's comparators over seeds (this round)
+--------------------------------------------------
+:Case: the new bench ``pgood_vos``: sigma of the PG and VDD-good comparators' rising trips 2.36 and 2.41 mV (A4: 2 mV).
+:Severity: budget (A4)
+:Fix: pairs at 64 um2 each, mirrors at 144 / 108 um2.
+:Shown by: CI 49fab6a: 1.59 / 1.73 mV (rows ``pg_offset_sigma``, ``vok_offset_sigma``); the wake at ss_cold with them: 113.4 us against 112.9 us before (``signoff sim signoff/ldo.toml wake --corner ss_cold --at iload=0 --samples 0`` on a copy with the change, before its commit f8fc5ba).
+:Status: fixed.
+
+P10 A fast supply rise restarts the macro at ff_hot (this round)
+----------------------------------------------------------------
+:Case: ``supply_step`` at ff_hot with a 1 us rise from 1.5 to 2.2 V: VREF jumps from 0.525 to 0.607 V, RDY falls, OFF discharges VOUT and the macro wakes again (VOUT to 0 V); the 1 us edges also peak at 1.35-1.47 V and dip to 0.86-0.88 V at tt and ss_cold (pass device at d70baf4; doc/sweeps.md).
+:Severity: function (a reset of the 1.2 V domain on a supply edge of 0.7 V/us)
+:Fix: open: an RDY that ignores a short excursion (a deglitch in ldo_ctrl) or a reference that does not jump with the supply.
+:Shown by: ``signoff sim tools/sweeps/sweeps.toml supply_step --corner ff_hot --at tedge=1e-6 --samples 0`` at d70baf4.
+:Status: open (``plan:sweeps``).
 

@@ -120,13 +120,12 @@ def macro(ramp, loop="joined", boost=None, supply_ac=False):
 # - ngspice's own fallback, a transient operating point, is cut to 2 ns: a point that needs it is
 #   refused anyway (run() fails on 'transient op').
 # - the Newton iteration from the .nodeset may take up to 1000 iterations at an operating point and
-#   100 at each further point of a DC sweep (ngspice's 100 and 50; 500 there let a sweep that does not
-#   converge run for tens of minutes): on seven of the 30 trim seeds at
+#   500 at each further point of a DC sweep (ngspice's 100 and 50): on seven of the 30 trim seeds at
 #   commit bcdc359 the direct iteration needed more than 100, and the gmin and source stepping that
 #   ngspice then tried ended in NaN; with the higher limits the same decks converge in 15-60 s
 #   (doc/failures.md).
 OP_SETUP = "\n".join(["alter @r.xdut.xfilt.xc1.r1[resistance]=1k", "alter @r.xdut.xfilt.xc2.r1[resistance]=1k",
-                      "optran 1 1 1 1n 2n 0", "option itl1=1000 itl2=100"])
+                      "optran 1 1 1 1n 2n 0", "option itl1=1000 itl2=500"])
 
 
 def params(**values):

@@ -884,7 +884,8 @@ Each failure met while designing, with its cause and fix. Newest last.
   diverge. With `option itl1=1000 itl2=500` the same decks converged in 3-16 s on six of the eight
   failed decks; two (ss_cold seed 1's nominal point, tt seed 4's 0 C checks) still did not within
   some minutes.
-- Fix: the higher limits in OP_SETUP (pumice/spice.py, also for loop and psr); in the trim's decks
-  no gmin or source stepping after them (no deck that converged took either), so that a deck fails
-  after a bounded count of iterations, and such a deck takes its points from transients as before
-  (pumice/trim_transient.py; the log names each such deck).
+- Fix: the higher limits in OP_SETUP (pumice/spice.py, also for loop and psr), and a deck that still
+  finds no DC solution (after ngspice's own gmin and source stepping, each bounded by count) takes
+  its points from transients as before (pumice/trim_transient.py; the log names each such deck).
+  Without the stepping (gminsteps and srcsteps 0) and with 100 iterations a sweep point, four of 26
+  seeds fell back and some sweeps ran past ten minutes (a run at 2a30baf, stopped): reverted.

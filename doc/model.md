@@ -98,11 +98,26 @@ charge of VREFF or no rise of VOUT fails with an error.
 The bench simulates the model's wake and the transistors' wake with the stimulus of
 `pumice/wake.py` (sb = 0, 0 A: VDD ramps in 20 us with PD high, PD falls and EN rises at 40 us
 through 1 kOhm, 10 ns edges, code 8), each measured by `pumice.wake.measure`: EN's rise to VOUT
-within 2 % of its DC value and PG high, both for good. The transistors' record runs 0.7 ms after EN
-with a maximum step of 0.1 us (doc/failures.md), its DC values from its last 200 us.
+within 2 % of its DC value and PG high, both for good. The transistors' record runs 1.0 ms after EN,
+through the wake bench's own deck and attempts (pumice/wake.py), its DC values from its last 200 us;
+the block benches run beside it. At 0.7 ms, with the drawn reference, VREF was still moving there
+(the boost's end steps the bias lines, doc/failures.md), and the bench gave no value.
 
-`signoff sim signoff/ldo.toml model --corner C --samples 0` (schematic; one run a corner, blocks,
-fit, both wakes; 5.1-5.8 minutes of one core each, tt alone and ss_cold beside ff_hot):
+The sign-off's run, CI 49fab6a (the reference and the amplifier extracted, the rest schematic):
+
+| corner | wake_err_pct (model_wake, at most 15 %) | speedup_fit_pct (model_fit, at most 2 %) |
+|---|---|---|
+| tt | 1.46 %, met | 1.41 %, met |
+| ss_cold | 3.07 %, met | 1.29 %, met |
+| ff_hot | 0.05 %, met | 1.34 %, met |
+
+By hand at commit f8fc5ba (`signoff sim signoff/ldo.toml model model_fit --corner tt,ss_cold,ff_hot
+--samples 0`, same netlists, before the pass device's changes of this round):
+t_wake model / transistors 97.8 / 96.4 us at tt, 125.5 / 121.5 us at ss_cold, 90.6 / 90.8 us at
+ff_hot.
+
+The earlier run on the schematic reference (`signoff sim signoff/ldo.toml model --corner C --samples
+0` at e92d5e1; one run a corner, blocks, fit, both wakes; 5.1-5.8 minutes of one core each):
 
 | corner | t_wake, model | t_wake, transistors | wake_err_pct (model_wake, at most 15 %) | speedup_fit_pct (model_fit, at most 2 %) |
 |---|---|---|---|---|
@@ -174,3 +189,8 @@ model's law within 2 % of VREF rms: its [[fault]] entry names spec:model_fit. It
 (signoff's faults check reruns the row at every corner); a planted fault that moves
 model_wake would need a block that sets the wake (the reference's RDY timer or the amplifier's slew)
 and that the block benches see differently from the macro; none was found this round.
+
+With the drawn core (model_fit on its own bench, the refpath block bench alone): with the fault on a
+patched copy at 5e03151, `signoff sim signoff/ldo.toml model_fit --corner tt,ss_cold,ff_hot
+--samples 0` read 2.58 / 2.30 / 2.48 % (1.40 / 1.28 / 1.34 % without it), and the faults check of
+CI 49fab6a caught it (its verdict asked for the fault's pending row to go).

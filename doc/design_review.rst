@@ -209,7 +209,7 @@ A8 The leakage bench measures stand-ins
 :Case: VREF at 0.6 V, a PMOS with its well at 1.3 V for the amplifier's input, an ideal 1e18 H in the filter bench.
 :Severity: measurement
 :Fix: the trim bench now reads the whole macro's DC solutions (P7), where every block on VREFF is real and VREF is the reference's own: it prints VREFF's offset from VREF at its nine points on every seed (row ``vreff_offset_dc``, at most 0.1 % at the three corners). The stand-in benches stay, with their rows: a failing case is kept, not swapped.
-:Shown by: ``signoff sim signoff/ldo.toml trim --corner ss_cold --samples 0`` at 5e03151-era code: worst offset -0.029 % (0 C, 1.5 V); the CI figures over the seeds are in doc/datasheet.md. ``leak`` and ``filter`` still use the stand-ins: 0.110 % at ss_cold (limit 0.1 %), 0.0002 % at ff_hot.
+:Shown by: CI 49fab6a, the trim bench's DC points on every seed: VREFF within 0.008-0.013 % of VREF at tt (nine seeds; the tenth's 0 C deck fell back to a transient, whose 0.60 % is the filter's memory of its supply steps, since excluded from the figure), 0.026-0.036 % at ss_cold (nine), 0.003-0.004 % at ff_hot (row ``vreff_offset_dc``, 0.1 %). ``leak`` and ``filter`` still use the stand-ins: 0.110 % at ss_cold (limit 0.1 %), 0.0002 % at ff_hot.
 :Status: the real-neighbour figure is a row; the stand-in benches are open (``plan:review:A8_neighbours``, ``vreff_leakage``).
 
 A9 The accuracy row judges a computed output
@@ -241,8 +241,8 @@ A12 CI takes over an hour
 :Case: 66 minutes and 362 CPU-minutes, the trim bench the largest part.
 :Severity: process
 :Fix: the trim bench chooses its code from one reading and runs its two checks side by side; chgtol 1e-15; PD pulses in one record; the 1 ms brown-out falls, the slow start and the decay's loop levels at ss_cold and ff_hot moved to ``make sweeps``.
-:Shown by: CI's printed duration (printed at the end of CI: well over 30 minutes this round).
-:Status: open: the trim's and the wake's numerical stops and retries take most of it (P2)
+:Shown by: CI's printed duration: 4092 s at 5761da8, 2075 s at 49fab6a (P6, P7).
+:Status: open (``plan:ci:time``): 2075 s against 1800 s.
 
 A13 The trim range does not cover the untrimmed spread
 ------------------------------------------------------

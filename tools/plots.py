@@ -110,9 +110,14 @@ def psr(build, out, source):
 
 
 def vout(build, out, source):
-    samples = sorted((build / "trim").glob("tt_sample_*"))
-    if not samples:
+    every = sorted((build / "trim").glob("tt_sample_*"))
+    if not every:
         sys.exit(f"plots: {build / 'trim'}: no tt seeds of the trim bench")
+    # a seed whose check deck took its points from a transient (pumice.trim's fallback, named in its
+    # command.log) has no sweep at that temperature: it is left out and the title says how many are in
+    samples = [folder for folder in every if "no DC solution" not in (folder / "command.log").read_text()]
+    if not samples:
+        sys.exit(f"plots: {build / 'trim'}: no tt seed with the DC sweeps")
     fig, (supply, load) = plt.subplots(1, 2, figsize=(8, 3.6), sharey=True)
     for folder in samples:
         for temp, colour in (("0", "tab:blue"), ("70", "tab:red")):
@@ -131,7 +136,8 @@ def vout(build, out, source):
     supply.set_title("against VDD: 0 uA solid, 100 uA dashed", fontsize=9)
     load.set_xlabel("load (uA), VDD 1.8 V")
     load.set_title("against load", fontsize=9)
-    fig.suptitle(f"VOUT trimmed, tt, {len(samples)} mismatch seeds; blue 0 C, red 70 C; band 1.2 V +- 3 %",
+    fig.suptitle(f"VOUT trimmed, tt, {len(samples)} of {len(every)} mismatch seeds (those with DC sweeps); "
+                 "blue 0 C, red 70 C; band 1.2 V +- 3 %",
                  fontsize=10)
     footer(fig, source)
     fig.tight_layout(rect=(0, 0.04, 1, 1))

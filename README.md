@@ -43,42 +43,39 @@ plan are in `doc/design.md`; one block a file in `ip/`.
 
 ## Results
 
-Source: `.ci/run` on a clean clone of commit 5761da8, whose `signoff run signoff/ldo.toml` prints
-every row at every corner; the reference (ldo_vref) and the error amplifier (ldo_ota) simulated
-from their extracted layouts, the other six blocks from their schematics. Every row's figure is in
-`doc/datasheet.md` (written from that run by `tools/datasheet.py`); rows not met stand in
-`signoff/pending` with their figures. That run took 4092 s, not the 30 minutes CI allows
-(`plan:ci:time`), and its verdict was FAIL only because `signoff/pending` had not yet been rewritten
-for it; later commits change the open items, documents, `make typical`, and the bench of the row
-`ota_offset_sigma` (see below).
+Source: `.ci/run` on a clean clone of commit 49fab6a (2075 s), whose `signoff run
+signoff/ldo.toml` prints every row at every corner; the reference (ldo_vref) and the error
+amplifier (ldo_ota) simulated from their extracted layouts, the other six blocks from their
+schematics. Every row's figure is in `doc/datasheet.md` (written from that run by
+`tools/datasheet.py`); rows not met stand in `signoff/pending` with their figures. Its verdict was
+FAIL only because `signoff/pending` had not yet been rewritten for it, and for one trim seed; later
+commits change the trim bench's numerics (TRIM_ROW below), documents and the open items.
 
 | figure (row) | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
-| VOUT 400 us after enable, 10 uA (function_tt, function) | 1.1977 V | 1.2373 V | 1.1658 V | 1.164-1.236 V at tt; 1.08-1.32 V |
-| VOUT 300 us after the supply ramp (startup) | 1.1984 V | 1.2327 V | 1.1667 V | 1.08-1.32 V |
-| quiescent current, no load (iq) | 2.216 uA | - | - | <= 3 uA at tt |
-| power-down current (pd_current) | - | - | 72.2 nA | <= 100 nA at ff_hot |
-| phase margin at 0 / 1 / 10 / 100 uA (phase_margin) | 69.3 / 75.5 / 83.6 / 86.0 deg | 69.8 / 76.1 / 83.8 / 86.1 deg | 69.0 / 75.0 / 83.5 / 86.1 deg | >= 45 deg |
-| wake-up from power-down, 0 / 100 uA (wakeup) | 89.4 / 93.8 us | 112.9 / 117.6 us | 84.0 / 88.2 us | <= 200 us (stretch 50 us) |
-| filtered reference within 1 %, 0 / 100 uA (ref_settle) | 62.8 / 62.8 us | 77.7 / 77.7 us | 82.2 / 81.3 us | <= 200 us |
-| undershoot 1 -> 100 uA in 1 us (undershoot); PG low (pg_on_step) | 199 mV; 0 us | 189 mV; 0 us | 218 mV; 0 us | <= 300 mV; 0 |
-| VOUT peak on a 100 uA release from zero load (release_peak) | 1.386 V | 1.417 V | 1.370 V | <= 1.32 V (open) |
-| supply rejection at 1 kHz, 50 uA (psr_1k, stretch) | 38.1 dB | 36.3 dB | 38.5 dB | >= 30 dB |
-| trimmed VOUT error (vout_trimmed), 10 seeds a corner | 1.05-2.09 % | 1.46-2.30 % (5 of 10 seeds; 5 give no value) | 1.00-1.76 % | <= 3 % (open) |
-| model against transistors on the wake (model_wake) | no value | no value | no value | <= 15 % (open) |
+| VOUT 400 us after enable, 10 uA (function_tt, function) | 1.1989 V | 1.2375 V | 1.1671 V | 1.164-1.236 V at tt; 1.08-1.32 V |
+| VOUT 300 us after the supply ramp (startup) | 1.1984 V | 1.2215 V | 1.1673 V | 1.08-1.32 V |
+| quiescent current, no load (iq) | 2.231 uA | - | - | <= 3 uA at tt |
+| power-down current (pd_current) | - | - | 1.21 nA | <= 100 nA at ff_hot |
+| phase margin at 0 / 1 / 10 / 100 uA (phase_margin) | 69.2 / 75.4 / 83.5 / 85.9 deg | 69.7 / 75.9 / 83.6 / 85.9 deg | 69.0 / 75.0 / 83.4 / 86.0 deg | >= 45 deg |
+| wake-up from power-down, 0 / 100 uA (wakeup) | 96.7 / 101.2 us | 122.0 / 126.9 us | 91.1 / 95.5 us | <= 200 us (stretch 50 us) |
+| filtered reference within 1 %, 0 / 100 uA (ref_settle) | 69.8 / 69.8 us | 86.6 / 86.6 us | 86.8 / 85.4 us | <= 200 us |
+| undershoot 1 -> 100 uA in 1 us (undershoot); PG low (pg_on_step) | 199 mV; 0 us | 190 mV; 0 us | 218 mV; 0 us | <= 300 mV; 0 |
+| VOUT peak on a 100 uA release from zero load (release_peak) | 1.261 V | 1.284 V | 1.243 V | <= 1.32 V |
+| supply rejection at 1 kHz, 50 uA (psr_1k, stretch) | 39.5 dB | 37.0 dB | 40.3 dB | >= 30 dB |
+| trimmed VOUT error (vout_trimmed), 10 seeds a corner | TRIM_TT | TRIM_SS | TRIM_FF | <= 3 % |
+| model against transistors on the wake (model_wake) | 1.46 % | 3.07 % | 0.05 % | <= 15 % |
 
-The trim figures are read from the trim bench's logs of that run (`vout_err_pct` of each seed);
-signoff judges the row unmet while any seed gives no value. Five ss_cold seeds, the model bench's
-reference block bench and the reference's own rows (RDY's fall 5.97 us at ss_cold, VREF's sigma
-11.8 mV, RDY 47.5 us after ENR) show the drawn reference slower and more spread than its schematic:
-its layout's wiring on the nA nodes (doc/failures.md, doc/design_review.rst P5). The amplifier's
-offset sigma, which that run could not read because its bench probed inner devices that extraction
-renames, is 1.15 mV over ten seeds at tt on the extracted amplifier with the probe-free bench
-(`signoff sim signoff/ldo.toml ota_vos --corner tt --samples 10` at commit 70aef74;
-limit 2 mV). The drawn blocks alone (`signoff run signoff/ldo_vref.toml`, `signoff/ldo_ota.toml`):
-DRC clean and LVS matched, 16 820 um2 and 11 675 um2 (the plan budgets 20 000 um2 for both);
-ldo_vref's rows met (SIGNOFF PASS); ldo_ota's systematic offset -1.27 to -1.66 mV without boost
-against its +-1 mV row (open: this round's larger injector mirrors in ldo_pass moved it).
+TRIM_NOTE The supply rejection is some 37 dB up to a peak of about 45 dB near 700 Hz and falls
+steeply above 1 kHz, to about 0 dB from 10 kHz to 1 MHz (doc/plot_psr.png): the 200 pF on-chip
+output capacitor and the loop's 9 kHz crossover leave high-frequency supply noise to the chip's own
+decoupling. Open (`signoff/pending`): ENR to RDY 53.4 us at ss_cold (30 us), RDY's headroom trip
+margin at ff_hot (-0.2 mV, 20 mV) and its rising trip on four ss_cold seeds (up to 1.483 V, 1.47 V),
+the leak bench's stand-in figure (0.141 %), the amplifier's VDS margin, which signoff can't read on
+an extracted netlist (a 'tool:' row; 42.8 mV on the schematic), and CI's 35 minutes. The drawn
+blocks alone (`signoff run signoff/ldo_vref.toml`, `signoff/ldo_ota.toml`): DRC clean and LVS
+matched, 20 007 um2 and 11 675 um2 (the plan budgets 20 000 um2 for both), every block row met
+(SIGNOFF PASS for both once this round's pending rows are gone).
 
 ## Commands
 

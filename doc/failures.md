@@ -884,8 +884,10 @@ Each failure met while designing, with its cause and fix. Newest last.
   diverge. With `option itl1=1000 itl2=500` the same decks converged in 3-16 s on six of the eight
   failed decks; two (ss_cold seed 1's nominal point, tt seed 4's 0 C checks) still did not within
   some minutes.
-- Fix: the higher limits in OP_SETUP (pumice/spice.py, also for loop and psr), and a deck that still
-  finds no DC solution (after ngspice's own gmin and source stepping, each bounded by count) takes
-  its points from transients as before (pumice/trim_transient.py; the log names each such deck).
-  Without the stepping (gminsteps and srcsteps 0) and with 100 iterations a sweep point, four of 26
-  seeds fell back and some sweeps ran past ten minutes (a run at 2a30baf, stopped): reverted.
+- Fix: the higher limits in OP_SETUP (pumice/spice.py, also for loop and psr: 1000 iterations at an
+  operating point, 500 at each further point of a sweep); in the trim's decks no gmin or source
+  stepping after them (no deck that converged in CI 49fab6a took either; where the direct iteration
+  failed, the stepping ran for many minutes, each step again up to 1000 iterations), so a deck
+  fails after a bounded count, and such a deck takes its points from transients as before
+  (pumice/trim_transient.py; the log names each such deck). With 100 iterations a sweep point,
+  four of 26 seeds fell back and some sweeps ran past ten minutes (a run at 2a30baf, stopped).

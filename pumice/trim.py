@@ -21,8 +21,8 @@ macro (pumice.spice): one transient powers the macro up with EN high at 27 C, 1.
 8 and gives every node's voltage as .nodeset; the nominal point is the operating point from there,
 and each check point a DC sweep of the supply from there (deck()), at its temperature, load and
 code. A point whose operating point needs ngspice's fallback, or where the reference is not running, fails; where
-ngspice finds no DC solution from the .nodeset within the iterations allowed (on a few seeds its
-Newton iteration does not converge; doc/failures.md), that deck's points come from transients instead, as the bench read all
+ngspice finds no DC solution from the .nodeset within DC_MINUTES (on a few seeds its Newton
+iteration does not converge; doc/failures.md), that deck's points come from transients instead, as the bench read all
 its points before (pumice.trim_transient), and the log says so.
 
 Points of a transient (the former bench: three transients of 0.75-2.2 ms a seed) cost some 30 CPU
@@ -46,12 +46,13 @@ CHECK_TEMPS = (0.0, 70.0)
 CHECK_STEPS = ((1.5, 0.0), (1.5, 100e-6), (2.2, 100e-6), (2.2, 0.0))   # (vsup, iload) in turn
 NO_LOAD = 1e-9       # macro()'s resistor load at "0 A": 1.2 V / 1 nA = 1.2 GOhm; the check load is a current beside it
 LOAD_MAX = 100e-6   # the specification's load range, 0-100 uA
-# No gmin or source stepping after the direct Newton iteration (OP_SETUP's limits: 1000 iterations
-# at an operating point, 500 at each further point of a sweep): no deck that converged in CI 49fab6a
-# took either, and on the decks that did not, ngspice's stepping ran for many minutes (each step
-# again up to 1000 iterations) and ended in NaN. So a deck fails after a bounded count of
-# iterations, and takes its points from transients (points()).
-NO_STEPPING = "option gminsteps=0 srcsteps=0"
+# A deck's DC solutions take 3-60 s where the direct Newton iteration converges (OP_SETUP's limits:
+# 1000 iterations at an operating point, 500 at each further point of a sweep). Where it does not,
+# ngspice's gmin and source stepping, and a DC sweep's own step halving, ran for many minutes and
+# ended in NaN; counted limits did not bound them (without the stepping, a failing sweep still ran
+# past 13 minutes, halving its step), so such a deck is stopped after DC_MINUTES and takes its
+# points from transients (points()). The choice is between two readings of the same DC figure.
+DC_MINUTES = 4
 SWEEP_V = 0.025      # the supply's step in the continuation from the nominal supply to a check point's
 
 
@@ -77,7 +78,7 @@ def deck(env, temp, code, steps, nodesets):
              env.header(temp), f'.include "{env.netlist}"', env.top,
              params(vsup=vsup8, iload=iload8 if nominal else NO_LOAD, code=code), *macro(False, "joined"),
              *([] if nominal else ["ichk VOUT 0 dc 0"]), *nodesets,
-             ".control", "set num_threads=1", OP_SETUP, NO_STEPPING, "set wr_singlescale", "set wr_vecnames"]
+             ".control", "set num_threads=1", OP_SETUP, "set wr_singlescale", "set wr_vecnames"]
     for index, (vsup, iload) in enumerate(steps):
         if nominal:
             lines.append("op")
@@ -110,8 +111,9 @@ def points(env, name, temp, code, steps, nodesets):
 
 
 def dc_points(env, name, temp, code, steps, nodesets):
-    """points() from the DC solutions of deck(); fails on any ngspice error or fallback."""
-    log = run(env.folder, name, "\n".join(deck(env, temp, code, steps, nodesets)) + "\n")
+    """points() from the DC solutions of deck(); fails on any ngspice error or fallback, or after
+    DC_MINUTES."""
+    log = run(env.folder, name, "\n".join(deck(env, temp, code, steps, nodesets)) + "\n", minutes=DC_MINUTES)
     found = []
     for index, (vsup, iload) in enumerate(steps):
         names = [f"p{index}_{what}" for what in ("vout", "vref", "vreff", "rdy", "vdd")]

@@ -24,8 +24,8 @@ def test_nominal_deck_is_the_operating_point_at_code_8():
     text = "\n".join(deck(FakeEnv(), 27.0, 8, [(1.8, 10e-6)], NODESETS))
     assert ".temp 27.0" in text and ".param vsup=1.8 iload=1e-05 code=8" in text
     assert "\nop\n" in text and "\ndc " not in text and "ichk" not in text
-    # bounded by count: up to 1000 direct iterations, no gmin or source stepping after them
-    assert "option gminsteps=0 srcsteps=0" in text and "itl1=1000" in text
+    # the direct iteration may run to 1000 iterations from the .nodeset
+    assert "itl1=1000" in text
     # every node starts from the settled state; the values are scalars of the operating point
     assert ".nodeset v(vout)=1.2" in text and "let p0_vout = v(vout)\n" in text
 

@@ -132,8 +132,8 @@ and the loop and psr benches need an operating point for their AC analysis.
   point straight at 1.5 V from the 1.8 V .nodeset gave no answer in ten minutes (a change of
   temperature or load alone converged in 3-4 s); the sweep takes some 10 s for four points. The
   Newton iteration may run to 1000 iterations from the .nodeset (itl1; some seeds need more than
-  ngspice's 100) and then fails, with no gmin or source stepping; such a deck takes its points
-  from transients, the bench's former method (pumice/trim_transient.py). The earlier bench read each point from the end of a transient (three of 0.75-2.2 ms a
+  ngspice's 100); a deck with no DC solution after 4 minutes (3-60 s where it converges) takes its
+  points from transients, the bench's former method (pumice/trim_transient.py). The earlier bench read each point from the end of a transient (three of 0.75-2.2 ms a
   seed, some ten CPU minutes); its points after a supply step also carried the filter's memory of
   the step (VREFF 0.74 % above VREF after 1.5 -> 2.2 V in 100 us, at 0 C, tt, seed 1: trim bench
   in the CI run of 5761da8), which decays over the pseudo-resistor's seconds: a dynamic figure of the supply_step bench, not of the level.

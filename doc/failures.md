@@ -885,9 +885,10 @@ Each failure met while designing, with its cause and fix. Newest last.
   failed decks; two (ss_cold seed 1's nominal point, tt seed 4's 0 C checks) still did not within
   some minutes.
 - Fix: the higher limits in OP_SETUP (pumice/spice.py, also for loop and psr: 1000 iterations at an
-  operating point, 500 at each further point of a sweep); in the trim's decks no gmin or source
-  stepping after them (no deck that converged in CI 49fab6a took either; where the direct iteration
-  failed, the stepping ran for many minutes, each step again up to 1000 iterations), so a deck
-  fails after a bounded count, and such a deck takes its points from transients as before
-  (pumice/trim_transient.py; the log names each such deck). With 100 iterations a sweep point,
-  four of 26 seeds fell back and some sweeps ran past ten minutes (a run at 2a30baf, stopped).
+  operating point, 500 at each further point of a sweep), and a deck that has found no DC solution
+  after 4 minutes (3-60 s where it converges) takes its points from transients as before
+  (pumice/trim_transient.py; the log names each such deck). Counted limits alone did not bound the
+  failing decks: without gmin and source stepping and with 100 iterations a sweep point, four of 26
+  seeds fell back and some sweeps ran past ten minutes (a run at 2a30baf, stopped); with 500, a
+  failing sweep still ran past 13 minutes, halving its step (at 982c30f, stopped). The 4 minutes
+  choose between two readings of the same DC figure, not between a value and none.

@@ -358,9 +358,9 @@ P7 The trim bench's transient points (this round)
 -------------------------------------------------
 :Case: CI 5761da8: trim took 17 158 of 26 940 CPU seconds (three transients of 0.75-2.2 ms a seed), and five ss_cold seeds gave no value (VREF still moving at the first point); a point after a supply step also carried the filter's memory of that step (VREFF 0.74 % above VREF at 0 C, 2.2 V, tt seed 1).
 :Severity: process (CI time), measurement
-:Fix: the row is a DC figure, so its points are DC solutions: one settling run a seed gives the .nodeset; the nominal point is the operating point and each check point the end of a DC sweep of the supply from 1.8 V (an operating point straight at 1.5 V gave no answer in ten minutes). Newton's limits raised to 1000 / 100 iterations, no gmin or source stepping; a deck that still finds no solution takes its points from transients (pumice/trim_transient.py), which settle 1.2 ms. The DC solutions also give VREFF's offset from VREF with every real neighbour (row ``vreff_offset_dc``, A8).
-:Shown by: CI 49fab6a: 29 of 30 seeds: 0.69-1.91 % at tt, 0.99-1.90 % at ss_cold (9 seeds), 0.57-1.37 % at ff_hot (row ``vout_trimmed``, 3 %); ss_cold seed 1's nominal point, whose DC iteration failed, fell back to a 0.75 ms transient and VREF was still moving there. After the changes above: ``signoff sim signoff/ldo.toml trim --corner tt,ss_cold,ff_hot --samples 10`` at 2a30baf (see ``signoff/pending`` and README for its figures).
-:Status: see ``signoff/pending``.
+:Fix: the row is a DC figure, so its points are DC solutions: one settling run a seed gives the .nodeset; the nominal point is the operating point and each check point the end of a DC sweep of the supply from 1.8 V (an operating point straight at 1.5 V gave no answer in ten minutes). Newton's limits raised to 1000 / 500 iterations; a deck with no solution after 4 minutes (3-60 s where it converges; counted limits did not bound the failing ones) takes its points from transients (pumice/trim_transient.py), which settle 1.2 ms. The DC solutions also give VREFF's offset from VREF with every real neighbour (row ``vreff_offset_dc``, A8; transient points excluded).
+:Shown by: CI 49fab6a: 29 of 30 seeds: 0.69-1.91 % at tt, 0.99-1.90 % at ss_cold (9 seeds), 0.57-1.37 % at ff_hot (row ``vout_trimmed``, 3 %); ss_cold seed 1's nominal point, whose DC iteration failed, fell back to a 0.75 ms transient and VREF was still moving there. After the changes above: ``signoff sim signoff/ldo.toml trim --corner tt,ss_cold,ff_hot --samples 10`` at 0b97af7 for the two seeds whose decks fall back (the other 28 converge as in CI 49fab6a, with the same settings): tt seed 4 1.66 %; ss_cold seed 1 still no value (its 70 C transient has VOUT moving 0.173 % at the 2.2 V, 100 uA point).
+:Status: CI time and the five unsettled seeds fixed; one seed without a value (``signoff/pending``: vout_trimmed, vreff_offset_dc).
 
 P8 The model bench cut the transistors' wake short (this round)
 ---------------------------------------------------------------

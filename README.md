@@ -49,7 +49,8 @@ amplifier (ldo_ota) simulated from their extracted layouts, the other six blocks
 schematics. Every row's figure is in `doc/datasheet.md` (written from that run by
 `tools/datasheet.py`); rows not met stand in `signoff/pending` with their figures. Its verdict was
 FAIL only because `signoff/pending` had not yet been rewritten for it, and for one trim seed; later
-commits change the trim bench's numerics (TRIM_ROW below), documents and the open items.
+commits change the trim bench's handling of the decks that find no DC solution (see below),
+documents and the open items.
 
 | figure (row) | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
@@ -63,11 +64,15 @@ commits change the trim bench's numerics (TRIM_ROW below), documents and the ope
 | undershoot 1 -> 100 uA in 1 us (undershoot); PG low (pg_on_step) | 199 mV; 0 us | 190 mV; 0 us | 218 mV; 0 us | <= 300 mV; 0 |
 | VOUT peak on a 100 uA release from zero load (release_peak) | 1.261 V | 1.284 V | 1.243 V | <= 1.32 V |
 | supply rejection at 1 kHz, 50 uA (psr_1k, stretch) | 39.5 dB | 37.0 dB | 40.3 dB | >= 30 dB |
-| trimmed VOUT error (vout_trimmed), 10 seeds a corner | TRIM_TT | TRIM_SS | TRIM_FF | <= 3 % |
+| trimmed VOUT error (vout_trimmed), 10 seeds a corner | 0.69-1.91 % | 0.99-1.90 % (9 of 10 seeds) | 0.57-1.37 % | <= 3 % (open: one seed) |
 | model against transistors on the wake (model_wake) | 1.46 % | 3.07 % | 0.05 % | <= 15 % |
 
-TRIM_NOTE The supply rejection is some 37 dB up to a peak of about 45 dB near 700 Hz and falls
-steeply above 1 kHz, to about 0 dB from 10 kHz to 1 MHz (doc/plot_psr.png): the 200 pF on-chip
+The trim figures are read from the trim bench's logs (`vout_err_pct` of each seed) of that run; tt
+seed 4, whose 0 C deck found no DC solution and was read from transients, gave 1.66 % there and
+again by hand at 0b97af7 (`signoff sim signoff/ldo.toml trim --corner tt --samples 4`). ss_cold
+seed 1 gives no value: its DC decks find no solution, and the transient that stands in at 70 C has
+VOUT still moving at its 2.2 V, 100 uA point (`signoff/pending`: vout_trimmed). The supply
+rejection is some 37 dB up to a peak of about 45 dB near 700 Hz and falls steeply above 1 kHz, to about 0 dB from 10 kHz to 1 MHz (doc/plot_psr.png): the 200 pF on-chip
 output capacitor and the loop's 9 kHz crossover leave high-frequency supply noise to the chip's own
 decoupling. Open (`signoff/pending`): ENR to RDY 53.4 us at ss_cold (30 us), RDY's headroom trip
 margin at ff_hot (-0.2 mV, 20 mV) and its rising trip on four ss_cold seeds (up to 1.483 V, 1.47 V),

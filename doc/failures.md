@@ -892,3 +892,7 @@ Each failure met while designing, with its cause and fix. Newest last.
   seeds fell back and some sweeps ran past ten minutes (a run at 2a30baf, stopped); with 500, a
   failing sweep still ran past 13 minutes, halving its step (at 982c30f, stopped). The 4 minutes
   choose between two readings of the same DC figure, not between a value and none.
+- Left open: ss_cold seed 1 finds no DC solution at 27 C or 70 C, and the 70 C transient that stands
+  in reads VOUT still moving 0.173 % in the 50 us before its 2.2 V, 100 uA point (250 us after the
+  supply's step; `signoff sim signoff/ldo.toml trim --corner ss_cold --samples 2` at 0b97af7); tt
+  seed 4's 0 C deck falls back and gives 1.66 %.

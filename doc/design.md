@@ -153,8 +153,9 @@ amplifier's input pair ABBA with dummies, its sinks and mirror interdigitated or
 reference's ratioed units interleaved, the VC chain in its own well). Each block has its own
 sign-off (`signoff/ldo_vref.toml`, `signoff/ldo_ota.toml`: DRC, LVS, one block row on the extracted
 netlist, a planted layout fault) and both carry the layout key in `signoff/ldo.toml`, so every row of
-the whole regulator runs with their extracted netlists (capacitance only). Areas 16 820 and
-11 675 um2 (plan: 20 000 um2 for both). Pictures: `doc/ldo_vref_layout.png`,
+the whole regulator runs with their extracted netlists (capacitance only). Areas 20 007 um2
+(ldo_vref; 16 820 before this round's KB stage and 4 x 4 mirror units) and 11 675 um2 (plan:
+20 000 um2 for both; `plan:area`). Pictures: `doc/ldo_vref_layout.png`,
 `doc/ldo_ota_layout.png` (`make pictures`). The inter-block nets keep their estimated wire loads in
 `ip/ldo.spice`. What the drawn blocks changed is in doc/failures.md (the reference's nA nodes and
 their wiring; the amplifier's channel order).

@@ -147,7 +147,8 @@ def _record(folder, table, mapping):
 
 
 def run_blocks(env):
-    """Runs the three block benches side by side (one thread each); returns the dropout bench's log."""
+    """Runs the three block benches side by side (refpath and loop in two threads, dropout in the
+    caller's); returns the dropout bench's log."""
     folder = env.folder
     with ThreadPoolExecutor(max_workers=2) as pool:
         ref = pool.submit(run, folder, "refpath", "\n".join(refpath_deck(env)) + "\n", 10)
@@ -157,12 +158,17 @@ def run_blocks(env):
     return log
 
 
-def fit_blocks(env, dropout_log):
-    """The fitted parameters of model/ldo.va from the block benches' records (run_blocks)."""
-    folder = env.folder
+def reference_params(folder):
+    """The reference's, RDY's and the speed-up's parameters from the refpath bench's record."""
     ref = _record(folder, "refpath.dat", {"vdd": "v(vdd)", "vref": "v(vref)", "vreff": "v(vreff)",
                                           "rdy": "v(rdy)", "arm": "v(arm)", "idd": "i(vdd)"})
     ref["idd"] = -ref["idd"]
+    return fitter.reference(ref, T_ENR, REF_LINE, 0.1, REF_FALL)
+
+
+def fit_blocks(env, dropout_log):
+    """The fitted parameters of model/ldo.va from the block benches' records (run_blocks)."""
+    folder = env.folder
     found = re.findall(r"(?m)^dropout_vout = (\S+)", dropout_log)
     if not found:
         raise MeasureError("the dropout bench printed no VOUT")
@@ -171,7 +177,7 @@ def fit_blocks(env, dropout_log):
                                       "vout": "v(vout)", "pg": "v(pg)", "idiv": "i(vdivm)",
                                       "iota": "i(vddo)", "iloop": "i(vddl)"})
     lp["iota"], lp["iloop"] = -lp["iota"], -lp["iloop"]
-    par.update(fitter.reference(ref, T_ENR, REF_LINE, 0.1, REF_FALL))
+    par.update(reference_params(folder))
     par.update(fitter.loop(lp, T_ENR, LOOP_LOAD, 100e-6, par["RON"]))
     par["IPD"] = par.pop("IPD_REF") + par.pop("IPD_LOOP")
     return par
@@ -230,10 +236,14 @@ def transistor_wake(env, record=WAKE_RECORD):
 def reference_fit(env):
     """The bench 'model_fit': the refpath block bench alone and the fit of the reference and speed-up."""
     run(env.folder, "refpath", "\n".join(refpath_deck(env)) + "\n", minutes=10)
-    ref = _record(env.folder, "refpath.dat", {"vdd": "v(vdd)", "vref": "v(vref)", "vreff": "v(vreff)",
-                                              "rdy": "v(rdy)", "arm": "v(arm)", "idd": "i(vdd)"})
-    ref["idd"] = -ref["idd"]
-    return fitter.reference(ref, T_ENR, REF_LINE, 0.1, REF_FALL)
+    return reference_params(env.folder)
+
+
+def print_fit(par):
+    """The fitted parameters as notes, and the speed-up law's misfit as a figure."""
+    for key, value in par.items():
+        print(f"* fitted {key} {value:.6g}")
+    print(f"speedup_fit_pct = {par['SPEEDUP_FIT_PCT']:.6g}")
 
 
 def main(argv):
@@ -243,9 +253,7 @@ def main(argv):
         except (MeasureError, fitter.FitError) as error:
             print(f"Error: model_fit: {error}")
             return 1
-        for key, value in par.items():
-            print(f"* fitted {key} {value:.6g}")
-        print(f"speedup_fit_pct = {par['SPEEDUP_FIT_PCT']:.6g}")
+        print_fit(par)
         return 0
     try:
         env = Env()
@@ -270,9 +278,7 @@ def main(argv):
     except (MeasureError, fitter.FitError) as error:
         print(f"Error: model: {error}")
         return 1
-    for key, value in par.items():
-        print(f"* fitted {key} {value:.6g}")
-    print(f"speedup_fit_pct = {par['SPEEDUP_FIT_PCT']:.6g}")
+    print_fit(par)
     print(f"t_wake_model_us = {t_model:.6g}")
     print(f"t_wake_transistors_us = {t_tr:.6g}")
     print(f"wake_err_pct = {abs(t_model - t_tr) / t_tr * 100:.6g}")

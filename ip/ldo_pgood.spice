@@ -1,8 +1,8 @@
 * ldo_pgood -- power-good of the ldo macro.
 *
 * PG = 1 when VOUT is above 95 % (FBPG = INP above VREF = INN), back to 0 when it falls below 92 %;
-* a dip below 92 % shorter than about 100 us is ignored (review R8); PG is forced low at once while
-* ENA = 0, RDY = 0 or VDD is below about 1.41 V (review R10).
+* a dip below 92 % shorter than the timer (about 150 us at tt) is ignored (review R8); PG is forced
+* low at once while ENA = 0, RDY = 0 or VDD is below about 1.41 V (review R10).
 *
 *   bias       one 15 nA branch mirrored from VBN (the only VBN consumer) into a local PMOS diode
 *              VBPL; every other current is a PMOS copy of it with l = 4u (5 nA per 1u of width),
@@ -218,7 +218,7 @@ xmp_tf  TC   FAILB VDD VDD sg13_hv_pmos w=0.5u l=2u ; FAIL: preset expired (TC a
 * No deglitch while the supply falls (review B5): VFALL (from ldo_pass, 1 while VDD falls faster than
 * about 2 V/ms) with CMP = 0 presets the timer to expired at once, so a VOUT that drops below 92 %
 * because the supply falls takes PG down within a microsecond, while a load step's dip (VDD steady,
-* VFALL = 0) keeps the 100 us deglitch (R8). Two minimum series PMOS, no static current.
+* VFALL = 0) keeps the deglitch, about 150 us at tt (R8). Two minimum series PMOS, no static current.
 xmp_vf1 TC   CMP  nvf VDD sg13_hv_pmos w=0.5u l=0.5u ; passes while CMP = 0 (VOUT below the trip)
 xmp_vf2 nvf  VFALLB VDD VDD sg13_hv_pmos w=0.5u l=0.5u ; passes while VFALL = 1
 xmp_vfi VFALLB VFALL VDD VDD sg13_hv_pmos w=1.5u l=0.5u ; VFALL inverter

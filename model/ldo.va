@@ -82,7 +82,9 @@ module ldo_model(VDD, VSS, VOUT, EN, PD, TRIM3, TRIM2, TRIM1, TRIM0, PG);
     parameter real TH_RISE = 0.95 from (0.5:1.0);         // 1, PG rises at this share of the nominal VOUT
     parameter real TH_FALL = 0.92 from (0.5:1.0);         // 1, PG falls at this share
     parameter real T_PGR = 5.236e-06 from (1e-8:1e-2);    // s, PG's rise delay
-    parameter real T_PGF = 100e-6 from (1e-8:1e-2);       // s, PG's fall delay (deglitch)
+    parameter real T_PGF = 100e-6 from (1e-8:1e-2);       // s, PG's fall delay: the plan's 100 us, shorter
+                                                          // than ldo_pgood's (about 150 us at tt); not
+                                                          // compared with the transistors
     parameter real RPG = 1e3 from (1:1e9);                // Ohm, PG's output resistance
     // supply currents
     parameter real IPD = 1.094e-08 from [0:1e-3];         // A, power-down current

@@ -22,7 +22,8 @@
 // the first clk edge at or after the delay, so at most one period late and never early. Falls caused
 // by PD, EN or vdd_ok are immediate: they are the asynchronous, active-high reset of the registers.
 // vout_low is read only once the wake has ended. Defaults are bounds from the specification and the
-// plan, not typical figures (doc/pins.md).
+// plan, not typical figures: the wake and rise delays are upper bounds, T_PG_FALL_NS a lower bound on
+// the deglitch, which ldo_pgood makes longer (about 150 us at tt; doc/pins.md).
 
 `timescale 1ns / 1ps
 
@@ -33,7 +34,8 @@ module ldo_pins #(
                                           // the specification's wake limit (from enable) applies
     parameter int T_RDY_NS     = 30000,   // ns, reference start, PD fall to RDY: the locked budget at
                                           // ss_cold (row vref_rdy, 30 us)
-    parameter int T_PG_FALL_NS = 100000,  // ns, PG's deglitch: a VOUT dip shorter than this keeps PG
+    parameter int T_PG_FALL_NS = 100000,  // ns, PG's deglitch: a VOUT dip shorter than this keeps PG;
+                                          // a lower bound: ldo_pgood's is about 150 us at tt
     parameter int T_PG_RISE_NS = 20000    // ns, VOUT back above the threshold to PG's rise: the plan's
                                           // bound on pgood's rise delay at ss_cold
 ) (

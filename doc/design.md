@@ -26,7 +26,7 @@ sg13_hv devices only.
 | ldo_ota | VDD VSS ENA BOOST INP INN OUT VBN VBP BLO BLI BSTN | BLO, BLI, BSTN added (review A1, B2): BOOST ends as one decaying current. BLO is the amplifier's decay node and BLI the gate of every boost device; the top cell ldo joins them, ldo_open leaves them apart so that the loop bench holds any boost level. BSTN is the gate of the divider's bleeder, a diode that carries the bleeder's share of the same decaying current |
 | ldo_pass | VDD VSS GATE VOUT OFF BOOST VBN VBP VFALL | BOOST, VBN, VBP, VFALL added (reviews A3, B3, B4, B5): the supply-edge injector and the load-release pull-up are biased from VBN/VBP, the pull-up is off while BOOST (the wake's own rise), and VFALL (1 while VDD falls faster than about 2 V/ms) tells ldo_pgood to drop its deglitch |
 | ldo_divider | VOUT VSS FB FBPG VBN BSTN T3 T2 T1 T0 T3B T2B T1B T0B | BOOST replaced by BSTN (review B2): the bleeder mirrors the amplifier's decaying boost current instead of switching with a logic level |
-| ldo_pgood | VDD VSS ENA RDY INP INN PG VBN VFALL T3 T2 T1 T0 T3B T2B T1B T0B | VBN added: the comparator takes a defined bias. VFALL added (review B5): while the supply falls fast and VOUT is below the trip, PG falls at once, not after the 100 us deglitch. Trim code added: the VDD-good threshold compares VDD against raw VREF, whose spread (+-10 %) is wider than the 1.35-1.5 V window; scaling the detector's ratio with the trim code corrects it together with VOUT (second review, case 1) |
+| ldo_pgood | VDD VSS ENA RDY INP INN PG VBN VFALL T3 T2 T1 T0 T3B T2B T1B T0B | VBN added: the comparator takes a defined bias. VFALL added (review B5): while the supply falls fast and VOUT is below the trip, PG falls at once, not after the deglitch (about 150 us at tt). Trim code added: the VDD-good threshold compares VDD against raw VREF, whose spread (+-10 %) is wider than the 1.35-1.5 V window; scaling the detector's ratio with the trim code corrects it together with VOUT (second review, case 1) |
 | ldo_ctrl | VDD VSS EN PD TRIM3 TRIM2 TRIM1 TRIM0 RDY DONE PG ENR ENA OFF ARM BOOST T3 T2 T1 T0 T3B T2B T1B T0B | PG added: BOOST is set on every entry to active and cleared when PG rises, so a wake from standby is boosted too (second review, case 3). ARM is also set while ENA = 0 (review A7) |
 
 ## Control rules (ldo_ctrl)

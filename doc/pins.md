@@ -43,8 +43,8 @@ the sampled code visible, so that a bench can see that TRIM reaches the macro an
 - Any PD pulse, vdd_ok fall or EN fall drops PG and vout_ok at once (the asynchronous reset of the
   registers) and restarts the wake that follows.
 - In active, after the wake (vout_low is not read before): vout_ok follows vout_low at once. PG stays high through a dip shorter
-  than T_PG_FALL_NS, falls T_PG_FALL_NS after a longer dip began, and rises again T_PG_RISE_NS after
-  vout_low falls.
+  than T_PG_FALL_NS, falls no sooner than T_PG_FALL_NS after a longer dip began, and rises again
+  T_PG_RISE_NS after vout_low falls.
 - TRIM is sampled on every clk edge into trim_q, in every mode; it moves no delay.
 
 ## Parameters
@@ -55,14 +55,18 @@ the sampled code visible, so that a bench can see that TRIM reaches the macro an
 | T_WAKE_NS | 200000 | ns, wake from power-down: the specification's limit (200 us, every corner) |
 | T_WAKE_SB_NS | 200000 | ns, wake from standby: no locked row is tighter, so the specification's wake limit (from enable) |
 | T_RDY_NS | 30000 | ns, reference start: the locked budget at ss_cold (row vref_rdy, 30 us) |
-| T_PG_FALL_NS | 100000 | ns, PG's deglitch: the plan's 100 us (R8) |
+| T_PG_FALL_NS | 100000 | ns, the shortest deglitch of the macro. ldo_pgood's timer is longer (about 150 us at tt) and varies with the corner, so the macro's PG falls later than the view's. |
 | T_PG_RISE_NS | 20000 | ns, pgood's rise delay after VOUT's return: the plan's bound at ss_cold |
 
-The defaults are bounds that a digital design may rely on, not typical figures; the schematic's
-figures (doc/design.md: wake 116.6 us from power-down and 55.3 us from standby at tt, schematic) are
-shorter. Every delay is rounded up to whole clk periods. An output moves on the first clk edge at or
-after its delay: never early, at most one clk period late (the inputs are asynchronous to clk). The
-view needs 0 < T_RDY_NS < T_WAKE_NS; a simulation stops with $fatal otherwise.
+The wake and rise defaults are bounds that the transistors beat (doc/design.md: wake 116.6 us from
+power-down and 55.3 us from standby at tt, schematic; doc/model.md: PG's rise 5.2-5.5 us after 95 %
+at tt, ss_cold and ff_hot, fit T_PGR, loop bench, schematic). T_PG_FALL_NS is a lower bound on the
+deglitch, and PG falls later on the chip: ldo_pgood's timer is sized for about 150 us at tt (its
+netlist: 0.3 V x 1.26 pF / 2.5 nA); no bench of the project measures the deglitch's length, at tt
+or over the corners. Every delay is rounded up to whole clk periods. An output moves on the first
+clk edge at or after its delay: never early, at most one clk period late (the inputs are
+asynchronous to clk). The view needs 0 < T_RDY_NS < T_WAKE_NS; a simulation stops with $fatal
+otherwise.
 
 ## Bench (rtl/tb_ldo_pins.sv)
 

@@ -386,7 +386,6 @@ P10 A fast supply rise restarts the macro at ff_hot (this round)
 :Shown by: ``signoff sim tools/sweeps/sweeps.toml supply_step --corner ff_hot --at tedge=1e-6 --samples 0`` at d70baf4.
 :Status: open (``plan:sweeps``).
 
-
 P11 PG's deglitch longer than the pin view's (this round)
 ---------------------------------------------------------
 :Case: view and notes: 100 us; ldo_pgood's timer: about 150 us at tt.

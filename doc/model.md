@@ -87,7 +87,8 @@ lies below 10 Hz and plays no part within a wake, since the speed-up charges VRE
 T_PULL = 5 us, TH_RISE = 0.95 and TH_FALL = 0.92 (ldo_pgood's designed trips), T_PGF = 100 us
 (the plan's PG deglitch, shorter than the transistors' deglitch of about 150 us at tt; the model's
 PG fall is not compared with the transistors), TRIM_STEP = 1.43 % (the divider's trim law),
-COUT = 200 pF, GDIS = 10 uS, KLOOP = 0. The defaults of the fitted parameters in ldo.va are the fit at tt above.
+COUT = 200 pF, GDIS = 10 uS, KLOOP = 0. The defaults of the fitted parameters in ldo.va are the fit
+at tt above.
 
 `tests/test_model_fit.py` (pytest, no ngspice) holds the fit to synthetic responses of the same
 equations: each returns its own parameters (a factor of two in SLEW, SR or T_RDY is told apart),

@@ -58,15 +58,17 @@ the sampled code visible, so that a bench can see that TRIM reaches the macro an
 | T_PG_FALL_NS | 100000 | ns, the shortest deglitch of the macro. ldo_pgood's timer is longer (about 150 us at tt) and varies with the corner, so the macro's PG falls later than the view's. |
 | T_PG_RISE_NS | 20000 | ns, pgood's rise delay after VOUT's return: the plan's bound at ss_cold |
 
-The wake and rise defaults are bounds that the transistors beat (doc/design.md: wake 116.6 us from
-power-down and 55.3 us from standby at tt, schematic; doc/model.md: PG's rise 5.2-5.5 us after 95 %
-at tt, ss_cold and ff_hot, fit T_PGR, loop bench, schematic). T_PG_FALL_NS is a lower bound on the
+The wake and rise defaults are bounds that the transistors beat: the wake from power-down took
+91.1-126.9 us at tt, ss_cold and ff_hot (row wakeup, CI 49fab6a, README's results), the wake from
+standby 55.3 us at tt (doc/design.md, schematic; row wakeup_standby, now in make sweeps, has no
+figure recorded at the other corners), and PG's rise 5.2-5.5 us after 95 % at the three corners
+(doc/model.md, fitted T_PGR, loop bench, schematic). T_PG_FALL_NS is a lower bound on the
 deglitch, and PG falls later on the chip: ldo_pgood's timer is sized for about 150 us at tt (its
-netlist: 0.3 V x 1.26 pF / 2.5 nA); no bench of the project measures the deglitch's length, at tt
-or over the corners. Every delay is rounded up to whole clk periods. An output moves on the first
-clk edge at or after its delay: never early, at most one clk period late (the inputs are
-asynchronous to clk). The view needs 0 < T_RDY_NS < T_WAKE_NS; a simulation stops with $fatal
-otherwise.
+netlist: 0.3 V x 1.26 pF / 2.5 nA). That bound rests on the timer's sizing: no bench of the
+project measures the deglitch's length, at tt or over the corners. Every delay is rounded up to
+whole clk periods. An output moves on the first clk edge at or after its delay: never early, at
+most one clk period late (the inputs are asynchronous to clk). The view needs 0 < T_RDY_NS <
+T_WAKE_NS; a simulation stops with $fatal otherwise.
 
 ## Bench (rtl/tb_ldo_pins.sv)
 
